@@ -1,0 +1,55 @@
+# laocalidac build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CONFIG   := signoff/laocalidac.toml
+
+.PHONY: all netlists rtl generated test test-scripts dac signoff clean
+all: netlists rtl generated
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf cell as a .subckt
+# xschem needs a .xschem folder in HOME, and runs started together need undo in memory.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Compile the sequencer for d_cosim
+rtl: $(BUILD)/rtl/laocalidac_seq.vvp
+
+$(BUILD)/rtl/laocalidac_seq.vvp: rtl/laocalidac_seq.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s laocalidac_seq_cosim -o $@ $<
+
+# Check that generated netlists match their scripts
+generated:
+	@mkdir -p $(BUILD)/generated
+	tclsh scripts/unit_array.tcl $(BUILD)/generated/unit_array.spice
+	tclsh scripts/dac_stimulus.tcl $(BUILD)/generated/dac_stimulus.spice
+	tclsh spice/make_laocalidac_seq.tcl $(BUILD)/generated/laocalidac_seq.spice
+	cmp spice/unit_array.spice $(BUILD)/generated/unit_array.spice
+	cmp benches/dac_stimulus.spice $(BUILD)/generated/dac_stimulus.spice
+	cmp spice/laocalidac_seq.spice $(BUILD)/generated/laocalidac_seq.spice
+
+# Whole DAC at the typical corner, with its figures
+dac: all
+	signoff sim $(CONFIG) dac --corner tt
+
+test-scripts: all
+	tclsh tests/test_dac_post.tcl
+	tclsh tests/test_seq.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: test-scripts signoff
+
+clean:
+	rm -rf $(BUILD) spec

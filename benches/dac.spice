@@ -1,0 +1,93 @@
+* laocalidac whole-DAC bench: power-up, one calibration cycle, then the code sequence
+
+.include ../spice/laocalidac.spice
+.include dac_stimulus.spice
+.option reltol=1e-4 method=gear
+.csparam vdd_level={vdd}
+.csparam first_edge={code_first_edge}
+.csparam points={code_points}
+
+* Supply ramp with the reference current and reset following it from time 0
+vsupply supply 0 pwl(0 0 2u {vdd})
+rsupply supply vdd 1
+iref_source iref_ext 0 pwl(0 0 2u 2u)
+rref_source iref_ext 0 100meg
+cref_source iref_ext 0 2p
+vref_meter iref iref_ext 0
+vreset reset_drive 0 pwl(0 0 2u {vdd})
+rreset reset_drive rst_n 1k
+creset rst_n 0 20f
+
+* Clock, 1 MHz, first rising edge at 2 us
+vclock clock_drive 0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
+rclock clock_drive clk 1k
+cclock clk 0 20f
+
+* DAC
+xdac vdd 0 iref iout clk rst_n code7 code6 code5 code4 code3 code2 code1 code0 laocalidac
+
+* Load: res_high_po 10 kOhm to vdd with 2 pF
+vload_meter vdd load_top 0
+xrload load_top iout 0 sky130_fd_pr__res_high_po_0p35 l=9.08
+xcload iout 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+
+.control
+set num_threads=1
+let t_stop = first_edge + points * 1u
+tran 1n $&t_stop 0 10n
+
+let half_supply = 0.5 * vdd_level
+
+* Phase 0 of the first full cycle starts one period before cell 1 first samples
+meas tran t_sample1 when v(xdac.sample1)=$&half_supply rise=1
+let t_phase0 = t_sample1 - 1u
+meas tran iref_avg avg i(vref_meter) from=$&first_edge to=$&t_stop
+echo "iref_a $&iref_avg" > dac_points.txt
+echo "period_s 1e-06" >> dac_points.txt
+echo "t_phase0_s $&t_phase0" >> dac_points.txt
+
+* Read each code at the end of its clock period, and the code itself from the pins
+let point = 0
+while point < points
+  let t_edge = first_edge + point * 1u
+  let t_from = t_edge + 0.7u
+  let t_to = t_edge + 0.95u
+  let t_code = t_edge - 0.1u
+  meas tran sunk avg i(vload_meter) from=$&t_from to=$&t_to
+  let code = 0
+  let bit = 0
+  while bit < 8
+    meas tran level find v(code$&bit) at=$&t_code
+    if level > 0.5 * vdd_level
+      let code = code + 2^bit
+    end
+    let bit = bit + 1
+  end
+  if point = 0
+    echo "startup $&t_edge $&code $&sunk" >> dac_points.txt
+  else
+    echo "point $&t_edge $&code $&sunk" >> dac_points.txt
+  end
+  let point = point + 1
+end
+
+* Power at the last code, 255, load included
+let t_last = t_stop - 1u
+meas tran supply_current avg i(vsupply) from=$&t_last to=$&t_stop
+let power_uw = -1e6 * supply_current * vdd_level
+print power_uw
+
+* Keep the output current around the 127 to 128 step for the settling measure
+let settle_edge = first_edge + 39 * 1u
+echo "settle_edge_s $&settle_edge" >> dac_points.txt
+let first_index = floor(mean(time lt settle_edge) * length(time))
+let last_index = floor(mean(time lt settle_edge + 1u) * length(time))
+let settle_time = time[first_index, last_index]
+let settle_current = i(vload_meter)[first_index, last_index]
+setplot new
+let t = tran1.settle_time
+let current = tran1.settle_current
+setscale t
+wrdata dac_settle.txt current
+.endc
+.end

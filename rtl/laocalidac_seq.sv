@@ -1,0 +1,174 @@
+// laocalidac calibration sequencer
+
+`timescale 1ns / 1ps
+
+module laocalidac_seq (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [7:0]  code,
+  output logic [32:0] sample,
+  output logic [32:0] sel_out,
+  output logic [32:0] sel_ref,
+  output logic [32:0] sel_split,
+  output logic [2:0]  bits
+);
+
+  localparam int CELLS       = 33;
+  localparam int SPARE       = 32;
+  localparam int SPLIT_UNIT  = 31;
+  localparam int SYNC_STAGES = 2;
+  localparam int WAIT_CLOCKS = 16;
+  localparam int WAIT_LAST   = WAIT_CLOCKS - SYNC_STAGES - 1;
+
+  logic [SYNC_STAGES-1:0] reset_sync;
+  logic                   reset_n;
+  logic                   waiting;
+  logic [3:0]             wait_count;
+  logic [5:0]             phase;
+  logic                   next_waiting;
+  logic [5:0]             next_phase;
+  logic [4:0]             coarse;
+  logic [5:0]             next_ref_cell;
+  logic [CELLS-1:0]       next_out;
+  logic [CELLS-1:0]       next_ref;
+  logic [CELLS-1:0]       next_split;
+  logic [CELLS-1:0]       sample_enable;
+  logic                   sample_hold;
+
+  // Synchronise reset release
+  // rst_n has no timing relation to clk, so its release reaches the counters
+  // and sample enables through two flip-flops. Those two clocks count towards
+  // the start-up wait.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[SYNC_STAGES-2:0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[SYNC_STAGES-1];
+
+  // Advance start-up wait and phase
+  always_comb begin
+    next_waiting = waiting;
+    next_phase   = phase;
+    if (waiting) begin
+      if (wait_count == 4'(WAIT_LAST)) begin
+        next_waiting = 1'b0;
+        next_phase   = '0;
+      end
+    end else if (phase == 6'(SPARE)) begin
+      next_phase = '0;
+    end else begin
+      next_phase = phase + 6'd1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      waiting    <= 1'b1;
+      wait_count <= '0;
+      phase      <= '0;
+    end else begin
+      waiting <= next_waiting;
+      phase   <= next_phase;
+      if (waiting)
+        wait_count <= wait_count + 4'd1;
+    end
+  end
+
+  // Decode roles for the coming phase
+  // Cell 0 calibrates during the wait. The spare takes the role of the cell
+  // on refline, and every unit keeps its own role in the spare's phase.
+  assign next_ref_cell = next_waiting ? '0 : next_phase;
+
+  assign coarse = code[7:3];
+
+  always_comb begin
+    next_out   = '0;
+    next_ref   = '0;
+    next_split = '0;
+
+    for (int unit = 0; unit < SPLIT_UNIT; unit++)
+      next_out[unit] = coarse > 5'(unit);
+    next_split[SPLIT_UNIT] = 1'b1;
+
+    if (next_ref_cell != 6'(SPARE)) begin
+      next_out[SPARE]           = next_out[next_ref_cell];
+      next_split[SPARE]         = next_split[next_ref_cell];
+      next_out[next_ref_cell]   = 1'b0;
+      next_split[next_ref_cell] = 1'b0;
+    end
+    next_ref[next_ref_cell] = 1'b1;
+  end
+
+  // Register roles and splitter bits
+  // These registers take rst_n directly, so the code is followed from the
+  // first clock after release. A release too close to that clock leaves
+  // each bit at its reset value or its new value, and every mix of the two
+  // is still one role per cell.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sel_out   <= '0;
+      sel_ref   <= CELLS'(1);
+      sel_split <= CELLS'(1) << SPLIT_UNIT;
+      bits      <= '0;
+    end else begin
+      sel_out   <= next_out;
+      sel_ref   <= next_ref;
+      sel_split <= next_split;
+      bits      <= code[2:0];
+    end
+  end
+
+  // Prepare sample enables on the falling edge
+  // The enables copy the coming ref cell while clk is low, so none of them
+  // moves while clk is high and the AND below cannot pulse when the phase
+  // counter advances at the rising edge.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      sample_enable <= CELLS'(1);
+      sample_hold   <= 1'b1;
+    end else begin
+      sample_enable <= next_ref;
+      sample_hold   <= waiting;
+    end
+  end
+
+  // Gate sample with the clock
+  // Cell 0 holds refline continuously during reset and the wait.
+  assign sample = (sample_enable & {CELLS{clk}}) | CELLS'(sample_hold);
+
+endmodule
+
+// ngspice co-simulation top
+// The Icarus bridge of d_cosim handles ports of at most 32 bits, so the
+// 33-bit outputs are split into the spare and the 32 units. The bridge
+// takes every vector MSB first, which keeps cell 32 ahead of cell 31.
+module laocalidac_seq_cosim (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [7:0]  code,
+  output logic        sample_spare,
+  output logic [31:0] sample_unit,
+  output logic        sel_out_spare,
+  output logic [31:0] sel_out_unit,
+  output logic        sel_ref_spare,
+  output logic [31:0] sel_ref_unit,
+  output logic        sel_split_spare,
+  output logic [31:0] sel_split_unit,
+  output logic [2:0]  bits
+);
+
+  laocalidac_seq sequencer (
+    .clk(clk),
+    .rst_n(rst_n),
+    .code(code),
+    .sample({sample_spare, sample_unit}),
+    .sel_out({sel_out_spare, sel_out_unit}),
+    .sel_ref({sel_ref_spare, sel_ref_unit}),
+    .sel_split({sel_split_spare, sel_split_unit}),
+    .bits(bits)
+  );
+
+endmodule

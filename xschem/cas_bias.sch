@@ -1,0 +1,81 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MNREF L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 270 0 1 {name=l1 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 80 300 0 0 {name=l2 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 300 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNCASP L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l5 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l6 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPCASP L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l10 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l11 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MNMIR L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l13 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 80 500 0 0 {name=l14 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 120 530 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 500 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MPMIR L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 370 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 400 0 0 {name=l18 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 120 430 0 1 {name=l19 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 120 400 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 550 100 0 0 {name=MPCASN L=4 W=10 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 570 70 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 530 100 0 0 {name=l22 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 570 130 0 1 {name=l23 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 570 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 550 220 0 0 {name=MCASN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 570 190 0 1 {name=l25 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 530 220 0 0 {name=l26 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 570 250 0 1 {name=l27 sig_type=std_logic lab=tap_casn}
+C {devices/lab_pin.sym} 570 220 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 550 340 0 0 {name=MRCASN L=13.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 570 310 0 1 {name=l29 sig_type=std_logic lab=tap_casn}
+C {devices/lab_pin.sym} 530 340 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 570 370 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 570 340 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPSPLIT L=4 W=10 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l34 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l35 sig_type=std_logic lab=vsplit}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=MSPLIT L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 190 0 1 {name=l37 sig_type=std_logic lab=vsplit}
+C {devices/lab_pin.sym} 780 220 0 0 {name=l38 sig_type=std_logic lab=vsplit}
+C {devices/lab_pin.sym} 820 250 0 1 {name=l39 sig_type=std_logic lab=tap_split}
+C {devices/lab_pin.sym} 820 220 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 340 0 0 {name=MRSPLIT1 L=9.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 310 0 1 {name=l41 sig_type=std_logic lab=tap_split}
+C {devices/lab_pin.sym} 780 340 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l43 sig_type=std_logic lab=mid_split}
+C {devices/lab_pin.sym} 820 340 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 460 0 0 {name=MRSPLIT2 L=9.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l45 sig_type=std_logic lab=mid_split}
+C {devices/lab_pin.sym} 780 460 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 490 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 460 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 30 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=bias}
+C {devices/opin.sym} -200 90 0 0 {name=p4 lab=vcasp}
+C {devices/opin.sym} -200 120 0 0 {name=p5 lab=vcasn}
+C {devices/opin.sym} -200 150 0 0 {name=p6 lab=vsplit}
+T {MCASN copies the unit cascode at its own 2 uA, so tap_casn is the memory device's Vds.} 600 180 0 0 0.2 0.2 {}
+T {MRCASN and MRSPLIT are triode resistors with the gate on vdd. Mobility and supply
+move together across the corners, so tap_casn stays near 0.3 V and tap_split near 0.48 V.} 600 400 0 0 0.2 0.2 {}
+T {MSPLIT runs at twice the splitter's current density.
+The eight splitter devices then sit with nsplit close to tap_split.} 850 180 0 0 0.2 0.2 {}
+T {MPCASP puts the mirror devices at Vsd 0.27 to 0.37 V.
+At ss, -40 C vcasp sits near 0.11 V, so MNCASP is kept in weak inversion.} 160 20 0 0 0.2 0.2 {}
+T {MPCASN and MPSPLIT are low-overdrive copies, so MPSPLIT stays
+saturated with vsplit 0.29 V below vdd.} 160 560 0 0 0.2 0.2 {}
