@@ -6,15 +6,16 @@
 .csparam vdd_level={vdd}
 .csparam first_edge={code_first_edge}
 .csparam points={code_points}
+.csparam run_end={code_first_edge + code_points * 1e-6}
 
-* Supply ramp with the reference current and reset following it from time 0
+* Supply ramp with the reference current from time 0, reset held low over the first clock edges
 vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 1
 iref_source iref_ext 0 pwl(0 0 2u 2u)
 rref_source iref_ext 0 100meg
 cref_source iref_ext 0 2p
 vref_meter iref iref_ext 0
-vreset reset_drive 0 pwl(0 0 2u {vdd})
+vreset reset_drive 0 pwl(0 0 4u 0 4.1u {vdd})
 rreset reset_drive rst_n 1k
 creset rst_n 0 20f
 
@@ -33,13 +34,13 @@ xcload iout 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
 .control
 set num_threads=1
-let t_stop = first_edge + points * 1u
-tran 1n $&t_stop 0 10n
+tran 1n $&run_end 0 100n
+let t_stop = run_end * 1
 
-let half_supply = 0.5 * vdd_level
+let upper_level = 0.7 * vdd_level
 
 * Phase 0 of the first full cycle starts one period before cell 1 first samples
-meas tran t_sample1 when v(xdac.sample1)=$&half_supply rise=1
+meas tran t_sample1 when v(xdac.sample1)=$&upper_level rise=1
 let t_phase0 = t_sample1 - 1u
 meas tran iref_avg avg i(vref_meter) from=$&first_edge to=$&t_stop
 echo "iref_a $&iref_avg" > dac_points.txt
@@ -80,7 +81,7 @@ print power_uw
 * Keep the output current around the 127 to 128 step for the settling measure
 let settle_edge = first_edge + 39 * 1u
 echo "settle_edge_s $&settle_edge" >> dac_points.txt
-let first_index = floor(mean(time lt settle_edge) * length(time))
+let first_index = floor(mean(time lt settle_edge) * length(time)) - 1
 let last_index = floor(mean(time lt settle_edge + 1u) * length(time))
 let settle_time = time[first_index, last_index]
 let settle_current = i(vload_meter)[first_index, last_index]

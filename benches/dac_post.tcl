@@ -81,6 +81,7 @@ foreach line [read_lines $points_path points] {
         }
         numbers $points_path $number [lreplace $rest 1 1] 2
         dict set values startup [lindex $rest 2]
+        dict set values startup_s [lindex $rest 0]
     } elseif {$key eq "point"} {
         if {[llength $rest] != 3} {
             die "$points_path line $number: expected 3 fields after point, got [llength $rest]"
@@ -101,6 +102,12 @@ foreach key [concat $scalars startup] {
     }
 }
 dict with values {}
+
+# Check that the start-up reading follows one whole calibration cycle
+set cycles [expr {($startup_s - $t_phase0_s) / ($period_s * $cells)}]
+if {$cycles < 0.999 || abs($cycles - round($cycles)) > 0.01} {
+    die "$points_path: the startup reading is [format %.3f $cycles] cycles after phase 0, not at the start of a later cycle"
+}
 
 # Check the code list
 set wanted {0 1 2 3 4 5 6 7 8}

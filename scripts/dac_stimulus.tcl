@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Code stimulus writer for the whole-DAC bench
 
-# First valid moment: 16 us start-up wait and one 33-phase cycle after the first clock edges
-set first_edge 51e-6
+# First valid moment: reset released at 4 us, a 16-clock wait from the edge at 5 us, then one 33-phase cycle
+set first_edge 53e-6
 set period 1e-6
 set edge 1e-9
 set out [expr {$argc > 0 ? [lindex $argv 0] : "benches/dac_stimulus.spice"}]

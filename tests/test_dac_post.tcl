@@ -150,6 +150,7 @@ expect_failure "not a number" "not a number" [case dac_post_not_number.txt] $set
 expect_failure "unknown key" "unknown line" [case dac_post_unknown_key.txt] $settle
 expect_failure "code out of range" "not a code" [case dac_post_bad_code.txt] $settle
 expect_failure "startup not at 255" "not 255" [case dac_post_startup_code.txt] $settle
+expect_failure "startup before a whole cycle" "cycles after phase 0" [case dac_post_startup_early.txt] $settle
 expect_failure "currents of the wrong sign" "LSB is not positive" [case dac_post_swapped_sign.txt] $settle
 expect_failure "never settles" "does not settle" $known_points [case dac_post_no_settle.txt]
 expect_failure "garbled settle file" "expected 2 fields" $known_points [case dac_post_settle_garbled.txt]

@@ -104,6 +104,7 @@ write_file dac_post_not_number.txt [lreplace $known 0 0 "iref_a 1.98e-6x"]
 write_file dac_post_unknown_key.txt [linsert $known 3 "vdd_v 1.8"]
 write_file dac_post_bad_code.txt [lreplace $known 20 20 "point 6.9e-05 300 4.0e-06"]
 write_file dac_post_startup_code.txt [lreplace $known 4 4 "startup 5.2e-05 254 6.39e-05"]
+write_file dac_post_startup_early.txt [lreplace $known 4 4 "startup 5.1e-05 255 6.39e-05"]
 write_file dac_post_swapped_sign.txt [lmap line $known {
     if {[regexp {^point (\S+) (\d+) (\S+)$} $line -> time code amps]} {
         format "point %s %s %.9e" $time $code [expr {-$amps}]
