@@ -7,7 +7,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
 
-.PHONY: all netlists rtl generated test test-scripts dac signoff clean
+.PHONY: all netlists rtl generated test test-scripts dac plots signoff clean
 all: netlists rtl generated
 
 netlists: $(NETLISTS)
@@ -41,6 +41,10 @@ generated:
 # Whole DAC at the typical corner, with its figures
 dac: all
 	signoff sim $(CONFIG) dac --corner tt
+
+# Redraw the datasheet plots from the last 'make dac'
+plots:
+	tclsh scripts/plots.tcl build/signoff/laocalidac.sim.dac/spec/dac/tt doc
 
 test-scripts: all
 	tclsh tests/test_dac_post.tcl

@@ -23,8 +23,8 @@ finding, or says that nothing covers it yet.
      - serious
      - Roles are one-hot from the sequencer, dump is the NOR of the three
        roles inside steer_cell, and unit 31 has out and dump tied off.
-     - Icarus test of the sequencer (one role or none per cell, every
-       phase, codes 0, 127, 128, 255); cell bench figure
+     - tests/test_seq.tcl (one role or none per cell at every phase,
+       codes 0, 127, 128, 255); cell bench figure
        ``dump_sampling_na`` (row ``dump_off_sampling``, under 1 nA); dac
        bench codes 0 to 8 (row ``dnl_fine``).
    * - R2
@@ -52,7 +52,9 @@ finding, or says that nothing covers it yet.
      - The sequencer waits 16 clocks after reset; cas_bias is fed by a
        separate uncascoded device on the mirror gate.
      - Row ``startup`` (code 255 at the first valid moment after a supply
-       ramp with empty hold capacitors); Icarus test of the 16-clock wait.
+       ramp with empty hold capacitors); tests/test_seq.tcl checks the
+       16-clock wait; row ``sequencer_reset`` (no unknown output after
+       reset).
    * - R5
      - The two codes of a coarse transition fall in different phases, so
        the spare swap adds a second unit difference.
@@ -86,7 +88,10 @@ finding, or says that nothing covers it yet.
      - serious
      - Per-cell sample enables are registered on the falling edge and
        ANDed with clk, so no enable changes while clk is high.
-     - Icarus test of the sequencer.
+     - tests/test_seq.tcl runs the testbench on the RTL and on the Yosys
+       netlist with unit gate delays, counting one sample pulse per cell per
+       cycle. A decode of the hazardous form is run beside it and must be
+       caught. The whole-DAC bench runs the RTL without gate delays.
    * - C2
      - The dac bench used only codes whose low bits are 000 or 111, so
        swapped or misweighted splitter bits passed.

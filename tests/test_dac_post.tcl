@@ -6,18 +6,7 @@ set script [file join $root benches dac_post.tcl]
 set cases [file join $root tests cases]
 set tclsh [info nameofexecutable]
 
-set passed 0
-set failed 0
-
-proc pass {what} {
-    incr ::passed
-    puts "pass: $what"
-}
-
-proc fail {what} {
-    incr ::failed
-    puts "FAIL: $what"
-}
+source [file join [file dirname [info script]] tally.tcl]
 
 proc case {name} {
     return [file join $::cases $name]

@@ -12,21 +12,10 @@ set naive [file join $root tests cases seq_naive_sample.sv]
 set cosim_deck [file join $root tests cases seq_cosim.cir]
 set cosim_subckt [file join $root spice laocalidac_seq.spice]
 
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] tally.tcl]
 set sample_groups {"sample only while clk high" "sample pulses once per cycle in its phase"}
 set group_count 10
 set run_labels {"code 0" "code 127" "code 128" "code 255" "code sweep"}
-
-proc pass {what} {
-    incr ::passed
-    puts "pass: $what"
-}
-
-proc fail {what} {
-    incr ::failed
-    puts "FAIL: $what"
-}
 
 # Run a command, keep its output in a log
 proc run_logged {log args} {
