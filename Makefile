@@ -31,8 +31,8 @@ $(BUILD)/rtl/laocalidac_seq.vvp: rtl/laocalidac_seq.sv
 # Check that generated netlists match their scripts
 generated:
 	@mkdir -p $(BUILD)/generated
-	tclsh scripts/unit_array.tcl $(BUILD)/generated/unit_array.spice
-	tclsh scripts/dac_stimulus.tcl $(BUILD)/generated/dac_stimulus.spice
+	tclsh spice/unit_array.tcl $(BUILD)/generated/unit_array.spice
+	tclsh benches/dac_stimulus.tcl $(BUILD)/generated/dac_stimulus.spice
 	tclsh spice/make_laocalidac_seq.tcl $(BUILD)/generated/laocalidac_seq.spice
 	cmp spice/unit_array.spice $(BUILD)/generated/unit_array.spice
 	cmp benches/dac_stimulus.spice $(BUILD)/generated/dac_stimulus.spice

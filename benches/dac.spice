@@ -2,7 +2,7 @@
 
 .include ../spice/laocalidac.spice
 .include dac_stimulus.spice
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 .csparam vdd_level={vdd}
 .csparam first_edge={code_first_edge}
 .csparam points={code_points}

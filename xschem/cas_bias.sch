@@ -79,3 +79,4 @@ T {MPCASP puts the mirror devices at Vsd 0.27 to 0.37 V.
 At ss, -40 C vcasp sits near 0.11 V, so MNCASP is kept in weak inversion.} 160 20 0 0 0.2 0.2 {}
 T {MPCASN and MPSPLIT are low-overdrive copies, so MPSPLIT stays
 saturated with vsplit 0.29 V below vdd.} 160 560 0 0 0.2 0.2 {}
+T {MNREF and MNMIR, 2/4: mirror of the 0.25 uA bias current, kept small since only vcasp and the replicas hang on it.} 160 760 0 0 0.2 0.2 {}

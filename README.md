@@ -38,7 +38,7 @@ each cell.
 | dm_cell | xschem/dm_cell.sch | Memory nfet_01v8 1/2, cascode 1/0.5, 0.51 pF MIM hold capacitor, complementary low-Vt S1 with half-size dummies, local drivers |
 | steer_cell | xschem/steer_cell.sch | Switches to refline, iout, dump and nsplit; dump is the NOR of the other roles; every role change is make-before-break |
 | splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
-| unit_array | spice/unit_array.spice | 33 dm_cell and two edge dummies, typed out by scripts/unit_array.tcl |
+| unit_array | spice/unit_array.spice | 33 dm_cell and two edge dummies, typed out by spice/unit_array.tcl |
 | laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads |
 | laocalidac_seq | rtl/laocalidac_seq.sv | Input register, thermometer decode, start-up wait, 33-phase counter, spare substitution, glitch-free sample timing |
 
@@ -108,7 +108,18 @@ in Icarus, and the d_cosim subcircuit in ngspice), then `signoff run`.
 
 Every bench feeds its signals through a source resistance with 1 ns edges and
 runs with reltol 1e-4 and Gear integration. The code stimulus of the dac bench
-is typed out by scripts/dac_stimulus.tcl.
+is typed out by benches/dac_stimulus.tcl.
+
+## Run time and records
+
+These were run once on this machine (8 cores) and are not repeated by CI:
+
+| What | Result |
+|---|---|
+| One whole-DAC run at typical (`make dac`) | 11 CPU minutes, against a budget of 8; most of it is device evaluation of the 33 steer cells |
+| The whole CI run (`bash .ci/run`) | CI_TIME |
+| The dac bench at reltol 1e-5 against 1e-4, typical corner | dnl_coarse_lsb 0.01283 against 0.01322 LSB, a change of 0.0004 LSB; fullscale_error_pct 0.0167 against 0.0179 |
+| The droop bench at gmin 1e-15 and 1e-12, fast corner | droop_pct 0.207% and 0.102%; they differ by more than 0.05%, so the droop row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 
 ## Known limits
 
