@@ -33,7 +33,11 @@ finding, or says that nothing covers it yet.
      - serious
      - Per-seed budget of 0.2% common offset and 0.25% random sigma.
      - Row ``cal_error`` at three corners with 20 seeds; the cell bench
-       prints ``mirror_error_pct`` and ``hold_error_pct`` apart.
+       prints ``mirror_error_pct`` and ``hold_error_pct`` apart. The mirror's
+       copy sigma is near 0.3%, twice its budget, because the iref pin's
+       headroom at slow caps the pair's overdrive. The row is met with
+       little margin at slow, and the miss of the budget is on the pending
+       list.
    * - R3
      - In a one-cell bench refline rises to vdd once the cell leaves it,
        so the PMOS half of S1 leaks; ngspice's default gmin adds false
@@ -43,7 +47,9 @@ finding, or says that nothing covers it yet.
        samples during reset, and droop is run at gmin 1e-12 and 1e-15.
      - Row ``refline_held`` (refline within 0.1 V of its calibrated level);
        the droop bench prints ``droop_pct`` at gmin 1e-15 and
-       ``droop_gmin12_pct`` at 1e-12 in every run.
+       ``droop_gmin12_pct`` at 1e-12 in every run. They read 0.21% and 0.10%
+       at the fast corner, so they do not agree within 0.05%, and the row
+       is taken at 1e-15. This stays on the pending list.
    * - R4
      - The large mirror gate needs several microseconds after power-up,
        so the first cells calibrated to a missing reference; the bias loop

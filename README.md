@@ -69,11 +69,41 @@ as the spare swap, and settles within 50 ns at the typical corner.
 ## Results
 
 Every figure below is from the schematic (leaf cells netlisted from xschem,
-levels above in SPICE, estimated wire loads), simulated with ngspice by
-`signoff run signoff/laocalidac.toml`. No layout exists yet, so no figure is
-from an extracted netlist.
+levels above in SPICE, estimated wire loads), simulated with ngspice. No
+layout exists yet, so no figure is from an extracted netlist.
 
-RESULTS_TABLE
+All figures are worst cases over the corners and seeds that each row names.
+They come from the clean-clone CI run of 2026-12-23 (`bash .ci/run`, which runs
+`signoff run signoff/laocalidac.toml`). The corners are tt (1.8 V, 27 C), slow
+(ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap
+low).
+
+| Row | Limit | Result | Where | Runs |
+|---|---|---|---|---|
+| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.013 LSB | tt | dac, schematic |
+| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.033 LSB | fast, seed 2 | dac, schematic |
+| dnl_fine: steps from code 0 to 8 | at most 0.5 LSB | 0.014 LSB | fast | dac, schematic |
+| fullscale: code 255 against 31.875 I_REF | within 2% | -0.084% | slow | dac, schematic |
+| startup: code 255 at the first valid moment | within 2% | -0.078% | slow | dac, schematic |
+| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 61 ns | fast | dac, schematic (the row names the extracted array, which is not drawn yet) |
+| power: code 255, load included | at most 300 uW | 131 uW | tt | dac, schematic; the logic is not included |
+| cal_error: calibrated unit, 20 seeds | within 1% | -0.994% | slow, seed 15 | cell, schematic |
+| uncal_spread: static M1 copy, sigma of 20 seeds | printed | 4.8% | tt | cell, schematic |
+| droop: over one 33-phase cycle | at most 0.5% | 0.21% (falling) | fast | droop, schematic, gmin 1e-15 |
+| loop_stability: sampling loop phase margin | at least 45 deg | 83 deg | slow | loop, schematic |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | | Icarus |
+| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, schematic |
+| refline_held: refline shift during hold | within 100 mV | -1.3 mV | fast | cell, schematic |
+
+The model rows, the sequencer's bench around the model and the flow rows
+are not built yet and stand in signoff/pending.
+
+![Step DNL at the typical corner](doc/dnl_tt.png)
+
+![Output current at the 127 to 128 step](doc/settle_tt.png)
+
+Both plots are drawn by scripts/plots.tcl (`make plots`) from the typical run
+of `make dac` (schematic).
 
 ## Use
 
@@ -117,7 +147,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | What | Result |
 |---|---|
 | One whole-DAC run at typical (`make dac`) | 11 CPU minutes, against a budget of 8; most of it is device evaluation of the 33 steer cells |
-| The whole CI run (`bash .ci/run`) | CI_TIME |
+| The whole CI run (`bash .ci/run`) on a clean clone | 19.5 minutes wall, 112 CPU minutes |
 | The dac bench at reltol 1e-5 against 1e-4, typical corner | dnl_coarse_lsb 0.01283 against 0.01322 LSB, a change of 0.0004 LSB; fullscale_error_pct 0.0167 against 0.0179 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner | droop_pct 0.207% and 0.102%; they differ by more than 0.05%, so the droop row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 
