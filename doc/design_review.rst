@@ -81,7 +81,8 @@ finding, or says that nothing covers it yet.
      - S1's NMOS half stays narrow and shares its hold-side diffusion with
        its dummy.
      - Row ``droop`` at the fast corner; every device carries junction
-       areas.
+       areas. The planted fault tests/faults/wide_s1.patch draws S1's NMOS
+       4 um wide, and the droop row must fail (0.66% in a trial run).
    * - R8
      - CI time was undercounted.
      - minor

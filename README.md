@@ -136,6 +136,10 @@ in Icarus, and the d_cosim subcircuit in ngspice), then `signoff run`.
 | loop | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Tian's method), every element in place |
 | dac | benches/dac.spice | The whole DAC with the sequencer in d_cosim. Supply ramp with I_REF from time 0 and every hold capacitor empty, code 255 from the start, read at the first valid moment, then codes 0 to 8, both sides of every coarse step and 255, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
 
+One planted fault is run by sign-off: tests/faults/wide_s1.patch, a deliberate
+test bug that draws the NMOS half of S1 4 um wide, must make the droop row
+fail.
+
 Every bench feeds its signals through a source resistance with 1 ns edges and
 runs with reltol 1e-4 and Gear integration. The code stimulus of the dac bench
 is typed out by benches/dac_stimulus.tcl.
