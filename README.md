@@ -63,6 +63,12 @@ p <= 31 the spare takes the role of unit p. The output is valid 49 clock
 periods after reset is released (16 for the wait and 33 for one full cycle),
 with I_REF present.
 
+In simulation the sequencer runs as RTL in Icarus through ngspice's d_cosim.
+Its outputs reach the analog cells through XSPICE bridges with 1 ns edges,
+which stand in for the standard-cell output stages, so the power figure
+leaves out the logic and the logic's own gate delays are not simulated there.
+The gate-level check of the sample timing is in tests/test_seq.tcl.
+
 A code change takes effect at the next rising edge of clk, on the same edge
 as the spare swap, and settles within 50 ns at the typical corner.
 
