@@ -47,7 +47,7 @@ each cell.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground; one supply for analog and logic |
-| iref | in | Reference current, 2 uA drawn out of the pin. The pin sits at 0.34 V (slow), 0.67 V (typical) and 0.91 V (fast), so the external sink needs compliance down to 0.3 V |
+| iref | in | Reference current, 2 uA drawn out of the pin. The pin sits at 0.38 V (slow), 0.67 V (typical) and 0.98 V (fast) in a DC run of ref_mirror with cas_bias, so the external sink needs compliance down to about 0.35 V |
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
 | rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge after power-up |
