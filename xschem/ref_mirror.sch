@@ -35,7 +35,7 @@ C {devices/opin.sym} -200 60 0 0 {name=p3 lab=refline}
 C {devices/opin.sym} -200 90 0 0 {name=p4 lab=bias}
 C {devices/ipin.sym} -200 120 0 0 {name=p5 lab=vcasp}
 T {MIN and MOUT: 2000 um2 each, since their copy error enters every unit.
-Vsg is 1.29 V at ss, -40 C, so iref stays above 0.33 V. The kit bins stop at L = 20.} 60 -120 0 0 0.2 0.2 {}
+Vsg is 1.24 V at ss, -40 C, so iref stays near 0.38 V. The kit bins stop at L = 20.} 60 -120 0 0 0.2 0.2 {}
 T {Wide cascodes run in weak inversion, so refline
 reaches 1.25 V at 1.62 V with both devices saturated.} 60 200 0 0 0.2 0.2 {}
 T {Uncascoded eighth-current copy for cas_bias.
