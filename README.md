@@ -157,7 +157,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | What | Result |
 |---|---|
 | One whole-DAC run at typical (`make dac`) | 11 CPU minutes, against a budget of 8; most of it is device evaluation of the 33 steer cells |
-| The whole CI run (`bash .ci/run`) on a clean clone | 19.5 minutes wall, 112 CPU minutes |
+| The whole CI run (`bash .ci/run`) on a clean clone, with the planted fault | 20.3 minutes wall, 104 CPU minutes |
 | The dac bench at reltol 1e-5 against 1e-4, typical corner | dnl_coarse_lsb 0.01283 against 0.01322 LSB, a change of 0.0004 LSB; fullscale_error_pct 0.0167 against 0.0179 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner | droop_pct 0.207% and 0.102%; they differ by more than 0.05%, so the droop row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 
