@@ -45,6 +45,9 @@ meas tran dump_mean avg dump_abs from=20.05u to=20.5u
 meas tran refline_cal avg v(refline) from=20.4u to=20.49u
 meas tran refline_hold avg v(refline) from=21.6u to=21.95u
 
+* Level of the iref pin, which sets the compliance the external sink needs
+meas tran iref_pin_v avg v(iref) from=21.6u to=21.95u
+
 let cal_error_pct = 100 * (unit_avg / iref_avg - 1)
 let first_cal_error_pct = 100 * (unit_first / iref_first - 1)
 let mirror_error_pct = 100 * (mirror_avg / iref_avg - 1)

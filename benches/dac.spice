@@ -28,6 +28,7 @@ cclock clk 0 20f
 xdac vdd 0 iref iout clk rst_n code7 code6 code5 code4 code3 code2 code1 code0 laocalidac
 
 * Load: res_high_po 10 kOhm to vdd with 2 pF
+* l=9.08 gives 10.0 kOhm and 31.5 um square gives 2.0 pF at tt, both checked in a DC and an AC run.
 vload_meter vdd load_top 0
 xrload load_top iout 0 sky130_fd_pr__res_high_po_0p35 l=9.08
 xcload iout 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1

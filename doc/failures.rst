@@ -51,3 +51,22 @@ calibrated error. The iref pin must stay above about 0.3 V at slow, which caps
 the pair's overdrive near 0.15 V, and the kit's pfet_01v8 bins stop at
 L = 20 um. The pair was doubled to 2000 um2. Wider cascodes were tried and
 changed nothing. See the pending list for the figure that remains.
+
+The larger pair doubles the mirror's gate capacitance, so the reference
+settles more slowly after power-up. In the cell bench at slow, a cell
+calibrated 16 us after the start of the supply ramp came out 5.3% high
+(first_cal_error_pct), while the second calibration at 20 us was within
+0.08%. The whole-DAC bench releases reset at 4 us, so cell 0 first calibrates
+at 20 us. The README asks you to hold rst_n low for at least 4 us after the
+supply ramp, and a longer start-up wait is on the pending list.
+
+Whole-DAC measurement read the wrong edges
+------------------------------------------
+
+The first whole-DAC readings took the start of phase 1 from the first time
+sample1 crossed vdd/2. While the sequencer's outputs were unknown, the bridges
+drove them to exactly vdd/2, so the crossing came at the first clock edge. The
+deck now uses 0.7 vdd. The settling window also started 2 ps after the 127 to
+128 edge, because the time index was rounded down, and the measurement
+refused it. The window now starts one sample earlier.
+

@@ -47,10 +47,10 @@ each cell.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground; one supply for analog and logic |
-| iref | in | Reference current, 2 uA drawn out of the pin. The pin sits at 0.38 V (slow), 0.67 V (typical) and 0.98 V (fast) in a DC run of ref_mirror with cas_bias, so the external sink needs compliance down to about 0.35 V |
+| iref | in | Reference current, 2 uA drawn out of the pin. The pin sits at 0.38 V (slow), 0.67 V (typical) and 0.98 V (fast) (iref_pin_v of the cell bench, nominal, schematic), so the external sink needs compliance down to about 0.35 V |
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
-| rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge after power-up |
+| rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge and for at least 4 us after the supply ramp, because the reference needs about 20 us from power-up at slow before cell 0 calibrates |
 | code[7:0] | in | Registered on the rising edge of clk |
 
 ## Operation
