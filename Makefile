@@ -6,8 +6,9 @@ BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
+CONFIGS  := signoff/unit_array.toml signoff/laocalidac.toml
 
-.PHONY: all netlists rtl generated test test-scripts dac plots signoff clean
+.PHONY: all netlists rtl generated test test-scripts dac plots crossings signoff clean
 all: netlists rtl generated
 
 netlists: $(NETLISTS)
@@ -42,6 +43,10 @@ generated:
 dac: all
 	signoff sim $(CONFIG) dac --corner tt
 
+# Run the cell, droop and loop benches at the corner crossings, once, outside CI
+crossings: all
+	tclsh scripts/crossings.tcl
+
 # Redraw the datasheet plots from the last 'make dac'
 plots:
 	tclsh scripts/plots.tcl build/signoff/laocalidac.sim.dac/spec/dac/tt doc
@@ -50,8 +55,13 @@ test-scripts: all
 	tclsh tests/test_dac_post.tcl
 	tclsh tests/test_seq.tcl
 
+# Sign off every configuration in signoff/, each run whole even when another fails
 signoff: all
-	signoff run $(CONFIG)
+	@listed="$(sort $(CONFIGS))"; found="$(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))"; \
+	  [ "$$listed" = "$$found" ] || { echo "error: CONFIGS ($$listed) differs from signoff/ ($$found)"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 test: test-scripts signoff
 
