@@ -8,8 +8,8 @@ rref_source iref_ext 0 100meg
 cref_source iref_ext 0 2p
 vref_meter iref iref_ext 0
 
-* Reference mirror and bias
-xmirror vdd iref refline_mirror bias vcasp ref_mirror
+* Reference mirror and bias, the follower's gate joined to the pin as at the top level
+xmirror vdd 0 iref iref refline_mirror bias vcasp ref_mirror
 vmirror_meter refline_mirror refline 0
 xbias vdd 0 bias vcasp vcasn vsplit cas_bias
 

@@ -6,7 +6,7 @@
 .subckt laocalidac vdd vss iref iout clk rst_n code7 code6 code5 code4 code3 code2 code1 code0
 
 * Reference and bias
-xmirror vdd iref refline bias vcasp ref_mirror
+xmirror vdd vss iref iref refline bias vcasp ref_mirror
 xbias vdd vss bias vcasp vcasn vsplit cas_bias
 
 * Dynamic-mirror cells

@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l5 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l6 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPCASP L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MPCASP L=20 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l10 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l11 sig_type=std_logic lab=vcasp}
@@ -75,8 +75,9 @@ T {MRCASN and MRSPLIT are triode resistors with the gate on vdd. Mobility and su
 move together across the corners, so tap_casn stays near 0.3 V and tap_split near 0.48 V.} 600 400 0 0 0.2 0.2 {}
 T {MSPLIT runs at twice the splitter's current density.
 The eight splitter devices then sit with nsplit close to tap_split.} 850 180 0 0 0.2 0.2 {}
-T {MPCASP puts the mirror devices at Vsd 0.27 to 0.37 V.
-At ss, -40 C vcasp sits near 0.11 V, so MNCASP is kept in weak inversion.} 160 20 0 0 0.2 0.2 {}
+T {MPCASP replicates the low-Vt cascodes in strong inversion, 0.7/20 at the bias current.
+Its overdrive follows the pair's with mobility, so the pair's Vsd runs 0.42 V (slow) to 0.61 V (fast),
+at least 0.15 V above the Vdsat of the stack's last device.} 160 20 0 0 0.2 0.2 {}
 T {MPCASN and MPSPLIT are low-overdrive copies, so MPSPLIT stays
 saturated with vsplit 0.29 V below vdd.} 160 560 0 0 0.2 0.2 {}
 T {MNREF and MNMIR, 2/4: mirror of the 0.25 uA bias current, kept small since only vcasp and the replicas hang on it.} 160 760 0 0 0.2 0.2 {}

@@ -4,39 +4,103 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MIN L=20 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Reference mirror} -200 -260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -180 -200 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -180 -180 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -180 -160 0 0 {name=p3 lab=iref}
+C {devices/ipin.sym} -180 -140 0 0 {name=p4 lab=iref_sense}
+C {devices/opin.sym} -180 -120 0 0 {name=p5 lab=refline}
+C {devices/opin.sym} -180 -100 0 0 {name=p6 lab=bias}
+C {devices/ipin.sym} -180 -80 0 0 {name=p7 lab=vcasp}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MIN1 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=src_in}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l2 sig_type=std_logic lab=in1}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=MCIN L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 90 0 1 {name=l5 sig_type=std_logic lab=src_in}
-C {devices/lab_pin.sym} 80 120 0 0 {name=l6 sig_type=std_logic lab=vcasp}
-C {devices/lab_pin.sym} 120 150 0 1 {name=l7 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 120 120 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MOUT L=20 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=src_out}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 120 0 0 {name=MCOUT L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 90 0 1 {name=l13 sig_type=std_logic lab=src_out}
-C {devices/lab_pin.sym} 380 120 0 0 {name=l14 sig_type=std_logic lab=vcasp}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l15 sig_type=std_logic lab=refline}
-C {devices/lab_pin.sym} 420 120 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MBIAS L=20 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l18 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l19 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -200 30 0 0 {name=p2 lab=iref}
-C {devices/opin.sym} -200 60 0 0 {name=p3 lab=refline}
-C {devices/opin.sym} -200 90 0 0 {name=p4 lab=bias}
-C {devices/ipin.sym} -200 120 0 0 {name=p5 lab=vcasp}
-T {MIN and MOUT: 2000 um2 each, since their copy error enters every unit.
-Vsg is 1.24 V at ss, -40 C, so iref stays near 0.38 V. The kit bins stop at L = 20.} 60 -120 0 0 0.2 0.2 {}
-T {Wide cascodes run in weak inversion, so refline
-reaches 1.25 V at 1.62 V with both devices saturated.} 60 200 0 0 0.2 0.2 {}
-T {Uncascoded eighth-current copy for cas_bias.
-Its gate on iref starts the bias loop.} 660 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MIN2 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l5 sig_type=std_logic lab=in1}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l6 sig_type=std_logic lab=in2}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l7 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 120 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MIN3 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 370 0 1 {name=l9 sig_type=std_logic lab=in2}
+C {devices/lab_pin.sym} 120 430 0 1 {name=l10 sig_type=std_logic lab=in3}
+C {devices/lab_pin.sym} 80 400 0 0 {name=l11 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 120 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MIN4 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l13 sig_type=std_logic lab=in3}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l14 sig_type=std_logic lab=src_in}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l15 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 800 0 0 {name=MCIN L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 770 0 1 {name=l17 sig_type=std_logic lab=src_in}
+C {devices/lab_pin.sym} 120 830 0 1 {name=l18 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 80 800 0 0 {name=l19 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 120 800 0 1 {name=l20 sig_type=std_logic lab=src_in}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MOUT1 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l22 sig_type=std_logic lab=out1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MOUT2 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l25 sig_type=std_logic lab=out1}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l26 sig_type=std_logic lab=out2}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l27 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MOUT3 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l29 sig_type=std_logic lab=out2}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l30 sig_type=std_logic lab=out3}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l31 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MOUT4 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l33 sig_type=std_logic lab=out3}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l34 sig_type=std_logic lab=src_out}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l35 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MCOUT L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l37 sig_type=std_logic lab=src_out}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l38 sig_type=std_logic lab=refline}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l39 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l40 sig_type=std_logic lab=src_out}
+T {MIN and MOUT: four 40/20 in series, 3200 um2 a side, because the models stop pfet_01v8 at L = 20.2 um.} 60 -120 0 0 0.2 0.2 {}
+T {W/L = 0.5 puts them 0.30 V over threshold at slow (gm/I 6.3/V), so the copy sigma is near 0.1%.} 60 -100 0 0 0.2 0.2 {}
+T {Low-Vt cascodes 40/2, each in its own well: weak inversion lets refline reach 1.0 V at slow,} 560 780 0 0 0.2 0.2 {}
+T {and 80 um2 keeps the offset that moves the pair's Vsd near 1.2 mV.} 560 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MFOL L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l42 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l43 sig_type=std_logic lab=iref_sense}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {Follower 80/0.5 low-Vt: the pair's gate sits about 0.55 V below the pin.} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RTAIL L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 170 0 1 {name=l45 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {Tail 20 kOhm, never from the mirror, so the all-off state cannot hold:} 760 180 0 0 0.2 0.2 {}
+T {with the follower off the gate falls and the pair turns on. 7.5 uA at slow, 39 uA at fast.} 760 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=CPIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 370 0 1 {name=l48 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1100 430 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 400 0 0 {name=CPIN2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l50 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 400 0 0 {name=CPIN3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 370 0 1 {name=l52 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1340 430 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 400 0 0 {name=CPIN4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 370 0 1 {name=l54 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1460 430 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 400 0 0 {name=CPIN5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 370 0 1 {name=l56 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1580 430 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 400 0 0 {name=CPIN6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 370 0 1 {name=l58 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1700 430 0 1 {name=l59 sig_type=std_logic lab=vss}
+T {Six 30 x 30 um MIM, 11 pF on iref, the loop's dominant pole. The 80 um channel of the pair} 1060 460 0 0 0.2 0.2 {}
+T {lags by tens of degrees above 100 kHz, so the crossover is kept near 100 kHz.} 1060 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 500 0 0 {name=MBIAS L=20 W=0.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 470 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 530 0 1 {name=l61 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 680 500 0 0 {name=l62 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 720 500 0 1 {name=l63 sig_type=std_logic lab=vdd}
+T {Bias copy 0.71/20 on the shifted gate, about I_REF/9 for cas_bias.} 760 540 0 0 0.2 0.2 {}
