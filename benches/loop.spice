@@ -19,20 +19,19 @@ iprobe 0 refline dc 0 ac 0
 
 .control
 set num_threads=1
+save v(refline) v(refline_a) i(vprobe)
 
-* Inject voltage, then current, and solve for the return ratio
+* Inject voltage, then current, and combine the two return ratios (Middlebrook)
 ac dec 40 1k 10g
-let v_first = v(refline)
-let i_first = -i(vprobe)
+let voltage_ratio = -v(refline_a) / v(refline)
+set voltage_plot = $curplot
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 40 1k 10g
-let v_second = v(refline)
-let i_second = -i(vprobe)
-let admittance_a = ac1.v_first / v_second
-let admittance_b = ac1.i_first / ac1.v_first
-let transfer = (ac1.v_first + i_second) / v_second
-let loop_gain = -transfer / (admittance_a + admittance_b)
+let probe_current = i(vprobe)
+let current_ratio = probe_current / (1 - probe_current)
+let voltage_ratio = {$voltage_plot}.voltage_ratio
+let loop_gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 let loop_db = db(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
 
