@@ -2,7 +2,13 @@
 
 `timescale 1ns / 1ps
 
-module laocalidac_seq (
+module laocalidac_seq #(
+  // Clocks from reset release to phase 0, synchroniser included. The
+  // reference mirror needs 16.4 us from the start of the supply ramp at
+  // slow with a 2 pF source and 23.1 us with 10 pF, and 24 clocks after a
+  // release at 2.2 us end cell 0's calibration at 26.5 us.
+  parameter int WAIT_CLOCKS = 24
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [7:0]  code,
@@ -17,13 +23,13 @@ module laocalidac_seq (
   localparam int SPARE       = 32;
   localparam int SPLIT_UNIT  = 31;
   localparam int SYNC_STAGES = 2;
-  localparam int WAIT_CLOCKS = 16;
   localparam int WAIT_LAST   = WAIT_CLOCKS - SYNC_STAGES - 1;
+  localparam int WAIT_BITS   = (WAIT_LAST > 0) ? $clog2(WAIT_LAST + 1) : 1;
 
   logic [SYNC_STAGES-1:0] reset_sync;
   logic                   reset_n;
   logic                   waiting;
-  logic [3:0]             wait_count;
+  logic [WAIT_BITS-1:0]   wait_count;
   logic [5:0]             phase;
   logic                   next_waiting;
   logic [5:0]             next_phase;
@@ -53,7 +59,7 @@ module laocalidac_seq (
     next_waiting = waiting;
     next_phase   = phase;
     if (waiting) begin
-      if (wait_count == 4'(WAIT_LAST)) begin
+      if (wait_count == WAIT_BITS'(WAIT_LAST)) begin
         next_waiting = 1'b0;
         next_phase   = '0;
       end
@@ -73,7 +79,7 @@ module laocalidac_seq (
       waiting <= next_waiting;
       phase   <= next_phase;
       if (waiting)
-        wait_count <= wait_count + 4'd1;
+        wait_count <= wait_count + 1'b1;
     end
   end
 

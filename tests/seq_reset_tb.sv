@@ -44,7 +44,7 @@ module seq_reset_tb;
     #200 rst_n = 1'b1;
 
     // Check every half period through the wait and two cycles
-    repeat (2 * (16 + 2 * 33)) begin
+    repeat (2 * (dut.WAIT_CLOCKS + 2 * 33)) begin
       @(clk);
       #100 check("after release");
     end

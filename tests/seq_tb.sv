@@ -6,12 +6,14 @@
 `define DUT laocalidac_seq
 `endif
 
-module seq_tb;
+// The wait comes from the RTL: tests/test_seq.tcl passes it with -P.
+module seq_tb #(
+  parameter int WAIT_CLOCKS = 0
+);
 
   localparam int CELLS       = 33;
   localparam int SPARE       = 32;
   localparam int SPLIT_UNIT  = 31;
-  localparam int WAIT_CLOCKS = 16;
   localparam int CYCLES      = 3;
   localparam int GROUPS      = 10;
   localparam realtime HALF   = 500;
@@ -233,6 +235,11 @@ module seq_tb;
 
   initial begin
     $timeformat(-9, 1, " ns", 12);
+    if (WAIT_CLOCKS <= 2) begin
+      $display("ERROR: WAIT_CLOCKS is %0d, not set from the RTL", WAIT_CLOCKS);
+      $finish;
+    end
+    $display("start-up wait %0d clocks", WAIT_CLOCKS);
     foreach (checks[group]) begin
       checks[group] = 0;
       errors[group] = 0;

@@ -11,11 +11,33 @@ set bench [file join $root tests seq_tb.sv]
 set naive [file join $root tests cases seq_naive_sample.sv]
 set cosim_deck [file join $root tests cases seq_cosim.cir]
 set cosim_subckt [file join $root spice laocalidac_seq.spice]
+set cell_bench [file join $root benches cell.spice]
 
 source [file join [file dirname [info script]] tally.tcl]
 set sample_groups {"sample only while clk high" "sample pulses once per cycle in its phase"}
 set group_count 10
 set run_labels {"code 0" "code 127" "code 128" "code 255" "code sweep"}
+
+# Read the start-up wait from the RTL
+# Returns the one WAIT_CLOCKS assignment, or an error when there is none or more than one.
+proc read_wait {path} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    set found [regexp -all -inline {WAIT_CLOCKS\s*=\s*(\d+)} $text]
+    if {[llength $found] != 2} {
+        return -code error "expected one WAIT_CLOCKS assignment in $path, found [expr {[llength $found] / 2}]"
+    }
+    return [lindex $found 1]
+}
+
+# Read the wait that the cell bench's stimulus assumes
+proc read_bench_wait {path} {
+    set fh [open $path]; set text [read $fh]; close $fh
+    set found [regexp -all -inline -line {^\.param\s+wait_clocks\s*=\s*(\d+)\s*$} $text]
+    if {[llength $found] != 2} {
+        return -code error "expected one wait_clocks parameter in $path"
+    }
+    return [lindex $found 1]
+}
 
 # Run a command, keep its output in a log
 proc run_logged {log args} {
@@ -62,7 +84,7 @@ proc simulate {name sources defines} {
     set image [file join $::build $name.vvp]
     set log [file join $::build $name.log]
     file delete -force $image
-    if {[catch {run_logged [file join $::build $name.compile.log] iverilog -g2012 -s seq_tb {*}$defines -o $image {*}$sources $::bench} message]} {
+    if {[catch {run_logged [file join $::build $name.compile.log] iverilog -g2012 -s seq_tb -P seq_tb.WAIT_CLOCKS=$::wait_clocks {*}$defines -o $image {*}$sources $::bench} message]} {
         return -code error "iverilog failed for $name: $message"
     }
     if {[catch {exec vvp -n $image 2>@1} output]} {
@@ -94,18 +116,23 @@ proc synthesise {name sources top} {
 }
 
 # Run the d_cosim subcircuit in ngspice and time its outputs
-# Each entry: measure, nominal time in s (clock source edge), window in s.
-set cosim_expected {
-    bit0_rise     2.5e-6  {1e-9 6e-9}
-    out32_rise    2.5e-6  {1e-9 6e-9}
-    sample0_fall  18.0e-6 {1e-9 6e-9}
-    sample1_rise  18.5e-6 {1e-9 6e-9}
-    ref1_rise     18.5e-6 {1e-9 6e-9}
-    sample1_fall  19.0e-6 {1e-9 6e-9}
-    split32_rise  48.5e-6 {1e-9 6e-9}
-    ref32_rise    49.5e-6 {1e-9 6e-9}
-    sample32_rise 49.5e-6 {1e-9 6e-9}
-    sample1_high  1.62    {-0.005 0.005}
+# The deck releases reset before the clock edge at 2.5 us, so phase 0 starts
+# WAIT_CLOCKS edges later. Each entry: measure, nominal time in s (clock
+# source edge), window in s.
+proc cosim_expected {wait} {
+    set phase0 [expr {(1.5 + $wait) * 1e-6}]
+    set edge {1e-9 6e-9}
+    return [list \
+        bit0_rise     2.5e-6                        $edge \
+        out32_rise    2.5e-6                        $edge \
+        sample0_fall  [expr {$phase0 + 0.5e-6}]     $edge \
+        sample1_rise  [expr {$phase0 + 1.0e-6}]     $edge \
+        ref1_rise     [expr {$phase0 + 1.0e-6}]     $edge \
+        sample1_fall  [expr {$phase0 + 1.5e-6}]     $edge \
+        split32_rise  [expr {$phase0 + 31.0e-6}]    $edge \
+        ref32_rise    [expr {$phase0 + 32.0e-6}]    $edge \
+        sample32_rise [expr {$phase0 + 32.0e-6}]    $edge \
+        sample1_high  1.62                          {-0.005 0.005}]
 }
 
 proc cosim {} {
@@ -126,7 +153,16 @@ proc cosim {} {
     set fh [open [file join $folder seq_cosim_sub.spice] w]
     puts -nonewline $fh [string map [list $target $image] $text]
     close $fh
-    file copy -force $::cosim_deck [file join $folder seq_cosim.cir]
+    # Run the deck long enough for the spare's phase after the wait
+    set fh [open $::cosim_deck]; set deck [read $fh]; close $fh
+    if {![regexp -line {^tran (\S+) (\S+)u$} $deck line step stop]} {
+        return -code error "$::cosim_deck has no 'tran STEP STOPu' line"
+    }
+    set needed [expr {1.5 + $::wait_clocks + 35}]
+    if {$stop < $needed} {
+        set deck [string map [list $line "tran $step ${needed}u"] $deck]
+    }
+    set fh [open [file join $folder seq_cosim.cir] w]; puts -nonewline $fh $deck; close $fh
     set fh [open [file join $folder .spiceinit] w]
     puts $fh "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $fh
@@ -140,7 +176,7 @@ proc cosim {} {
         return -code error "ngspice failed, see [file join $folder seq_cosim.log]"
     }
 
-    foreach {name nominal window} $::cosim_expected {
+    foreach {name nominal window} [cosim_expected $::wait_clocks] {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $output -> value] || ![string is double -strict $value]} {
             fail "co-simulation: no value for $name"
             continue
@@ -198,6 +234,23 @@ foreach needed [list $rtl $bench $naive $cosim_deck $cosim_subckt $liberty \
     if {![file readable $needed]} {
         fail "missing file $needed"
         set tools_ok 0
+    }
+}
+
+# Take the wait from the RTL, and hold the cell bench to it
+set wait_clocks 0
+if {[catch {read_wait $rtl} result]} {
+    fail "start-up wait: $result"
+    set tools_ok 0
+} else {
+    set wait_clocks $result
+    pass "start-up wait read from the RTL: $wait_clocks clocks"
+    if {[catch {read_bench_wait $cell_bench} bench_wait]} {
+        fail "cell bench: $bench_wait"
+    } elseif {$bench_wait != $wait_clocks} {
+        fail "cell bench waits $bench_wait clocks, the RTL $wait_clocks"
+    } else {
+        pass "cell bench waits the same $bench_wait clocks"
     }
 }
 
