@@ -70,3 +70,49 @@ deck now uses 0.7 vdd. The settling window also started 2 ps after the 127 to
 128 edge, because the time index was rounded down, and the measurement
 refused it. The window now starts one sample earlier.
 
+
+Cascodes set a third of the old mirror's copy error
+---------------------------------------------------
+
+The 2000 um2 mirror's copy sigma in the cell bench was about 1.45 times what
+the threshold mismatch of the pair alone predicts. The models that are
+simulated give pfet_01v8 threshold mismatch only, 5.856 mV um, so the excess
+came from elsewhere. The cascodes were 10/1 devices with a 1.85 mV offset each,
+and the pair, at 0.27 V of Vsd, changed its current by about 0.8% per volt of
+drain voltage. Sixty seeded copies of the pair alone gave 0.26% at slow, and
+with the cascodes 0.33%. The new cascodes are 40/2 low-Vt devices, and the
+stacked pair has 0.15 V more Vsd than its last device needs.
+
+Cascode bias of the level-shifted pair
+--------------------------------------
+
+With 0.30 V of overdrive at slow, a pfet_01v8 replica at four times the pair's
+current density would need vcasp below 0 V at 1.62 V, and pfet_01v8 cascodes
+need 1.3 V of Vsg at slow with the body on vdd. In the first level-shifted
+mirror vcasp sat at 17 mV at slow, and at fast the input cascode fell into
+its linear region, so the input and output stacks differed by 0.13 V of Vsd.
+The cascodes are now low-Vt devices, each in its own well with the body on its
+source, and vcasp comes from a low-Vt diode in strong inversion, a replica of
+the cascodes whose overdrive follows the pair's with mobility. The pair then
+has 0.41 V (slow) to 0.60 V (fast) of Vsd, and the systematic copy error is
+under 0.01% at the three corners.
+
+Level-shift loop with a small pin capacitor
+-------------------------------------------
+
+With 3.3 pF of MIM on the iref pin and no source capacitance, the level-shift
+loop had 20 to 27 degrees of phase margin. The pair is 80 um long as a stack
+of four devices, and its channel acts as a distributed RC line whose phase
+lag reaches tens of degrees at a few hundred kilohertz. The pin now carries
+11 pF, which puts the crossover near 120 kHz and the margin at 62.6 degrees at
+fast with no source capacitance.
+
+Loop bench's probe formula
+--------------------------
+
+The loop bench combined its voltage and current injections by a formula that,
+on a two-pole test loop with a known gain of 90.9 and 12.1 degrees of margin,
+read 6 dB and 13.7 degrees. Both benches now combine the two return ratios as
+Middlebrook does, which reads the test loop exactly. The sampling loop's
+margin did not move (82.4 degrees at slow), because its injection point has a
+high impedance on both sides.

@@ -76,8 +76,8 @@ move together across the corners, so tap_casn stays near 0.3 V and tap_split nea
 T {MSPLIT runs at twice the splitter's current density.
 The eight splitter devices then sit with nsplit close to tap_split.} 850 180 0 0 0.2 0.2 {}
 T {MPCASP replicates the low-Vt cascodes in strong inversion, 0.7/20 at the bias current.
-Its overdrive follows the pair's with mobility, so the pair's Vsd runs 0.42 V (slow) to 0.61 V (fast),
-at least 0.15 V above the Vdsat of the stack's last device.} 160 20 0 0 0.2 0.2 {}
+Its overdrive follows the pair's with mobility, so the pair's Vsd runs 0.41 V (slow) to 0.60 V (fast),
+0.14 V or more above the Vdsat of the stack's last device.} 160 20 0 0 0.2 0.2 {}
 T {MPCASN and MPSPLIT are low-overdrive copies, so MPSPLIT stays
 saturated with vsplit 0.29 V below vdd.} 160 560 0 0 0.2 0.2 {}
 T {MNREF and MNMIR, 2/4: mirror of the 0.25 uA bias current, kept small since only vcasp and the replicas hang on it.} 160 760 0 0 0.2 0.2 {}

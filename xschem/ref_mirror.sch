@@ -64,14 +64,14 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l39 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l40 sig_type=std_logic lab=src_out}
 T {MIN and MOUT: four 40/20 in series, 3200 um2 a side, because the models stop pfet_01v8 at L = 20.2 um.} 60 -120 0 0 0.2 0.2 {}
 T {W/L = 0.5 puts them 0.30 V over threshold at slow (gm/I 6.3/V), so the copy sigma is near 0.1%.} 60 -100 0 0 0.2 0.2 {}
-T {Low-Vt cascodes 40/2, each in its own well: weak inversion lets refline reach 1.0 V at slow,} 560 780 0 0 0.2 0.2 {}
+T {Low-Vt cascodes 40/2, each in its own well: weak inversion lets refline reach 1.1 V at slow,} 560 780 0 0 0.2 0.2 {}
 T {and 80 um2 keeps the offset that moves the pair's Vsd near 1.2 mV.} 560 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MFOL L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l42 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l43 sig_type=std_logic lab=iref_sense}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {Follower 80/0.5 low-Vt: the pair's gate sits about 0.55 V below the pin.} 760 40 0 0 0.2 0.2 {}
+T {Follower 80/0.5 low-Vt: the pair's gate sits about 0.52 V below the pin.} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RTAIL L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l45 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l46 sig_type=std_logic lab=vss}
@@ -97,10 +97,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 400 0 0 {name=CPIN6 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1700 370 0 1 {name=l58 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1700 430 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {Six 30 x 30 um MIM, 11 pF on iref, the loop's dominant pole. The 80 um channel of the pair} 1060 460 0 0 0.2 0.2 {}
-T {lags by tens of degrees above 100 kHz, so the crossover is kept near 100 kHz.} 1060 480 0 0 0.2 0.2 {}
+T {lags by tens of degrees above 100 kHz, so the crossover is kept near 120 kHz.} 1060 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 500 0 0 {name=MBIAS L=20 W=0.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 530 0 1 {name=l61 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l62 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 720 500 0 1 {name=l63 sig_type=std_logic lab=vdd}
-T {Bias copy 0.71/20 on the shifted gate, about I_REF/9 for cas_bias.} 760 540 0 0 0.2 0.2 {}
+T {Bias copy 0.71/20 on the shifted gate, 0.23 to 0.25 uA for cas_bias.} 760 540 0 0 0.2 0.2 {}
