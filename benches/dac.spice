@@ -8,14 +8,18 @@
 .csparam points={code_points}
 .csparam run_end={code_first_edge + code_points * 1e-6}
 
-* Supply ramp with the reference current from time 0, reset held low over the first clock edges
+* Supply ramp with the reference current from time 0
 vsupply supply 0 pwl(0 0 2u {vdd})
 rsupply supply vdd 1
 iref_source iref_ext 0 pwl(0 0 2u 2u)
 rref_source iref_ext 0 100meg
 cref_source iref_ext 0 2p
 vref_meter iref iref_ext 0
-vreset reset_drive 0 pwl(0 0 4u 0 4.1u {vdd})
+
+* Reset at its earliest release
+* The co-simulated sequencer sees no falling edge of rst_n at time 0, so rst_n
+* is held low over the first rising clock edge, which resets it, and released right after.
+vreset reset_drive 0 pwl(0 0 2.2u 0 2.201u {vdd})
 rreset reset_drive rst_n 1k
 creset rst_n 0 20f
 
@@ -35,6 +39,17 @@ xcload iout 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
 .control
 set num_threads=1
+
+* Restore the usual truncation factor
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, which
+* nearly doubles the time points. At tt the coarse DNL is within 0.001 LSB of a
+* reltol 1e-5 run at trtol 1.
+set xtrtol=7
+
+* Keep only what the measures read
+save i(vload_meter) i(vsupply) i(vref_meter) v(xdac.sample1)
+save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
 tran 1n $&run_end 0 100n
 let t_stop = run_end * 1
 
