@@ -7,8 +7,8 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
 
-.PHONY: all netlists rtl generated test test-scripts dac plots signoff clean
-all: netlists rtl generated
+.PHONY: all netlists rtl generated layout test test-scripts dac plots signoff clean
+all: netlists rtl generated layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Draw the unit cell and the unit array in Magic
+layout: $(BUILD)/layout/unit_array.gds
+
+$(BUILD)/layout/unit_array.gds: layout/unit_array.tcl
+	@mkdir -p $(BUILD)/layout $(BUILD)/home
+	@rm -f $(BUILD)/layout/dm_cell.gds $@
+	HOME=$(abspath $(BUILD)/home) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< $(BUILD)/layout </dev/null
+	@test -s $(BUILD)/layout/dm_cell.gds && test -s $@ || { echo "error: Magic did not write both layouts"; rm -f $@; exit 1; }
 
 # Compile the sequencer for d_cosim
 rtl: $(BUILD)/rtl/laocalidac_seq.vvp

@@ -2,6 +2,7 @@
 # Unit array netlist writer
 
 set cells 33
+set columns [expr {$cells + 2}]
 set out [expr {$argc > 0 ? [lindex $argv 0] : "spice/unit_array.spice"}]
 
 proc bus {name count} {
@@ -21,9 +22,16 @@ for {set i 0} {$i < $cells} {incr i} {
     puts $f "xcell$i vdd vss refline top$i vcasn sample$i dm_cell"
 }
 puts $f ""
-puts $f "* Edge dummies, sampling vss so that M1 is held off"
+puts $f "* End dummies, sampling vss so that M1 is held off"
 foreach side {left right} {
     puts $f "xdummy_$side vdd vss vss vss vcasn vdd dm_cell"
+}
+puts $f ""
+puts $f "* Dummy MIM strips along the top and bottom edges, one for each of the 35 columns, both plates on vss"
+foreach side {top bottom} {
+    for {set i 0} {$i < $columns} {incr i} {
+        puts $f "xstrip_${side}$i vss vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=3 MF=1 m=1"
+    }
 }
 puts $f ".ends unit_array"
 close $f

@@ -1,0 +1,316 @@
+# Unit array layout
+
+set out [lindex $argv end]
+file mkdir $out
+
+# Cell pitch and heights, um
+set pitch 18.2
+set height 19.4
+set strip_height 4.4
+set columns 35
+
+# Band centres and device columns, um
+set yn 14.6
+set yp 11.6
+set xi1 1.6
+set xi2 3.4
+set xa 6.0
+set xm1 9.0
+set xm2 11.3
+set x_sample 0.6
+set x_top [expr {$xm2 + 0.395}]
+set x_hold [expr {$xa + 0.735}]
+
+# Strap rows (bottom, top), um
+array set strap {
+    vdd     {10.0 10.4}
+    refline {13.05 13.35}
+    vcasn   {13.55 13.85}
+    vss     {16.3 16.7}
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc centred {x y width height} {
+    set dx [expr {$width / 2.0}]
+    set dy [expr {$height / 2.0}]
+    box values [expr {$x - $dx}]um [expr {$y - $dy}]um [expr {$x + $dx}]um [expr {$y + $dy}]um
+}
+
+# Place one device of the kit's generator, gate centred at x y, and flatten it
+# The generator centres the bounding box, so the gate of a transistor with one gate contact, or a MIM capacitor
+# with its bottom plate contact, lies off the origin.
+proc device {name type x y args} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
+    if {[string match *fet* $type]} {
+        set centre [expr {[string match p* $type] ? "pdiff" : "ndiff"}]
+    } else {
+        set centre mimcap
+    }
+    pushstack $cell
+    select top cell
+    box values -20um -20um 20um 20um
+    select clear
+    select area $centre
+    lassign [select bbox] left bottom right top
+    select clear
+    popstack
+    set origin [list [expr {round($x * 200) - ($left + $right) / 2}] [expr {round($y * 200) - ($bottom + $top) / 2}]]
+    getcell $cell child 0 0 parent {*}$origin
+    identify $name
+    flatten -doinplace $name
+}
+
+# Contacts from li to m1, m1 to m2 and m2 to m3, with metal pads large enough for the area rules
+proc mcon {x y} {
+    centred $x $y 0.17 0.17
+    paint mcon
+    centred $x $y 0.33 0.33
+    paint li
+    centred $x $y 0.29 0.31
+    paint m1
+}
+
+proc via1 {x y} {
+    centred $x $y 0.26 0.26
+    sky130::via1_draw
+    centred $x $y 0.32 0.32
+    paint m1
+    paint m2
+}
+
+proc via2 {x y} {
+    centred $x $y 0.28 0.28
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    centred $x $y 0.32 0.32
+    sky130::via3_draw
+}
+
+proc pin {name layer x y} {
+    centred $x $y 0.1 0.1
+    label $name c $layer
+    port make
+}
+
+# Draw the unit cell; a dummy ties refline and top to vss and sample to vdd
+proc draw_unit {name dummy} {
+    global pitch height yn yp xi1 xi2 xa xm1 xm2 x_sample x_top x_hold strap
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+
+    # Hold capacitor, bottom plate on vss
+    device C1 cap_mim_m3_1 8.5 9.1 w 15.8 l 15.8
+    rect m3 0 0 $pitch 17.2
+
+    # Memory device and cascode
+    device M1 nfet_01v8 $xm1 $yn w 1 l 2 topc 1 botc 0 viagate 0
+    device M2 nfet_01v8 $xm2 $yn w 1 l 0.5 topc 0 botc 1 viagate 0
+
+    # Sampling switch with its half-size dummies, hold in the middle
+    device M3 nfet_01v8_lvt $xa $yn w 0.84 l 0.15 topc 0 botc 1 viagate 0
+    device M4 nfet_01v8_lvt [expr {$xa + 0.515}] [expr {$yn + 0.21}] w 0.42 l 0.15 topc 1 botc 0 viagate 0
+    device M6 pfet_01v8_lvt $xa [expr {$yp + 0.21}] w 0.42 l 0.35 topc 1 botc 0 viagate 0
+    device M5 pfet_01v8_lvt [expr {$xa - 0.715}] $yp w 0.84 l 0.35 topc 0 botc 1 viagate 0
+
+    # Switch drivers
+    device M8 nfet_01v8 $xi1 $yn w 0.42 l 0.15 topc 0 botc 1 viagate 0
+    device M7 pfet_01v8 $xi1 $yp w 0.42 l 0.15 topc 1 botc 0 viagate 0
+    device M10 nfet_01v8 $xi2 $yn w 0.42 l 0.15 topc 0 botc 1 viagate 0
+    device M9 pfet_01v8 $xi2 $yp w 0.42 l 0.15 topc 1 botc 0 viagate 0
+
+    # Well and taps
+    rect nwell 0.9 9.6 7.0 12.9
+    box values 1.2um 10.115um 4.6um 10.285um
+    paint nsc
+    rect nsd 1.08 9.995 4.72 10.405
+    rect li 1.12 10.115 4.68 10.285
+    box values 0.8um 15.865um 12.6um 16.035um
+    sky130::subconn_draw
+
+    # Straps
+    foreach net {vdd refline vcasn vss} {
+        lassign $strap($net) bottom top
+        rect m2 0 $bottom $pitch $top
+    }
+
+    # Gates between the bands
+    rect li 1.515 12.13 1.685 14.115
+    rect li 3.315 12.13 3.485 14.115
+    rect li 5.915 12.34 6.085 13.905
+
+    # Sample input, out at the bottom edge
+    rect li 0.45 12.915 1.685 13.085
+    mcon $x_sample 13.0
+    rect m1 0.46 0 0.74 13.1
+
+    # Driver output smp_b to the second driver and to M4 and M5
+    rect m1 1.705 10.75 1.935 15.5
+    rect m1 1.705 13.26 2.75 13.54
+    mcon 2.6 13.4
+    rect li 2.45 13.315 3.485 13.485
+    mcon 1.82 15.345
+    rect li 1.7 15.26 6.6 15.43
+    mcon 1.82 10.86
+    rect li 1.7 10.775 5.5 10.945
+
+    # Driver output smp to M3 and M6
+    rect m1 3.505 11.39 3.735 14.81
+    rect m1 3.505 12.56 4.35 12.84
+    mcon 4.2 12.7
+    rect li 4.05 12.615 6.085 12.785
+
+    # Hold node: both switch halves, M1 gate and the capacitor's top plate
+    rect m1 6.105 14.7 6.85 15.02
+    rect m1 5.49 11.7 6.85 12.02
+    rect m1 6.62 11.7 6.85 18.3
+    via1 $x_hold 15.45
+    mcon $xm1 15.375
+    via1 $xm1 15.375
+    rect m2 6.575 15.3 9.16 15.6
+    via1 $x_hold 18.1
+    rect m2 6.575 17.93 6.895 18.79
+    via2 $x_hold 18.6
+    rect m3 6.5 18.39 7.6 18.81
+    via3 7.3 18.6
+    rect m4 7.1 16.7 7.5 18.81
+
+    # Refline side of the switch
+    rect m1 5.665 13.05 5.895 14.18
+    rect m1 4.85 12.02 5.08 13.35
+    if {$dummy} {
+        rect m1 4.85 13.09 5.895 13.31
+        rect m1 5.665 15.02 5.895 16.5
+        via1 5.78 16.5
+    } else {
+        via1 5.78 13.2
+        via1 4.965 13.2
+    }
+
+    # Cascode gate, mid node and output
+    mcon $xm2 13.825
+    via1 $xm2 13.7
+    rect m1 10.03 14.5 11.02 14.72
+    rect m1 11.58 15.1 11.81 $height
+    if {$dummy} {
+        via1 $x_top 16.5
+    }
+
+    # Sources and taps to vss and vdd
+    foreach {x y0} [list 1.38 14.81 3.18 14.81 7.855 15.1] {
+        rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] 16.6
+        mcon $x 15.95
+        via1 $x 16.5
+    }
+    foreach x {1.38 3.18} {
+        rect m1 [expr {$x - 0.115}] 10.2 [expr {$x + 0.115}] 11.39
+        mcon $x 10.2
+        via1 $x 10.2
+    }
+    foreach x {16.8 17.3} {
+        via2 $x 16.5
+    }
+    if {$dummy} {
+        via1 $x_sample 10.2
+    }
+
+    # Bottom plate up to the strip above
+    rect m3 15.0 17.2 $pitch $height
+
+    # Ports
+    foreach net {vdd vss refline vcasn} {
+        lassign $strap($net) bottom top
+        pin $net m2 0.2 [expr {($bottom + $top) / 2.0}]
+    }
+    pin top m1 $x_top [expr {$height - 0.1}]
+    pin sample m1 $x_sample 0.1
+    return
+}
+
+# Draw a strip of dummy MIM capacitors along the top or bottom edge, both plates on vss
+# The strips give every hold capacitor the same neighbours above and below. The transistors lie more than 3 um
+# from the top and bottom edges of a cell, so the strips carry no dummy transistors and add none to the extracted
+# array, which is simulated in every whole-DAC run.
+proc draw_strip {name side} {
+    global pitch strip_height x_top x_sample
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    if {$side eq "top"} {
+        device C1 cap_mim_m3_1 8.5 2.3 w 15.8 l 3
+        rect m4 16.0 2.0 17.7 2.6
+        rect m1 [expr {$x_top - 0.115}] 0 [expr {$x_top + 0.115}] $strip_height
+    } else {
+        device C1 cap_mim_m3_1 8.5 2.1 w 15.8 l 3
+        rect m4 16.0 1.8 17.7 2.4
+        rect m1 [expr {$x_sample - 0.14}] 0 [expr {$x_sample + 0.14}] $strip_height
+    }
+    rect m3 0 0 $pitch $strip_height
+    return
+}
+
+# Order of the 33 cells from left to right: the spare in the middle, unit 31 right of it, and the thermometer
+# units in pairs about the midpoint of those two, even units to the left and odd units to the right
+proc placement {} {
+    set slots [lrepeat 33 {}]
+    lset slots 16 32
+    lset slots 17 31
+    for {set unit 0} {$unit <= 30} {incr unit} {
+        set k [expr {$unit / 2}]
+        lset slots [expr {$unit % 2 ? 18 + $k : 15 - $k}] $unit
+    }
+    return $slots
+}
+
+# Draw the cells
+draw_unit dm_cell 0
+draw_unit dm_dummy 1
+draw_strip dm_strip_top top
+draw_strip dm_strip_bottom bottom
+
+# Place the array with a dummy cell at each end
+cellname create unit_array
+load unit_array
+box values 0 0 0 0
+set order [concat dummy [placement] dummy]
+for {set column 0} {$column < $columns} {incr column} {
+    set x [expr {$column * $pitch}]
+    set unit [lindex $order $column]
+    set cell [expr {$unit eq "dummy" ? "dm_dummy" : "dm_cell"}]
+    getcell $cell child 0 0 parent ${x}um 0
+    identify [expr {$unit eq "dummy" ? "dummy$column" : "cell$unit"}]
+    getcell dm_strip_top child 0 0 parent ${x}um ${height}um
+    identify top_strip$column
+    getcell dm_strip_bottom child 0 0 parent ${x}um -${strip_height}um
+    identify bottom_strip$column
+}
+
+# Label the ports on metal at the array's edges, in the netlist's port order
+foreach net {vdd vss refline vcasn} {
+    lassign $strap($net) bottom top
+    rect m2 0 $bottom 0.4 $top
+    pin $net m2 0.2 [expr {($bottom + $top) / 2.0}]
+}
+set top_edge [expr {$height + $strip_height}]
+foreach {prefix layer_x edge} [list top $x_top [expr {$top_edge - 0.2}] sample $x_sample [expr {0.2 - $strip_height}]] {
+    for {set unit 0} {$unit <= 32} {incr unit} {
+        set x [expr {[lsearch $order $unit] * $pitch + $layer_x}]
+        rect m1 [expr {$x - 0.115}] [expr {$edge - 0.2}] [expr {$x + 0.115}] [expr {$edge + 0.2}]
+        pin $prefix$unit m1 $x $edge
+    }
+}
+
+# Write both layouts
+foreach cell {dm_cell unit_array} {
+    load $cell
+    select top cell
+    gds write $out/$cell.gds
+    puts "wrote $out/$cell.gds"
+}
+quit -noprompt
