@@ -6,6 +6,7 @@ BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
+CONFIGS  := $(CONFIG) signoff/unit_array.toml
 
 .PHONY: all netlists rtl generated layout test test-scripts dac plots signoff clean
 all: netlists rtl generated layout
@@ -60,8 +61,9 @@ test-scripts: all
 	tclsh tests/test_dac_post.tcl
 	tclsh tests/test_seq.tcl
 
+# Sign off every configuration, and fail if any one fails
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: test-scripts signoff
 

@@ -80,49 +80,58 @@ xseq vdd vss clk rst_n code7 code6 code5 code4 code3 code2 code1 code0
 + b2 b1 b0
 + laocalidac_seq_cosim
 
-* Wire loads, estimated
-* Rails along the 33-cell array are about 0.8 mm of metal 2 at about 0.1 fF/um, plus the run to the pins.
+* Wire loads
+* The extracted unit_array holds refline, vcasn and the top nodes inside the
+* array. The estimates below are the runs outside it.
+
+* Refline from the array's edge along the 33 steering cells to the mirror,
+* about as long as the array and at about 0.15 fF/um with its neighbours
 cwire_refline refline vss 100f
+
+* Bias runs from the array's edge and the splitter to cas_bias
+cwire_vcasn vcasn vss 20f
+cwire_vsplit vsplit vss 20f
+
+* Output, splitter and dump rails along the steering row and to the pins
 cwire_iout iout vss 150f
 cwire_nsplit nsplit vss 20f
-cwire_vcasn vcasn vss 100f
-cwire_vsplit vsplit vss 20f
 * The dump rail is a strap to vdd; 20 Ohm stands for its metal.
 rwire_dump dump vdd 20
 cwire_dump dump vss 150f
-* Each top node is a short local run between a cell and its switches.
-cwire_top0 top0 vss 10f
-cwire_top1 top1 vss 10f
-cwire_top2 top2 vss 10f
-cwire_top3 top3 vss 10f
-cwire_top4 top4 vss 10f
-cwire_top5 top5 vss 10f
-cwire_top6 top6 vss 10f
-cwire_top7 top7 vss 10f
-cwire_top8 top8 vss 10f
-cwire_top9 top9 vss 10f
-cwire_top10 top10 vss 10f
-cwire_top11 top11 vss 10f
-cwire_top12 top12 vss 10f
-cwire_top13 top13 vss 10f
-cwire_top14 top14 vss 10f
-cwire_top15 top15 vss 10f
-cwire_top16 top16 vss 10f
-cwire_top17 top17 vss 10f
-cwire_top18 top18 vss 10f
-cwire_top19 top19 vss 10f
-cwire_top20 top20 vss 10f
-cwire_top21 top21 vss 10f
-cwire_top22 top22 vss 10f
-cwire_top23 top23 vss 10f
-cwire_top24 top24 vss 10f
-cwire_top25 top25 vss 10f
-cwire_top26 top26 vss 10f
-cwire_top27 top27 vss 10f
-cwire_top28 top28 vss 10f
-cwire_top29 top29 vss 10f
-cwire_top30 top30 vss 10f
-cwire_top31 top31 vss 10f
-cwire_top32 top32 vss 10f
+
+* Top nodes from the array's top edge to the switches of each steering cell
+cwire_top0 top0 vss 5f
+cwire_top1 top1 vss 5f
+cwire_top2 top2 vss 5f
+cwire_top3 top3 vss 5f
+cwire_top4 top4 vss 5f
+cwire_top5 top5 vss 5f
+cwire_top6 top6 vss 5f
+cwire_top7 top7 vss 5f
+cwire_top8 top8 vss 5f
+cwire_top9 top9 vss 5f
+cwire_top10 top10 vss 5f
+cwire_top11 top11 vss 5f
+cwire_top12 top12 vss 5f
+cwire_top13 top13 vss 5f
+cwire_top14 top14 vss 5f
+cwire_top15 top15 vss 5f
+cwire_top16 top16 vss 5f
+cwire_top17 top17 vss 5f
+cwire_top18 top18 vss 5f
+cwire_top19 top19 vss 5f
+cwire_top20 top20 vss 5f
+cwire_top21 top21 vss 5f
+cwire_top22 top22 vss 5f
+cwire_top23 top23 vss 5f
+cwire_top24 top24 vss 5f
+cwire_top25 top25 vss 5f
+cwire_top26 top26 vss 5f
+cwire_top27 top27 vss 5f
+cwire_top28 top28 vss 5f
+cwire_top29 top29 vss 5f
+cwire_top30 top30 vss 5f
+cwire_top31 top31 vss 5f
+cwire_top32 top32 vss 5f
 
 .ends laocalidac
