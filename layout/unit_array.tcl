@@ -22,11 +22,12 @@ set x_top [expr {$xm2 + 0.395}]
 set x_hold [expr {$xa + 0.735}]
 
 # Strap rows (bottom, top), um
+# Refline runs above the hold capacitor, clear of its vss bottom plate, to keep the line's capacitance low.
 array set strap {
+    vcasn   {8.6 8.9}
     vdd     {10.0 10.4}
-    refline {13.05 13.35}
-    vcasn   {13.55 13.85}
     vss     {16.3 16.7}
+    refline {17.9 18.1}
 }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -169,33 +170,33 @@ proc draw_unit {name dummy} {
     # Hold node: both switch halves, M1 gate and the capacitor's top plate
     rect m1 6.105 14.7 6.85 15.02
     rect m1 5.49 11.7 6.85 12.02
-    rect m1 6.62 11.7 6.85 18.3
+    rect m1 6.62 11.7 6.85 18.76
     via1 $x_hold 15.45
     mcon $xm1 15.375
     via1 $xm1 15.375
     rect m2 6.575 15.3 9.16 15.6
-    via1 $x_hold 18.1
-    rect m2 6.575 17.93 6.895 18.79
+    via1 $x_hold 18.6
     via2 $x_hold 18.6
     rect m3 6.5 18.39 7.6 18.81
     via3 7.3 18.6
     rect m4 7.1 16.7 7.5 18.81
 
     # Refline side of the switch
-    rect m1 5.665 13.05 5.895 14.18
-    rect m1 4.85 12.02 5.08 13.35
+    rect m1 5.665 13.09 5.895 14.18
+    rect m1 4.85 12.02 5.08 13.31
+    rect m1 4.85 13.09 5.895 13.31
     if {$dummy} {
-        rect m1 4.85 13.09 5.895 13.31
         rect m1 5.665 15.02 5.895 16.5
         via1 5.78 16.5
     } else {
-        via1 5.78 13.2
-        via1 4.965 13.2
+        rect m1 5.665 15.02 5.895 18.0
+        via1 5.78 18.0
     }
 
     # Cascode gate, mid node and output
     mcon $xm2 13.825
-    via1 $xm2 13.7
+    rect m1 [expr {$xm2 - 0.115}] 8.6 [expr {$xm2 + 0.115}] 13.825
+    via1 $xm2 8.75
     rect m1 10.03 14.5 11.02 14.72
     rect m1 11.58 15.1 11.81 $height
     if {$dummy} {
@@ -221,7 +222,7 @@ proc draw_unit {name dummy} {
     }
 
     # Bottom plate up to the strip above
-    rect m3 15.0 17.2 $pitch $height
+    rect m3 17.2 17.2 $pitch $height
 
     # Ports
     foreach net {vdd vss refline vcasn} {
