@@ -7,7 +7,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
 
-.PHONY: all netlists rtl generated layout test test-scripts dac plots signoff clean
+.PHONY: all netlists rtl generated layout layout-png test test-scripts dac plots signoff clean
 all: netlists rtl generated layout
 
 netlists: $(NETLISTS)
@@ -30,6 +30,10 @@ $(BUILD)/layout/unit_array.gds: layout/unit_array.tcl
 	HOME=$(abspath $(BUILD)/home) magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< $(BUILD)/layout </dev/null
 	@test -s $(BUILD)/layout/dm_cell.gds && test -s $@ || { echo "error: Magic did not write both layouts"; rm -f $@; exit 1; }
+
+# Redraw the picture of the array
+layout-png: $(BUILD)/layout/unit_array.gds
+	klayout -zz -r layout/unit_array_png.py -rd gds=$< -rd png=doc/unit_array.png
 
 # Compile the sequencer for d_cosim
 rtl: $(BUILD)/rtl/laocalidac_seq.vvp
