@@ -102,31 +102,35 @@ proc pin {name layer x y} {
 # Draw the unit cell; a dummy ties refline and top to vss and sample to vdd
 proc draw_unit {name dummy} {
     global pitch height yn yp xi1 xi2 xa xm1 xm2 x_sample x_top x_hold strap
+    puts "drawing $name"
     cellname create $name
     load $name
     box values 0 0 0 0
 
-    # Hold capacitor, bottom plate on vss
+    # Place the hold capacitor and fill the bottom plate across the cell, so that neighbours join on vss
     device C1 cap_mim_m3_1 8.5 9.1 w 15.8 l 15.8
     rect m3 0 0 $pitch 17.2
 
-    # Memory device and cascode
+    # Place the memory device and the cascode
     device M1 nfet_01v8 $xm1 $yn w 1 l 2 topc 1 botc 0 viagate 0
     device M2 nfet_01v8 $xm2 $yn w 1 l 0.5 topc 0 botc 1 viagate 0
 
-    # Sampling switch with its half-size dummies, hold in the middle
+    # Place the sampling switch with each half-size dummy on its hold side
+    # A dummy sits 0.075 um further out than a shared contact alone would put it, because its gate must clear the
+    # wider diffusion of the switch by the poly to diffusion spacing. Its diffusion is aligned with one edge of the
+    # switch's, so that its single gate contact stays off that diffusion.
     device M3 nfet_01v8_lvt $xa $yn w 0.84 l 0.15 topc 0 botc 1 viagate 0
     device M4 nfet_01v8_lvt [expr {$xa + 0.515}] [expr {$yn + 0.21}] w 0.42 l 0.15 topc 1 botc 0 viagate 0
     device M6 pfet_01v8_lvt $xa [expr {$yp + 0.21}] w 0.42 l 0.35 topc 1 botc 0 viagate 0
     device M5 pfet_01v8_lvt [expr {$xa - 0.715}] $yp w 0.84 l 0.35 topc 0 botc 1 viagate 0
 
-    # Switch drivers
+    # Place the switch drivers
     device M8 nfet_01v8 $xi1 $yn w 0.42 l 0.15 topc 0 botc 1 viagate 0
     device M7 pfet_01v8 $xi1 $yp w 0.42 l 0.15 topc 1 botc 0 viagate 0
     device M10 nfet_01v8 $xi2 $yn w 0.42 l 0.15 topc 0 botc 1 viagate 0
     device M9 pfet_01v8 $xi2 $yp w 0.42 l 0.15 topc 1 botc 0 viagate 0
 
-    # Well and taps
+    # Draw the well and the taps
     rect nwell 0.9 9.6 7.0 12.9
     box values 1.2um 10.115um 4.6um 10.285um
     paint nsc
@@ -135,23 +139,23 @@ proc draw_unit {name dummy} {
     box values 0.8um 15.865um 12.6um 16.035um
     sky130::subconn_draw
 
-    # Straps
+    # Run the straps through the cell
     foreach net {vdd refline vcasn vss} {
         lassign $strap($net) bottom top
         rect m2 0 $bottom $pitch $top
     }
 
-    # Gates between the bands
+    # Join the gates across the bands
     rect li 1.515 12.13 1.685 14.115
     rect li 3.315 12.13 3.485 14.115
     rect li 5.915 12.34 6.085 13.905
 
-    # Sample input, out at the bottom edge
+    # Bring the sample input out at the bottom edge
     rect li 0.45 12.915 1.685 13.085
     mcon $x_sample 13.0
     rect m1 0.46 0 0.74 13.1
 
-    # Driver output smp_b to the second driver and to M4 and M5
+    # Wire smp_b to the second driver, M4 and M5
     rect m1 1.705 10.75 1.935 15.5
     rect m1 1.705 13.26 2.75 13.54
     mcon 2.6 13.4
@@ -161,13 +165,15 @@ proc draw_unit {name dummy} {
     mcon 1.82 10.86
     rect li 1.7 10.775 5.5 10.945
 
-    # Driver output smp to M3 and M6
+    # Wire smp to M3 and M6
     rect m1 3.505 11.39 3.735 14.81
     rect m1 3.505 12.56 4.35 12.84
     mcon 4.2 12.7
     rect li 4.05 12.615 6.085 12.785
 
-    # Hold node: both switch halves, M1 gate and the capacitor's top plate
+    # Wire the hold node to both switch halves, the M1 gate and the top plate
+    # The m3 landing for the top plate sits 1.39 um above the capacitor and below the strip's, because metal 3
+    # apart from a bottom plate must keep 1.34 um from a MIM (Magic) and 1.2 um from its grown plate (KLayout).
     rect m1 6.105 14.7 6.85 15.02
     rect m1 5.49 11.7 6.85 12.02
     rect m1 6.62 11.7 6.85 18.76
@@ -181,7 +187,7 @@ proc draw_unit {name dummy} {
     via3 7.3 18.6
     rect m4 7.1 16.7 7.5 18.81
 
-    # Refline side of the switch
+    # Connect the refline side of the switch, or tie it to vss in a dummy
     rect m1 5.665 13.09 5.895 14.18
     rect m1 4.85 12.02 5.08 13.31
     rect m1 4.85 13.09 5.895 13.31
@@ -193,7 +199,7 @@ proc draw_unit {name dummy} {
         via1 5.78 18.0
     }
 
-    # Cascode gate, mid node and output
+    # Wire the cascode gate, the mid node and the output
     mcon $xm2 13.825
     rect m1 [expr {$xm2 - 0.115}] 8.6 [expr {$xm2 + 0.115}] 13.825
     via1 $xm2 8.75
@@ -203,7 +209,7 @@ proc draw_unit {name dummy} {
         via1 $x_top 16.5
     }
 
-    # Sources and taps to vss and vdd
+    # Connect the sources and taps to vss and vdd, and the bottom plate to vss
     foreach {x y0} [list 1.38 14.81 3.18 14.81 7.855 15.1] {
         rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] 16.6
         mcon $x 15.95
@@ -221,10 +227,10 @@ proc draw_unit {name dummy} {
         via1 $x_sample 10.2
     }
 
-    # Bottom plate up to the strip above
+    # Extend the bottom plate to the strip above
     rect m3 17.2 17.2 $pitch $height
 
-    # Ports
+    # Label the ports
     foreach net {vdd vss refline vcasn} {
         lassign $strap($net) bottom top
         pin $net m2 0.2 [expr {($bottom + $top) / 2.0}]
@@ -240,6 +246,7 @@ proc draw_unit {name dummy} {
 # array, which is simulated in every whole-DAC run.
 proc draw_strip {name side} {
     global pitch strip_height x_top x_sample
+    puts "drawing $name"
     cellname create $name
     load $name
     box values 0 0 0 0
@@ -276,6 +283,7 @@ draw_strip dm_strip_top top
 draw_strip dm_strip_bottom bottom
 
 # Place the array with a dummy cell at each end
+puts "placing unit_array"
 cellname create unit_array
 load unit_array
 box values 0 0 0 0
@@ -299,9 +307,9 @@ foreach net {vdd vss refline vcasn} {
     pin $net m2 0.2 [expr {($bottom + $top) / 2.0}]
 }
 set top_edge [expr {$height + $strip_height}]
-foreach {prefix layer_x edge} [list top $x_top [expr {$top_edge - 0.2}] sample $x_sample [expr {0.2 - $strip_height}]] {
+foreach {prefix offset edge} [list top $x_top [expr {$top_edge - 0.2}] sample $x_sample [expr {0.2 - $strip_height}]] {
     for {set unit 0} {$unit <= 32} {incr unit} {
-        set x [expr {[lsearch $order $unit] * $pitch + $layer_x}]
+        set x [expr {[lsearch $order $unit] * $pitch + $offset}]
         rect m1 [expr {$x - 0.115}] [expr {$edge - 0.2}] [expr {$x + 0.115}] [expr {$edge + 0.2}]
         pin $prefix$unit m1 $x $edge
     }
