@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who took no part in it
 and were given only the requirements and the plan. Each finding below was
 worked through a concrete failing case. A second reading of the plan added
-cases C1 to C3. The last column names the test or run that now covers each
+cases C1 to C3. The first landed design was then read as at a design review,
+with its netlists, benches and a clean-clone sign-off report, which added
+findings L1 to L10. The last column names the test or run that now covers each
 finding, or says that nothing covers it yet.
 
 .. list-table::
@@ -34,10 +36,7 @@ finding, or says that nothing covers it yet.
      - Per-seed budget of 0.2% common offset and 0.25% random sigma.
      - Row ``cal_error`` at three corners with 20 seeds; the cell bench
        prints ``mirror_error_pct`` and ``hold_error_pct`` apart. The mirror's
-       copy sigma is near 0.3%, twice its budget, because the iref pin's
-       headroom at slow caps the pair's overdrive. The row is met with
-       little margin at slow, and the miss of the budget is on the pending
-       list.
+       copy sigma is 0.10% or less at every corner since the fix of L1.
    * - R3
      - In a one-cell bench refline rises to vdd once the cell leaves it,
        so the PMOS half of S1 leaks; ngspice's default gmin adds false
@@ -47,20 +46,21 @@ finding, or says that nothing covers it yet.
        samples during reset, and droop is run at gmin 1e-12 and 1e-15.
      - Row ``refline_held`` (refline within 0.1 V of its calibrated level);
        the droop bench prints ``droop_pct`` at gmin 1e-15 and
-       ``droop_gmin12_pct`` at 1e-12 in every run. They read 0.21% and 0.10%
-       at the fast corner, so they do not agree within 0.05%, and the row
-       is taken at 1e-15. This stays on the pending list.
+       ``droop_gmin12_pct`` at 1e-12 in every run. They do not agree within
+       0.05% at the fast corner, so the row is taken at 1e-15, where the
+       kit's junction leakage dominates (figures in the README).
    * - R4
      - The large mirror gate needs several microseconds after power-up,
        so the first cells calibrated to a missing reference; the bias loop
        needs a start-up.
      - serious
-     - The sequencer waits 16 clocks after reset; cas_bias is fed by a
-       separate uncascoded device on the mirror gate.
+     - The sequencer waits after reset (24 clocks since L2); cas_bias is
+       fed by a separate device on the mirror gate (on the shifted gate
+       since L6).
      - Row ``startup`` (code 255 at the first valid moment after a supply
        ramp with empty hold capacitors); tests/test_seq.tcl checks the
-       16-clock wait; row ``sequencer_reset`` (no unknown output after
-       reset).
+       wait that the RTL sets; row ``sequencer_reset`` (no unknown output
+       after reset).
    * - R5
      - The two codes of a coarse transition fall in different phases, so
        the spare swap adds a second unit difference.
@@ -81,8 +81,9 @@ finding, or says that nothing covers it yet.
      - S1's NMOS half stays narrow and shares its hold-side diffusion with
        its dummy.
      - Row ``droop`` at the fast corner; every device carries junction
-       areas. The planted fault tests/faults/wide_s1.patch draws S1's NMOS
-       4 um wide, and the droop row must fail (0.66% in a trial run).
+       areas. The planted fault tests/faults/wide_s1.patch widens S1's NMOS
+       to 4 um in the schematic and the layout, and the droop row must fail
+       (1.04% in a trial run on the extracted cell).
    * - R8
      - CI time was undercounted.
      - minor
@@ -111,3 +112,91 @@ finding, or says that nothing covers it yet.
      - ``droop_pct`` is the largest absolute change over the hold, with the
        signed value printed beside it.
      - Row ``droop``.
+   * - L1
+     - cal_error read -0.994% at slow against 1%. The reference mirror's
+       copy error, which calibration can't remove, had a sigma of 0.45% at
+       slow, because the pair's gate sat on the iref pin and its overdrive
+       was capped near 0.1 V (gm/I 16.6/V).
+     - serious
+     - The pair's gate is driven by a low-Vt NMOS follower from the pin, so
+       the pair runs 0.30 V over threshold at slow (gm/I 6.3/V), and each
+       side is four 40/20 devices in series (3200 um2). The old 10/1
+       cascodes added their own offset and are now low-Vt 40/2 devices.
+     - Row ``cal_error`` (20 seeds, tt, slow, fast); the cell bench prints
+       ``mirror_error_pct``, whose sigma is 0.10% or less at every corner;
+       crossings table in the README.
+   * - L2
+     - The cell bench's first calibration after power-up read 5.3% high at
+       slow, and the dac bench passed only because it released reset 2 us
+       after the ramp.
+     - serious
+     - rst_n may be released right after the first rising clock edge. The
+       wait is 24 clocks, set by the slowest corner and crossing, and cell 0
+       samples from reset through the wait.
+     - Row ``first_cal`` (cells 0 and 1 after the earliest release, 20
+       seeds, tt, slow, fast); row ``startup`` with the dac bench releasing
+       rst_n at 2.2 us.
+   * - L3
+     - Widening the pair at L = 20 um barely lowers its spread, because the
+       simulated pfet_01v8 models stop at L = 20.2 um; nine times the area
+       would be needed at the same gm/I, with a start-up well over 100 us.
+     - serious
+     - Overdrive is the main lever; the length comes from series stacks. The
+       start-up at slow is 16.4 us from the start of the supply ramp.
+     - Rows ``cal_error``, ``first_cal`` and ``startup``.
+   * - L4
+     - One whole-DAC run took more CPU time than its 8-minute budget.
+     - minor
+     - Only the measured vectors are saved, and trtol is set back to 7
+       (ngspice lowers it to 1 in any deck with XSPICE devices). reltol
+       1e-5 moves dnl_coarse_lsb by 0.0004 LSB.
+     - CPU times recorded in the README. The model bench is not built yet.
+   * - L5
+     - The power row reads the analog supply only; the sequencer runs in
+       d_cosim without a supply.
+     - minor
+     - The flow's power estimate of the synthesised sequencer is to be added
+       to the power figure.
+     - Not covered yet: the flow script is on the pending list.
+   * - L6
+     - A follower whose tail is mirrored from the reference can't start,
+       since the all-off state is stable.
+     - serious
+     - The follower's tail is a 20 kOhm res_high_po to vss, and the device
+       that feeds cas_bias sits on the shifted gate.
+     - Rows ``startup`` and ``first_cal`` from an empty start at every
+       corner.
+   * - L7
+     - With a level shift, the iref pin becomes the loop's dominant pole and
+       its capacitance is off chip; the phase margin fell to 18 degrees with
+       a 0.5 pF source.
+     - serious
+     - 11 pF of MIM on iref.
+     - Row ``iref_loop_stability`` (worst of 0, 2 and 10 pF of source
+       capacitance, every corner) and the crossings table.
+   * - L8
+     - Straps through every cell would hang an edge dummy's hold capacitor
+       on refline, and LVS drops the switch dummies as shorted devices, so a
+       missing dummy would pass.
+     - minor
+     - The end dummies' switches are tied to vss, so no dummy hold capacitor
+       reaches refline, although the refline strap still runs through them
+       as a wire. Wiring outside the array keeps estimated loads.
+     - Rows ``array_cal_error`` and ``array_injection`` on the extracted
+       array (a missing NMOS dummy moves the held error by 0.6 to 1.1%);
+       planted fault ``hold_cap_open``, caught by LVS.
+   * - L9
+     - The wait counter was 4 bits wide whatever the wait, and the testbench
+       carried its own copy of 16.
+     - minor
+     - WAIT_CLOCKS is a module parameter and sets the counter's width. The
+       tests and the dac stimulus read it from the RTL.
+     - tests/test_seq.tcl, which also checks the cell bench's copy.
+   * - L10
+     - The model takes the splitter's measured weights, so model_agree can't
+       see a splitter slip, and the transistors' coarse DNL is too small for
+       model_agree to say much.
+     - minor
+     - A row on the model's own all-code DNL and a comparison with seeded
+       transistor runs.
+     - Not covered yet: the model is on the pending list.

@@ -49,16 +49,19 @@ showed a mirror copy sigma near 0.45% at the typical corner, three times the
 0.15% budget, with one seed of 20 at slow outside the 1% limit of the
 calibrated error. The iref pin must stay above about 0.3 V at slow, which caps
 the pair's overdrive near 0.15 V, and the kit's pfet_01v8 bins stop at
-L = 20 um. The pair was doubled to 2000 um2. Wider cascodes were tried and
-changed nothing. See the pending list for the figure that remains.
+L = 20 um. The pair was doubled to 2000 um2, which left the copy sigma near
+0.3% to 0.45% over the corners. The pair now runs in strong inversion on a
+level-shifted gate, with four 40/20 devices in series a side, and its copy
+sigma is 0.10% or less at every corner (see the README).
 
 The larger pair doubles the mirror's gate capacitance, so the reference
 settles more slowly after power-up. In the cell bench at slow, a cell
 calibrated 16 us after the start of the supply ramp came out 5.3% high
 (first_cal_error_pct), while the second calibration at 20 us was within
 0.08%. The whole-DAC bench releases reset at 4 us, so cell 0 first calibrates
-at 20 us. The README asks you to hold rst_n low for at least 4 us after the
-supply ramp, and a longer start-up wait is on the pending list.
+at 20 us. The start-up wait is now 24 clocks, set with rst_n released right
+after the first clock edge, and the cell bench's first calibrations follow
+the sequencer's timing (row first_cal).
 
 Whole-DAC measurement read the wrong edges
 ------------------------------------------
@@ -116,3 +119,14 @@ read 6 dB and 13.7 degrees. Both benches now combine the two return ratios as
 Middlebrook does, which reads the test loop exactly. The sampling loop's
 margin did not move (82.4 degrees at slow), because its injection point has a
 high impedance on both sides.
+
+Planted droop fault no longer reached the simulation
+----------------------------------------------------
+
+Once dm_cell was drawn and its layout key given, the cell, droop and loop
+benches simulated the extracted cell, and the fault wide_s1, which widened S1
+in the schematic alone, left droop at 0.36% at fast, under its 0.5% limit.
+The cell has no room beside the dummy for a 4 um switch, so the patch now
+widens S1 in the schematic and in the layout, where the wider device is moved
+under the hold capacitor. LVS of the patched copy matches, and droop reads
+1.04% at fast.

@@ -59,7 +59,11 @@ proc parse_run {text bench corner} {
     foreach line [split $text \n] {
         if {[regexp "^$bench $corner mismatch: (.*)\$" $line -> body]} {
             foreach item [regexp -all -inline {[A-Za-z0-9_]+=[^,]+} $body] {
-                if {![regexp {^(\w+)=(\S+)\.\.(\S+)\(sigma (\S+)\)$} $item -> name low high sigma]} {
+                # A figure equal in every sample prints as one value
+                if {[regexp {^(\w+)=([-+0-9.eE]+)$} $item -> name low]} {
+                    set high $low
+                    set sigma 0
+                } elseif {![regexp {^(\w+)=(\S+)\.\.(\S+)\(sigma (\S+)\)$} $item -> name low high sigma]} {
                     fail "unparsed seeded figure '$item' of $bench at $corner"
                 }
                 dict set figures $name [list $low $high $sigma]

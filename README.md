@@ -33,35 +33,66 @@ each cell.
 
 | Block | Source | Contents |
 |---|---|---|
-| ref_mirror | xschem/ref_mirror.sch | Low-voltage cascoded pfet_01v8 mirror, 2000 um2 a matched device, and an uncascoded eighth-current copy that starts the bias loop |
-| cas_bias | xschem/cas_bias.sch | vcasp, vcasn from a replica of the unit stack, vsplit from a replica of the splitter |
+| ref_mirror | xschem/ref_mirror.sch | pfet_01v8 pair of four 40/20 devices in series a side (3200 um2), its gate driven from iref by a low-Vt NMOS follower with a 20 kOhm tail to vss, low-Vt cascodes, 11 pF of MIM on iref, and a bias copy for cas_bias |
+| cas_bias | xschem/cas_bias.sch | vcasp from a low-Vt replica of the mirror's cascodes, vcasn from a replica of the unit stack, vsplit from a replica of the splitter |
 | dm_cell | xschem/dm_cell.sch | Memory nfet_01v8 1/2, cascode 1/0.5, 0.51 pF MIM hold capacitor, complementary low-Vt S1 with half-size dummies, local drivers |
 | steer_cell | xschem/steer_cell.sch | Switches to refline, iout, dump and nsplit; dump is the NOR of the other roles; every role change is make-before-break |
 | splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
-| unit_array | spice/unit_array.spice | 33 dm_cell and two edge dummies, typed out by spice/unit_array.tcl |
-| laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads |
-| laocalidac_seq | rtl/laocalidac_seq.sv | Input register, thermometer decode, start-up wait, 33-phase counter, spare substitution, glitch-free sample timing |
+| unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
+| laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads outside the drawn array |
+| laocalidac_seq | rtl/laocalidac_seq.sv | Input register, thermometer decode, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, spare substitution, glitch-free sample timing |
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground; one supply for analog and logic |
-| iref | in | Reference current, 2 uA drawn out of the pin. The pin sits at 0.38 V (slow), 0.67 V (typical) and 0.98 V (fast) (iref_pin_v of the cell bench, nominal, schematic), so the external sink needs compliance down to about 0.35 V |
+| iref | in | Reference current, 2 uA drawn out of the pin by your sink. The pin sits at 0.68 V (slow), 0.93 V (typical) and 1.19 V (fast), and between 0.68 V and 1.18 V at the corner crossings (iref_pin_v of the cell bench, nominal, schematic), so the sink must keep its current with its terminal at 0.6 V or above. Your source may add 0 to 10 pF to the pin |
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
-| rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge and for at least 4 us after the supply ramp, because the reference needs about 20 us from power-up at slow before cell 0 calibrates |
+| rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge once the supply is up. You can release it right after that edge |
 | code[7:0] | in | Registered on the rising edge of clk |
 
 ## Operation
 
-During reset, and for 16 clock periods after it is released, cell 0 samples
-on refline continuously, so refline never floats and the large mirror gate
-can settle. Then phase p (0 to 32) puts cell p on refline for one clock
-period, with its sampling switch closed during the high half of clk. For
-p <= 31 the spare takes the role of unit p. The output is valid 49 clock
-periods after reset is released (16 for the wait and 33 for one full cycle),
-with I_REF present.
+During reset and the start-up wait, cell 0 samples on refline continuously,
+so refline never floats and the reference can settle. The wait is
+WAIT_CLOCKS = 24 clock periods from the rising clk edge over which rst_n was
+low, two of which synchronise the release. Then phase p (0 to 32) puts cell p
+on refline for one clock period, with its sampling switch closed during the
+high half of clk. For p <= 31 the spare takes the role of unit p. The output
+is valid 57 clock periods after that edge (24 for the wait and 33 for one
+full cycle), with I_REF present.
+
+The reference settles 16.4 us after the start of a 2 us supply ramp at slow,
+and 23.1 us with 10 pF on iref (cell bench, schematic), while cell 0 samples
+until 26.5 us when rst_n is released right after the clock edge at 2 us. The
+wait therefore holds 3 clock periods of margin with a 10 pF source and 9 with
+2 pF.
+
+### Reference mirror
+
+The mirror's random copy error enters every unit and no calibration removes
+it, so it sets most of the calibrated unit error. The pair's gate is driven
+from the iref pin through a low-Vt NMOS follower, which puts the gate about
+0.52 V below the pin, and the pair runs in strong inversion. Each side is
+four 40/20 pfet_01v8 in series, because the simulated models stop pfet_01v8 at
+L = 20.2 um. The follower's tail is a 20 kOhm res_high_po to vss, not a copy
+of the mirror, so the all-off state can't hold. The level shift makes the
+iref pin the dominant pole of a loop, and 11 pF of MIM on iref keeps that
+loop stable with any source capacitance from 0 to 10 pF.
+
+| Corner | Pair Vsg | Overdrive | gm/I | Pair gate | iref pin | Copy sigma, 20 seeds |
+|---|---|---|---|---|---|---|
+| slow | 1.469 V | 0.30 V | 6.3 /V | 0.151 V | 0.676 V | 0.103% |
+| tt | 1.396 V | 0.34 V | 5.5 /V | 0.404 V | 0.931 V | 0.091% |
+| fast | 1.306 V | 0.37 V | 4.9 /V | 0.674 V | 1.193 V | 0.081% |
+
+The operating points are from the cell bench (nominal, schematic), and the
+sigma is that of mirror_error_pct over the 20 seeds of the cal_error row.
+The pair's Vsd stays 0.14 V (slow) to 0.25 V (fast) above its Vdsat, with
+vcasp from a low-Vt replica of the cascodes. The follower's tail draws
+7.5 uA at slow, 21 uA at tt and 39 uA at fast.
 
 In simulation the sequencer runs as RTL in Icarus through ngspice's d_cosim.
 Its outputs reach the analog cells through XSPICE bridges with 1 ns edges,
@@ -71,6 +102,46 @@ The gate-level check of the sample timing is in tests/test_seq.tcl.
 
 A code change takes effect at the next rising edge of clk, on the same edge
 as the spare swap, and settles within 50 ns at the typical corner.
+
+## Layout
+
+The unit array is drawn by a Magic Tcl script (layout/unit_array.tcl, run by
+`make layout`) from the kit's device generators. Each cell is 18.2 x 19.4 um,
+with its 0.5 pF MIM hold capacitor over its own transistors. The halves of S1
+share their hold-side diffusion with their half-size dummies, and M1 and M2
+have one orientation in every cell. Refline, vcasn, vdd and vss run as metal 2
+straps through every cell, so the 35 cells abut in one row of 637 x 28.2 um.
+
+The spare sits at the centre with unit 31 beside it, and the thermometer
+units are placed in pairs about the two, even units to the left and odd units
+to the right:
+
+    D 30 28 26 24 22 20 18 16 14 12 10 8 6 4 2 0 32 31 1 3 5 7 9 11 13 15 17 19 21 23 25 27 29 D
+
+A dummy cell (D) at each end has its switch tied to vss, top on vss and
+sample on vdd, so that M1 is held off and its hold capacitor never reaches
+refline. The refline strap still runs through the dummies as a plain wire to
+reach the pin at the left edge. Strips of dummy MIM capacitors, with both
+plates on vss, run along the top and bottom edges, so that every hold
+capacitor has the same neighbours. You find vdd, vss, refline and vcasn on
+metal 2 at the left edge, each top pin on metal 1 at the top edge and each
+sample pin on metal 1 at the bottom edge.
+
+![Unit array layout](doc/unit_array.png)
+
+The picture is drawn from the GDS by layout/unit_array_png.py
+(`make layout-png`). The reference mirror, the steering cells, the splitter
+and the bias are not drawn yet, so the runs between them and the array keep
+estimated wire loads in spice/laocalidac.spice.
+
+Extraction in signoff/unit_array.toml (capacitance only) puts 130 fF on
+refline, 162 fF on vcasn and 1.6 fF on each top node inside the array. Two
+effects of Magic's extraction make the extracted hold node slightly
+different from the drawing. The diffusion that S1 shares with a shorted
+dummy is written about 1.7 times (0.67 um2 against 0.40 um2 drawn), so
+junction leakage and droop on the extracted cell read high. A lone MIM
+capacitor also extracts with about 23 fF of plate-to-plate wiring capacitance
+beside the device model, about 4.5% of the hold capacitance.
 
 ## Results
 
@@ -114,41 +185,70 @@ of `make dac` (schematic).
 ## Use
 
 You need the tools of this machine kind on PATH: ngspice 45 with its Icarus
-bridge, xschem, Icarus Verilog, Yosys, tclsh and the `signoff` sign-off
-command, with the SKY130 PDK in $PDK_ROOT. `signoff` is the project's sign-off
-tool: it runs the benches at every corner and judges each figure against the
-limits in signoff/laocalidac.limits.toml. Only its last line SIGNOFF PASS
-means signed off; SIGNOFF OPEN means that every failure stands in
+bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, tclsh and the
+`signoff` sign-off command, with the SKY130 PDK in $PDK_ROOT. `signoff` is the
+project's sign-off tool. It draws nothing and runs no flow of its own: it
+runs the project's benches at every corner, checks the drawn array with the
+kit's DRC decks and LVS, and judges each figure against the limits in
+signoff/laocalidac.limits.toml and signoff/unit_array.toml. Only its last line
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending.
 
 Run the whole DAC at the typical corner and print its figures:
 
     make dac
 
-Run every test, then sign-off over all corners (this is what CI runs):
+Run every test, then sign-off of both configurations over all corners (this
+is what CI runs):
 
     make test
 
-`make test` runs the measurement script's tests (tests/test_dac_post.tcl),
-the sequencer tests (tests/test_seq.tcl: the RTL and its synthesised netlist
-in Icarus, and the d_cosim subcircuit in ngspice), then `signoff run`.
+`make test` builds the netlists and the layout, runs the measurement
+script's tests (tests/test_dac_post.tcl), the sequencer tests
+(tests/test_seq.tcl: the RTL and its synthesised netlist in Icarus, and the
+d_cosim subcircuit in ngspice), then `signoff run` on signoff/unit_array.toml
+and signoff/laocalidac.toml.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/unit_array.toml | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS of dm_cell and unit_array, the array bench on the extracted array at tt, slow and fast, and the fault hold_cap_open |
+| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array and dm_cell with the other blocks as schematics, and the fault wide_s1 |
 
 ## Benches
 
-| Bench | Deck | What it does |
-|---|---|---|
-| cell | benches/cell.spice | ref_mirror, cas_bias, a test cell and a second cell holding refline. The test cell calibrates from an empty hold capacitor, then again from its held level, and is read on a 1.2 V load. Prints the calibrated error, the mirror copy error and the hold error apart, the dump switch current while sampling, refline during hold, and a static M1 copy for the uncalibrated spread |
-| droop | benches/droop.spice | The same fixture, the test cell held on the output for 33 us while the second cell samples every phase. Prints the largest absolute change of the unit current (droop_pct) with its sign, at gmin 1e-15, and the same at gmin 1e-12 |
-| loop | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Tian's method), every element in place |
-| dac | benches/dac.spice | The whole DAC with the sequencer in d_cosim. Supply ramp with I_REF from time 0 and every hold capacitor empty, code 255 from the start, read at the first valid moment, then codes 0 to 8, both sides of every coarse step and 255, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
+| Bench | Configuration | Deck | What it does |
+|---|---|---|---|
+| cell | laocalidac | benches/cell.spice | ref_mirror, cas_bias, a test cell and a second cell holding refline, with the sequencer's start-up timing and rst_n released right after the first clock edge. The test cell plays cell 0, which samples from reset through the wait and phase 0, and a third cell plays cell 1, which first samples from an empty hold capacitor in phase 1; the worse of the two is first_cal_error_pct. The test cell then calibrates again from its held level and is read on a 1.2 V load. Prints the calibrated error, the mirror copy error and the hold error apart, the dump switch current while sampling, refline during hold, the iref pin's level, the reference's start-up time, and a static M1 copy for the uncalibrated spread |
+| droop | laocalidac | benches/droop.spice | The same fixture, the test cell held on the output for 33 us while the second cell samples every phase. Prints the largest absolute change of the unit current (droop_pct) with its sign, at gmin 1e-15, and the same at gmin 1e-12 |
+| loop | laocalidac | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Middlebrook's combination of the two), every element in place |
+| iref_loop | laocalidac | benches/iref_loop.spice | .ac of the mirror's level-shift loop, broken between the iref pin and the follower's gate, with 0, 2 and 10 pF of source capacitance; prints each margin and the worst |
+| dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
+| sequencer | laocalidac | benches/sequencer.tcl | Reset test of the RTL in Icarus |
+| array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
-One planted fault is run by sign-off: tests/faults/wide_s1.patch, a deliberate
-test bug that draws the NMOS half of S1 4 um wide, must make the droop row
-fail.
+LVS drops the S1 dummies as shorted devices, so the array bench is the check
+that sees them. Removing cell 29's NMOS dummy from the extracted netlist moved
+hold_error_pct by 0.6 to 1.1% and its PMOS dummy by 0.14 to 0.73% over the
+three corners, so the row array_injection (within 0.2%, the common-offset
+budget of charge injection and droop) fails on a missing NMOS dummy at every
+corner and on a missing PMOS dummy at tt and fast.
 
-Every bench feeds its signals through a source resistance with 1 ns edges and
-runs with reltol 1e-4 and Gear integration. The code stimulus of the dac bench
-is typed out by benches/dac_stimulus.tcl.
+The dac bench saves only the vectors that its measures read, and sets
+`xtrtol=7`, because ngspice lowers trtol from 7 to 1 in any deck with XSPICE
+devices, which nearly doubles the time points. Every bench feeds its signals
+through a source resistance with 1 ns edges and runs with reltol 1e-4 and
+Gear integration. The code stimulus of the dac bench is typed out by
+benches/dac_stimulus.tcl.
+
+### Planted faults
+
+Each fault is a deliberate test bug applied by sign-off to a copy of the
+project, and must fail the item that it names.
+
+| Fault | Configuration | Patch | Must fail |
+|---|---|---|---|
+| wide_s1 | laocalidac | tests/faults/wide_s1.patch widens the NMOS half of S1 to 4 um in the schematic and in the layout, where it moves under the hold capacitor | row droop (1.04% at fast in a trial run on the extracted cell) |
+| hold_cap_open | unit_array | tests/faults/hold_cap_open.patch leaves out the via from the hold node to the hold capacitor's top plate | LVS of dm_cell |
 
 ## Run time and records
 
