@@ -40,6 +40,9 @@ xcload iout 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 .control
 set num_threads=1
 
+* Copy the compiled sequencer into the run folder, where d_cosim opens it
+shell cp $ROOT/build/rtl/laocalidac_seq.vvp laocalidac_seq.vvp
+
 * Restore the usual truncation factor
 * ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, which
 * nearly doubles the time points. At tt the coarse DNL is within 0.001 LSB of a

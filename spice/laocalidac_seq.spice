@@ -1,7 +1,9 @@
 * laocalidac_seq co-simulation subcircuit
 * Written by make_laocalidac_seq.tcl beside this file. Edit that script, not this file.
-* The deck must define .param vdd, the supply voltage, and replace $ROOT
-* with the project root. The .vvp is compiled with top laocalidac_seq_cosim.
+* The deck must define .param vdd, the supply voltage, and copy
+* build/rtl/laocalidac_seq.vvp (top laocalidac_seq_cosim) into its run folder
+* before the analysis. ngspice lowercases the .model line, quoted strings too,
+* so an absolute path with capitals would not be found.
 
 .subckt laocalidac_seq_cosim vdd vss clk rst_n code7 code6 code5 code4 code3 code2 code1 code0
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8
@@ -61,7 +63,7 @@ aseq [ d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_c
 + d_sel_split3 d_sel_split2 d_sel_split1 d_sel_split0 d_b2 d_b1 d_b0 ]
 + seq_logic
 .model seq_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/laocalidac_seq.vvp"] delay=1n
++ sim_args=["laocalidac_seq.vvp"] delay=1n
 
 * Output bridges
 * Outputs are driven from node 0, because ngspice 45 crashes on a

@@ -52,8 +52,10 @@ set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $here laocalidac_seq
 set fh [open $output w]
 puts $fh "* laocalidac_seq co-simulation subcircuit"
 puts $fh "* Written by make_laocalidac_seq.tcl beside this file. Edit that script, not this file."
-puts $fh "* The deck must define .param vdd, the supply voltage, and replace \$ROOT"
-puts $fh "* with the project root. The .vvp is compiled with top laocalidac_seq_cosim."
+puts $fh "* The deck must define .param vdd, the supply voltage, and copy"
+puts $fh "* build/rtl/laocalidac_seq.vvp (top laocalidac_seq_cosim) into its run folder"
+puts $fh "* before the analysis. ngspice lowercases the .model line, quoted strings too,"
+puts $fh "* so an absolute path with capitals would not be found."
 puts $fh ""
 puts $fh ".subckt laocalidac_seq_cosim vdd vss [join $input_pins]"
 puts $fh [wrapped $output_pins]
@@ -81,7 +83,7 @@ foreach pin $cosim_outputs { lappend digital_out d_$pin }
 puts $fh "aseq \[ [join $digital_in] \]"
 puts $fh [wrapped [concat "\[" $digital_out "\] seq_logic"]]
 puts $fh ".model seq_logic d_cosim simulation=\"ivlng\""
-puts $fh "+ sim_args=\[\"\$ROOT/build/rtl/laocalidac_seq.vvp\"\] delay=1n"
+puts $fh "+ sim_args=\[\"laocalidac_seq.vvp\"\] delay=1n"
 puts $fh ""
 
 puts $fh "* Output bridges"

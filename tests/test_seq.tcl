@@ -144,15 +144,13 @@ proc cosim {} {
         return -code error "iverilog failed for the co-simulation top: $message"
     }
 
-    # Point the subcircuit at this image
+    # Check that the subcircuit opens the image from the run folder
     set fh [open $::cosim_subckt]; set text [read $fh]; close $fh
-    set target {$ROOT/build/rtl/laocalidac_seq.vvp}
+    set target {sim_args=["laocalidac_seq.vvp"]}
     if {[string first $target $text] < 0} {
-        return -code error "$::cosim_subckt does not load $target"
+        return -code error "$::cosim_subckt does not load laocalidac_seq.vvp from its run folder"
     }
-    set fh [open [file join $folder seq_cosim_sub.spice] w]
-    puts -nonewline $fh [string map [list $target $image] $text]
-    close $fh
+    file copy -force $::cosim_subckt [file join $folder seq_cosim_sub.spice]
     # Run the deck long enough for the spare's phase after the wait
     set fh [open $::cosim_deck]; set deck [read $fh]; close $fh
     if {![regexp -line {^tran (\S+) (\S+)u$} $deck line step stop]} {

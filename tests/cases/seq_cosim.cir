@@ -1,6 +1,6 @@
 laocalidac_seq co-simulation check
-* test_seq.tcl copies this deck into build/logic with seq_cosim_sub.spice,
-* the sequencer subcircuit with $ROOT filled in.
+* test_seq.tcl copies this deck into build/logic/cosim with
+* seq_cosim_sub.spice and compiles laocalidac_seq.vvp beside them.
 .param vdd=1.62
 .include seq_cosim_sub.spice
 

@@ -182,6 +182,26 @@ are not built yet and stand in signoff/pending.
 Both plots are drawn by scripts/plots.tcl (`make plots`) from the typical run
 of `make dac` (schematic).
 
+### Corner crossings
+
+The benches were run once, outside CI, at the crossings that the supply and
+temperature ranges allow, with `make crossings` (scripts/crossings.tcl, which
+writes build/crossings/crossings.md). The cell bench ran with the 20 seeds
+of the cal_error row and the others with nominal devices. dm_cell and the
+unit array are extracted, the other blocks are schematics.
+
+| Case | cal_error, worst seed | first_cal, worst seed | Mirror sigma | Droop | Sampling loop margin | iref loop margin |
+|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C, res and cap high | 0.376% | 0.384% | 0.103% | 0.004% | 88.7 deg | 65.7 deg |
+| ff, 1.62 V, 105 C, res and cap low | 0.334% | 0.348% | 0.081% | 0.374% | 88.5 deg | 63.5 deg |
+| ss, 1.62 V, -40 C, res and cap low | -0.264% | -0.265% | 0.103% | 0.001% | 81.5 deg | 61.6 deg |
+| ff, 1.98 V, 105 C, res and cap high | 0.399% | 0.406% | 0.081% | 0.295% | 89.1 deg | 67.6 deg |
+
+The whole DAC at ff, 1.62 V and 105 C (res and cap low) gave a coarse DNL of
+0.013 LSB, a full-scale error of -0.20%, a start-up error of -0.15% and
+settling in 40.3 ns. Every case meets the limits of its rows, so no circuit
+was changed for them.
+
 ## Use
 
 You need the tools of this machine kind on PATH: ngspice 45 with its Icarus
