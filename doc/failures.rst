@@ -130,3 +130,14 @@ The cell has no room beside the dummy for a 4 um switch, so the patch now
 widens S1 in the schematic and in the layout, where the wider device is moved
 under the hold capacitor. LVS of the patched copy matches, and droop reads
 1.04% at fast.
+
+Sequencer not found from a folder with capitals
+-----------------------------------------------
+
+The d_cosim test failed in a clone under a folder named with capital letters,
+because ngspice lowercases every .model line, quoted strings included, so the
+absolute path to the compiled sequencer pointed at a folder that did not
+exist, and the sequencer's outputs never moved. The subcircuit now opens
+laocalidac_seq.vvp from the run folder, and the whole-DAC deck copies it
+there with a shell command in its control block, which keeps its case and
+runs before the analysis opens the file.
