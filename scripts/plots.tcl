@@ -32,13 +32,13 @@ set script [open [file join $work plots.gp] w]
 puts $script "set terminal pngcairo size 640,400 font ',10'
 set grid
 set output '[file join $out dnl_tt.png]'
-set title 'DNL of the measured steps, typical corner, schematic (dac bench)'
+set title 'DNL of the measured steps, typical corner, extracted array (dac bench)'
 set xlabel 'upper code of the step'
 set ylabel 'DNL (LSB)'
 set yrange \[-0.5:0.5\]
 plot '[file join $work dnl.txt]' using 1:2 with impulses lw 2 notitle, '' using 1:2 with points pt 7 notitle
 set output '[file join $out settle_tt.png]'
-set title 'Output current, code 127 to 128, typical corner, schematic (dac bench)'
+set title 'Output current, code 127 to 128, typical corner, extracted array (dac bench)'
 set xlabel 'time after the clock edge (ns)'
 set ylabel 'sunk current (uA)'
 set yrange \[*:*\]

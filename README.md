@@ -19,10 +19,10 @@ each cell.
 ## Block diagram
 
 ```
- iref (2 uA drawn by an external sink)
-   |
+ iref (2 uA drawn by an external sink, 11 pF on chip)
+   |  NMOS follower to the pair's gate
  [ref_mirror]  cascoded PMOS 1:1 ---------- refline ----------+---------------------+
-   | small uncascoded copy                                    | ref switch          | sampling switch S1
+   | bias copy on the shifted gate                            | ref switch          | sampling switch S1
  [cas_bias] -> vcasp (back to ref_mirror), vcasn, vsplit  [steer_cell k] -- out --> iout ---+--- load
                                                               |  top[k]   -- dump --> vdd
                                                           [dm_cell k]     -- split -> nsplit -> [splitter] b2 b1 b0 -> iout
@@ -145,42 +145,74 @@ beside the device model, about 4.5% of the hold capacitance.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem,
-levels above in SPICE, estimated wire loads), simulated with ngspice. No
-layout exists yet, so no figure is from an extracted netlist.
+The unit array and dm_cell are extracted from the layout (capacitance only),
+and the other blocks are simulated as schematics (leaf cells netlisted from
+xschem, levels above in SPICE) with estimated wire loads, in ngspice. A row's
+run is "extracted" where the bench simulates the extracted array or cell: the
+dac bench holds the extracted array, and the cell, droop and loop benches the
+extracted dm_cell. The reference mirror, the bias, the steering cells and the
+splitter are not drawn yet, which is why sign-off prints "on the schematic"
+for the laocalidac rows.
 
-All figures are worst cases over the corners and seeds that each row names.
-They come from the clean-clone CI run of 2026-12-23 (`bash .ci/run`, which runs
-`signoff run signoff/laocalidac.toml`). The corners are tt (1.8 V, 27 C), slow
-(ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap
-low).
+Each figure is the worst over the corners and seeds that the row names, from
+the clean-clone CI run of 2026-12-24 (`bash .ci/run`, which runs
+`signoff run` on signoff/unit_array.toml and signoff/laocalidac.toml). The
+corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and
+fast (ff, 1.98 V, 105 C, res and cap low).
 
-| Row | Limit | Result | Where | Runs |
+| Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.013 LSB | tt | dac, schematic |
-| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.033 LSB | fast, seed 2 | dac, schematic |
-| dnl_fine: steps from code 0 to 8 | at most 0.5 LSB | 0.014 LSB | fast | dac, schematic |
-| fullscale: code 255 against 31.875 I_REF | within 2% | -0.084% | slow | dac, schematic |
-| startup: code 255 at the first valid moment | within 2% | -0.078% | slow | dac, schematic |
-| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 61 ns | fast | dac, schematic (the row names the extracted array, which is not drawn yet) |
-| power: code 255, load included | at most 300 uW | 131 uW | tt | dac, schematic; the logic is not included |
-| cal_error: calibrated unit, 20 seeds | within 1% | -0.994% | slow, seed 15 | cell, schematic |
-| uncal_spread: static M1 copy, sigma of 20 seeds | printed | 4.8% | tt | cell, schematic |
-| droop: over one 33-phase cycle | at most 0.5% | 0.21% (falling) | fast | droop, schematic, gmin 1e-15 |
-| loop_stability: sampling loop phase margin | at least 45 deg | 83 deg | slow | loop, schematic |
+| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.016 LSB | tt | dac, extracted array |
+| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.043 LSB | slow, seed 1 | dac, extracted array |
+| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.030 LSB | slow, seed 1 | dac, extracted array |
+| fullscale: code 255 against 31.875 I_REF | within 2% | -0.098% | fast | dac, extracted array |
+| startup: code 255 at the first valid moment | within 2% | 0.176% | tt | dac, extracted array |
+| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 66.2 ns | fast | dac, extracted array |
+| power: code 255, load included | at most 300 uW | 170 uW | tt | dac, extracted array; the logic is not included |
+| cal_error: calibrated unit, 20 seeds | within 1% | 0.421% | fast, seed 20 | cell, extracted dm_cell |
+| first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.424% | fast, seed 18 | cell, extracted dm_cell |
+| uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.9% | slow | cell, schematic copy |
+| droop: over one 33-phase cycle | at most 0.5% | 0.370% | fast | droop, extracted dm_cell, gmin 1e-15 |
+| loop_stability: sampling loop phase margin | at least 45 deg | 82.5 deg | slow | loop, extracted dm_cell |
+| iref_loop_stability: level-shift loop, 0 to 10 pF on iref | at least 45 deg | 62.6 deg | fast | iref_loop, schematic |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | Icarus |
-| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, schematic |
-| refline_held: refline shift during hold | within 100 mV | -1.3 mV | fast | cell, schematic |
+| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, extracted dm_cell |
+| refline_held: refline shift during hold | within 100 mV | -4.3 mV | fast | cell, extracted dm_cell |
+| array_cal_error: one cell of the array, nominal devices | within 1% | -0.086% | fast | array, extracted array |
+| array_injection: held cell against the mirror's current | within 0.2% | -0.091% | fast | array, extracted array |
 
-The model rows, the sequencer's bench around the model and the flow rows
-are not built yet and stand in signoff/pending.
+DRC of dm_cell and unit_array is clean in the kit's KLayout deck and in
+Magic's full rules, and LVS matches (signoff/unit_array.toml). Antenna and
+density rules are not run. The model rows, the sequencer's bench around the
+model and the flow rows are not built yet and stand in signoff/pending.
+
+The mirror's copy sigma over the 20 seeds of the cal_error row is 0.091% at
+tt, 0.103% at slow and 0.081% at fast (mirror_error_pct of the same run). The
+droop figure on the extracted cell reads high, because Magic writes the hold
+diffusion that S1 shares with its dummy about 1.7 times.
+
+The whole-DAC figures of the same run, nominal and with each seed:
+
+| Corner | Devices | Coarse DNL | Fine DNL | Full scale | Start-up | Settle |
+|---|---|---|---|---|---|---|
+| tt | nominal | 0.016 LSB | 0.002 LSB | 0.022% | 0.176% | 52.9 ns |
+| tt | seed 1 / 2 | 0.043 / 0.035 LSB | 0.024 / 0.022 LSB | -0.152% / -0.007% | -0.019% / 0.122% | 52.8 / 50.4 ns |
+| slow | nominal | 0.009 LSB | 0.003 LSB | -0.037% | 0.071% | 27.6 ns |
+| slow | seed 1 / 2 | 0.043 / 0.026 LSB | 0.030 / 0.025 LSB | -0.227% / -0.061% | -0.136% / 0.003% | 28.4 / 26.1 ns |
+| fast | nominal | 0.018 LSB | 0.010 LSB | -0.098% | -0.096% | 66.2 ns |
+| fast | seed 1 / 2 | 0.041 / 0.038 LSB | 0.014 / 0.019 LSB | -0.259% / -0.129% | -0.267% / -0.131% | 62.3 / 62.9 ns |
+
+The seeded runs of the previous design (schematic array, 2000 um2 mirror on
+the iref pin) reached a fine DNL of 0.123 LSB at slow, seed 2, with step 3 to
+4 the worst. The fullscale and startup rows are judged on the nominal runs;
+the seeded figures above are printed by the same runs and judged by no row.
 
 ![Step DNL at the typical corner](doc/dnl_tt.png)
 
 ![Output current at the 127 to 128 step](doc/settle_tt.png)
 
 Both plots are drawn by scripts/plots.tcl (`make plots`) from the typical run
-of `make dac` (schematic).
+of `make dac`.
 
 ### Corner crossings
 
@@ -205,7 +237,8 @@ was changed for them.
 ## Use
 
 You need the tools of this machine kind on PATH: ngspice 45 with its Icarus
-bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, tclsh and the
+bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, tclsh, gnuplot
+(for `make plots` only) and the
 `signoff` sign-off command, with the SKY130 PDK in $PDK_ROOT. `signoff` is the
 project's sign-off tool. It draws nothing and runs no flow of its own: it
 runs the project's benches at every corner, checks the drawn array with the
@@ -276,13 +309,21 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 
 | What | Result |
 |---|---|
-| One whole-DAC run at typical (`make dac`) | 11 CPU minutes, against a budget of 8; most of it is device evaluation of the 33 steer cells |
-| The whole CI run (`bash .ci/run`) on a clean clone, with the planted fault | 20.3 minutes wall, 104 CPU minutes |
-| The dac bench at reltol 1e-5 against 1e-4, typical corner | dnl_coarse_lsb 0.01283 against 0.01322 LSB, a change of 0.0004 LSB; fullscale_error_pct 0.0167 against 0.0179 |
-| The droop bench at gmin 1e-15 and 1e-12, fast corner | droop_pct 0.207% and 0.102%; they differ by more than 0.05%, so the droop row is taken at gmin 1e-15, where the kit's junction leakage dominates |
+| One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.6 CPU minutes for the whole command, extraction and model loading included, against a budget of 8 |
+| The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
+| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and both planted faults | 14.3 minutes wall, 89 CPU minutes |
+| The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
+| The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
+| Corner crossings (`make crossings`) | 13 minutes wall; the table is under Results |
 
 ## Known limits
 
 Open items are listed in signoff/pending, which CI prints. Design failures met
 so far, with their causes and fixes, are in doc/failures.rst, and the design
 review with the test that covers each finding is in doc/design_review.rst.
+
+The power row and the figure above leave out the sequencer, which runs in
+d_cosim without a supply. The models of the low-Vt devices carry no GIDL, so
+droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
+the sequencer in tests/test_seq.tcl excludes the kit's lpflow cells, which
+Yosys would otherwise pick, and the flow must do the same.
