@@ -72,6 +72,7 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l42 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l43 sig_type=std_logic lab=iref_sense}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {Follower 80/0.5 low-Vt: the pair's gate sits about 0.52 V below the pin.} 760 40 0 0 0.2 0.2 {}
+T {iref_sense is the follower's gate, tied to iref at the top level. It is a port of its own so that a bench can break the loop there.} 760 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RTAIL L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l45 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l46 sig_type=std_logic lab=vss}
