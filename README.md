@@ -311,7 +311,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 |---|---|
 | One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.6 CPU minutes for the whole command, extraction and model loading included, against a budget of 8 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
-| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and both planted faults | 14.3 minutes wall, 89 CPU minutes |
+| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and both planted faults | 15.9 minutes wall, 95 CPU minutes (an earlier run of the same design took 14.3 and 89) |
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 | Corner crossings (`make crossings`) | 13 minutes wall; the table is under Results |
