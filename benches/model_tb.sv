@@ -126,7 +126,9 @@ module model_tb;
     first_edge = phase0 + CELLS * PERIOD;
 
     // Drive each code from the falling edge before its rising edge, and read
-    // it late in its period, by which time the next code is already waiting
+    // it late in its period, by which time the next code is already waiting.
+    // The read evaluates the model at that instant, since iout_a follows
+    // droop only on the model's refresh step.
     fork
       foreach (codes[index]) begin
         #(first_edge + index * PERIOD - PERIOD / 2 - $realtime);
@@ -138,7 +140,8 @@ module model_tb;
         phase = ref_cell();
         if (phase < 0)
           $fatal(1, "model_tb: no single cell on refline at %0.1f ns", $realtime);
-        $fdisplay(out_file, "point %.9e %0d %0d %.9e", rising * 1e-9, codes[index], phase, iout_a);
+        $fdisplay(out_file, "point %.9e %0d %0d %.9e", rising * 1e-9, codes[index], phase,
+                  model.output_current());
       end
     join
     $fclose(out_file);

@@ -1,0 +1,145 @@
+#!/usr/bin/env tclsh
+# Real-number model tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build model_test]
+set cases [file join $root tests cases]
+source [file join [file dirname [info script]] tally.tcl]
+file mkdir $build
+
+# Compile the model with the sequencer and the harness
+puts "compiling the model harness"
+if {[auto_execok verilator] eq ""} { fail "verilator is not on PATH"; exit 1 }
+if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal \
+        --top-module model_tb -Mdir [file join $build obj] \
+        [file join $root rtl laocalidac_seq.sv] [file join $root rtl laocalidac_model.sv] \
+        [file join $root benches model_tb.sv] >& [file join $build verilator.log]} message]} {
+    fail "verilator: $message"
+    exit 1
+}
+set harness [file join $build obj Vmodel_tb]
+
+# Write a parameter file from the ideal one with some lines replaced or dropped
+proc variant {name changes {drop {}}} {
+    set fh [open [file join $::cases model_ideal.txt]]; set lines [split [string trimright [read $fh]] \n]; close $fh
+    set out {}
+    foreach line $lines {
+        set key [join [lrange $line 0 end-1]]
+        if {$key in $drop} { continue }
+        if {[dict exists $changes $key]} { set line "$key [dict get $changes $key]" }
+        lappend out $line
+    }
+    set path [file join $::build $name.txt]
+    set fh [open $path w]; puts $fh [join $out \n]; close $fh
+    return $path
+}
+
+proc write_codes {name codes} {
+    set path [file join $::build $name.codes]
+    set fh [open $path w]; puts $fh [join $codes \n]; close $fh
+    return $path
+}
+
+# Run the harness, return a list of {code phase current}
+proc run_model {params codes} {
+    set out [file join $::build out.txt]
+    file delete $out
+    exec $::harness +params=$params +codes=$codes +out=$out >& [file join $::build run.log]
+    set fh [open $out]; set text [read $fh]; close $fh
+    set points {}
+    foreach line [split [string trim $text] \n] {
+        lassign $line tag time code phase current
+        lappend points [list $code $phase $current]
+    }
+    return $points
+}
+
+proc near {what value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        pass "$what: [format %.6e $value]"
+    } else {
+        fail "$what: [format %.6e $value], expected [format %.6e $expected]"
+    }
+}
+
+set all_codes {}
+for {set code 0} {$code < 256} {incr code} { lappend all_codes $code }
+set all [write_codes all $all_codes]
+
+# Ideal parameters give code x I_REF / 8
+puts "ideal parameters"
+set points [run_model [file join $cases model_ideal.txt] $all]
+if {[llength $points] != 256} { fail "ideal run gave [llength $points] points" }
+set worst 0.0
+foreach point $points {
+    lassign $point code phase current
+    set worst [expr {max($worst, abs($current - $code * 0.25e-6))}]
+}
+near "ideal transfer, worst error from code x 250 nA" $worst 0.0 1e-15
+near "ideal code 255" [lindex $points 255 2] 63.75e-6 1e-15
+near "ideal code 4, splitter MSB" [lindex $points 4 2] 1e-6 1e-15
+
+# Output slope against the load line
+puts "output slope"
+set params [variant slope {unit_slope_per_v 0.01 split_slope_per_v 0.01}]
+set points [run_model $params $all]
+set sum 63.75e-6
+near "slope code 255 on the load line" [lindex $points 255 2] \
+    [expr {$sum * (1 + 0.01 * (1.8 - 1.2)) / (1 + 10000 * $sum * 0.01)}] 1e-14
+
+# One cell's hold error, with its sign
+# In the first code's cycle cell 3 carries its unit at code 248 unless it is on refline.
+puts "hold error of one cell"
+set params [variant hold {{hold_error 3} 0.01}]
+set codes [write_codes hold {248 0}]
+set points [run_model $params $codes]
+near "cell 3 at +1% adds 20 nA at code 248" [lindex $points 0 2] [expr {31 * 2e-6 + 0.01 * 2e-6}] 1e-14
+set params [variant hold_low {{hold_error 3} -0.01}]
+set points [run_model $params $codes]
+near "cell 3 at -1% takes 20 nA at code 248" [lindex $points 0 2] [expr {31 * 2e-6 - 0.01 * 2e-6}] 1e-14
+
+# Droop of one cell since its sample fell
+# Cell 5 samples in phase 5 and its sample falls half a period in; code 48
+# is read 0.825 us into phase 15, 10.325 us later.
+puts "droop of one cell"
+set params [variant droop {{droop_per_s 5} 1000}]
+set points [run_model $params $all]
+lassign [lindex $points 48] code phase current
+if {$phase != 15} { fail "code 48 read in phase $phase, not 15" }
+near "cell 5 drooped 10.325 us at 1000/s" $current [expr {12e-6 - 2e-6 * 1000 * 10.325e-6}] 1e-14
+
+# Splitter weights by bit
+puts "splitter weights"
+set params [variant weights {{weight 2} 0.25 {weight 0} 0.5}]
+set points [run_model $params $all]
+near "code 1 takes the bit-0 weight" [lindex $points 1 2] 1e-6 1e-15
+near "code 4 takes the bit-2 weight" [lindex $points 4 2] 0.5e-6 1e-15
+
+# Bad parameter files and code lists must stop the run
+puts "bad inputs"
+foreach {name path} [list \
+        "missing weight" [variant missing {} {{weight 1}}] \
+        "missing hold error" [variant missing_hold {} {{hold_error 32}}] \
+        "garbled value" [variant garbled {load_ohm 1o000}] \
+        "unknown key" [file join $cases model_unknown_key.txt] \
+        "repeated key" [file join $cases model_repeated_key.txt] \
+        "no file" [file join $build absent.txt]] {
+    if {[catch {run_model $path $all}]} {
+        pass "$name stops the model"
+    } else {
+        fail "$name did not stop the model"
+    }
+}
+if {[catch {run_model [file join $cases model_ideal.txt] [write_codes bad {0 7 x8}]}]} {
+    pass "a garbled code stops the harness"
+} else {
+    fail "a garbled code did not stop the harness"
+}
+if {[catch {run_model [file join $cases model_ideal.txt] [write_codes high {0 256}]}]} {
+    pass "code 256 stops the harness"
+} else {
+    fail "code 256 did not stop the harness"
+}
+
+puts "test_model: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
