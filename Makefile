@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
 CONFIGS  := signoff/unit_array.toml signoff/laocalidac.toml
 
-.PHONY: all netlists rtl generated layout layout-png test test-scripts dac plots crossings signoff clean
+.PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings signoff clean
 all: netlists rtl generated layout
 
 netlists: $(NETLISTS)
@@ -57,6 +57,10 @@ generated:
 dac: all
 	signoff sim $(CONFIG) dac --corner tt
 
+# Sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh benches/flow.tcl
+
 # Run the cell, droop and loop benches at the corner crossings, once, outside CI
 crossings: all
 	tclsh scripts/crossings.tcl
@@ -68,6 +72,7 @@ plots:
 test-scripts: all
 	tclsh tests/test_dac_post.tcl
 	tclsh tests/test_seq.tcl
+	tclsh tests/test_flow.tcl
 
 # Sign off every configuration in signoff/, each run whole even when another fails
 signoff: all
