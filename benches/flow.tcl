@@ -169,6 +169,11 @@ set work [file normalize [file join $folder orfs]]
 file delete -force $work
 file mkdir $work
 
+# Keep the flow's screenshots from writing outside the work folder
+set ::env(XDG_RUNTIME_DIR) [file join $work runtime]
+file mkdir $::env(XDG_RUNTIME_DIR)
+file attributes $::env(XDG_RUNTIME_DIR) -permissions 0700
+
 # Run the flow on one core
 # The tools are taken from PATH, because the flow looks for its own build
 # next to FLOW_HOME.
