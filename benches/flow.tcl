@@ -110,17 +110,25 @@ proc report_figures {timing_reports power_report route_report} {
     puts [format "power_uw = %.2f" [dict get $power power_uw]]
 }
 
-# Run make in the flow's own folder, its output into a log
-proc run_make {log args} {
-    if {[catch {exec make -C $::flow_home DESIGN_CONFIG=$::design_config {*}$args >& $log}]} {
+# Run the flow's Makefile from the work folder, its output into a log
+# The flow's tools write some scratch files into the current folder, so make
+# must not run in FLOW_HOME.
+proc run_make {work log args} {
+    set here [pwd]
+    cd $work
+    set failed [catch {exec make -f [file join $::flow_home Makefile] FLOW_HOME=$::flow_home \
+        DESIGN_CONFIG=$::design_config WORK_HOME=$work {*}$args >& $log}]
+    cd $here
+    if {$failed} {
         set tail [lrange [split [string trim [read_text $log]] \n] end-20 end]
-        fail "make $args failed, last lines of $log:\n[join $tail \n]"
+        fail "make failed, last lines of $log:\n[join $tail \n]"
     }
 }
 
 # Ask the flow for one of its variables
 proc flow_variable {name} {
-    if {[catch {exec make -s --no-print-directory -C $::flow_home DESIGN_CONFIG=$::design_config print-$name 2>@1} output]} {
+    if {[catch {exec make -s --no-print-directory -f [file join $::flow_home Makefile] FLOW_HOME=$::flow_home \
+            DESIGN_CONFIG=$::design_config print-$name 2>@1} output]} {
         fail "cannot read $name from the flow: $output"
     }
     if {![regexp -line "^$name: (.*)$" $output -> value] || [string trim $value] eq ""} {
@@ -164,8 +172,8 @@ if {![file isdirectory [file join $flow_home platforms sky130hd]]} {
 }
 
 # Start in an empty work folder
-set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build flow]}]
-set work [file normalize [file join $folder orfs]]
+set folder [file normalize [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build flow]}]]
+set work [file join $folder orfs]
 file delete -force $work
 file mkdir $work
 
@@ -179,9 +187,8 @@ file attributes $::env(XDG_RUNTIME_DIR) -permissions 0700
 # next to FLOW_HOME.
 set start [clock seconds]
 puts "running the stock flow in $work"
-set make_args [list WORK_HOME=$work NUM_CORES=1 \
-    OPENROAD_EXE=[lindex [auto_execok openroad] 0] YOSYS_EXE=[lindex [auto_execok yosys] 0]]
-run_make [file join $folder flow.log] {*}$make_args
+run_make $work [file join $folder flow.log] NUM_CORES=1 \
+    OPENROAD_EXE=[lindex [auto_execok openroad] 0] YOSYS_EXE=[lindex [auto_execok yosys] 0]
 puts "flow finished in [expr {[clock seconds] - $start}] s"
 
 set results [file join $work results sky130hd laocalidac_seq base]

@@ -29,10 +29,11 @@ set_false_path -from [get_ports rst_n]
 set_load 0.15 [all_outputs]
 
 # Output budget
-# The settling estimate allows 20 ns of logic delay after the clock edge
-# that moves an output. The selects and bits move at the rising edge. The
-# sample pulses end at the falling edge, so their budget is counted from it,
-# which leaves their rising edge (the clock through one gate) 520 ns.
+# Every output must settle within 20 ns of the clock edge that moves it, a
+# small part of the DAC's 250 ns settling time. The selects and bits move at
+# the rising edge. The sample pulses end at the falling edge, so their budget
+# is counted from it, which leaves their rising edge (the clock through one
+# gate) 520 ns.
 set_output_delay -clock clk -max 980 [get_ports {sel_out[*] sel_ref[*] sel_split[*] bits[*]}]
 set_output_delay -clock clk -max 480 [get_ports {sample[*]}]
 set_output_delay -clock clk -min 0 [all_outputs]
