@@ -69,6 +69,7 @@ test-scripts: all
 	tclsh tests/test_dac_post.tcl
 	tclsh tests/test_seq.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_sequencer.tcl
 
 # Sign off every configuration in signoff/, each run whole even when another fails
 signoff: all

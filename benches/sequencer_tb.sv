@@ -2,6 +2,14 @@
 
 `timescale 1ns / 1ps
 
+// tests/test_sequencer.tcl swaps in faulty wrappers of the sequencer here.
+`ifndef DUT
+`define DUT laocalidac_seq
+`endif
+`ifndef DUT_WAIT
+`define DUT_WAIT dut.WAIT_CLOCKS
+`endif
+
 module sequencer_tb;
 
   localparam int      CELLS      = 33;
@@ -29,7 +37,7 @@ module sequencer_tb;
   logic [2:0]  bits;
   real         iout_a;
 
-  laocalidac_seq dut (
+  `DUT dut (
     .clk(clk), .rst_n(rst_n), .code(code),
     .sample(sample), .sel_out(sel_out), .sel_ref(sel_ref),
     .sel_split(sel_split), .bits(bits)
@@ -476,7 +484,7 @@ module sequencer_tb;
   initial begin
     string params;
     $timeformat(-9, 1, " ns", 12);
-    wait_clocks = dut.WAIT_CLOCKS;
+    wait_clocks = `DUT_WAIT;
     $display("start-up wait of the RTL: %0d clocks", wait_clocks);
     if (wait_clocks <= 2)
       $fatal(1, "WAIT_CLOCKS of %0d leaves no wait after the synchroniser", wait_clocks);

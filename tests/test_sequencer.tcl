@@ -1,0 +1,150 @@
+#!/usr/bin/env tclsh
+# Sequencer bench tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build sequencer_test]
+set rtl [file join $root rtl laocalidac_seq.sv]
+set model [file join $root rtl laocalidac_model.sv]
+set bench [file join $root benches sequencer_tb.sv]
+set cases [file join $root tests cases]
+source [file join [file dirname [info script]] tally.tcl]
+file delete -force $build
+file mkdir $build
+
+set groups {
+    "no unknown output"
+    "one role per cell"
+    "cell on refline"
+    "thermometer and splitter bits"
+    "spare stands in"
+    "start-up wait"
+    "sample only on refline"
+    "sample clear of role changes"
+    "model current within its INL"
+}
+
+# Build the testbench on the sequencer or on a faulty wrapper of it
+proc build_bench {name defines sources} {
+    set folder [file join $::build $name]
+    set log [file join $::build $name.verilator.log]
+    if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --top-module sequencer_tb {*}$defines \
+                    $::rtl {*}$sources $::model $::bench -Mdir $folder >& $log} message]} {
+        return -code error "verilator failed for $name, see $log"
+    }
+    return [file join $folder Vsequencer_tb]
+}
+
+# Read the group verdicts and the failure count
+# Returns a dict with one verdict per group and the key failures, or an error
+# when a group or the single count line is missing.
+proc read_verdicts {text} {
+    set verdicts [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(PASS|FAIL): (.+) \((\d+) checks, (\d+) errors\)$} $line -> verdict group checks errors]} {
+            dict set verdicts $group $verdict
+        }
+    }
+    foreach group $::groups {
+        if {![dict exists $verdicts $group]} {
+            return -code error "no verdict for '$group'"
+        }
+    }
+    set counts [regexp -all -inline -line {^failures = (\d+)$} $text]
+    if {[llength $counts] != 2} {
+        return -code error "expected one failures line, found [expr {[llength $counts] / 2}]"
+    }
+    dict set verdicts failures [lindex $counts 1]
+    return $verdicts
+}
+
+# Run a bench and compare every group with the groups that must fail
+proc judge {name binary failing} {
+    set params [file join $::build $name.params]
+    catch {exec $binary +params=$params 2>@1} output
+    set fh [open [file join $::build $name.log] w]; puts $fh $output; close $fh
+    if {[catch {read_verdicts $output} verdicts]} {
+        fail "$name: $verdicts"
+        return ""
+    }
+    foreach group $::groups {
+        set expected [expr {$group in $failing ? "FAIL" : "PASS"}]
+        set got [dict get $verdicts $group]
+        if {$got eq $expected} {
+            pass "$name: $group, $got as expected"
+        } else {
+            fail "$name: $group, $got where $expected was expected"
+        }
+    }
+    set count [dict get $verdicts failures]
+    if {($count == 0) == ([llength $failing] == 0)} {
+        pass "$name: failures = $count"
+    } else {
+        fail "$name: failures = $count"
+    }
+    return $output
+}
+
+foreach tool {verilator iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+        puts "$passed passed, $failed failed"
+        exit 1
+    }
+}
+
+# Correct sequencer: no failure, and the model matches the bench's own sum
+puts "running: testbench on the sequencer"
+if {[catch {build_bench clean {} {}} binary]} {
+    fail $binary
+} else {
+    set output [judge clean $binary {}]
+    if {[regexp -line {^model: largest difference from the expected current (\S+) LSB$} $output -> difference]
+        && [string is double -strict $difference] && $difference < 0.01} {
+        pass "clean: model within 0.01 LSB of the expected current ($difference LSB)"
+    } else {
+        fail "clean: no model difference below 0.01 LSB"
+    }
+
+    # A missing parameter path must stop the bench
+    if {[catch {exec $binary 2>@1} output] && ![regexp -line {^failures = } $output]} {
+        pass "clean: stops without +params"
+    } else {
+        fail "clean: ran without +params"
+    }
+}
+
+# Extra sample pulse at the rising edge
+puts "running: testbench on the hazardous sample decode"
+if {[catch {build_bench naive_sample {+define+DUT=seq_naive_sample +define+DUT_WAIT=dut.core.WAIT_CLOCKS} \
+                [list [file join $cases seq_naive_sample.sv]]} binary]} {
+    fail $binary
+} else {
+    judge naive_sample $binary {"sample only on refline" "sample clear of role changes"}
+}
+
+# Splitter bits 0 and 1 swapped
+puts "running: testbench on swapped splitter bits"
+if {[catch {build_bench swapped_bits {+define+DUT=seq_swapped_bits +define+DUT_WAIT=dut.core.WAIT_CLOCKS} \
+                [list [file join $cases seq_swapped_bits.sv]]} binary]} {
+    fail $binary
+} else {
+    judge swapped_bits $binary {"thermometer and splitter bits" "model current within its INL"}
+}
+
+# The command bench must fail when the model is missing
+puts "running: command bench without the model"
+set tree [file join $build tree]
+foreach path {benches/sequencer.tcl benches/sequencer_tb.sv rtl/laocalidac_seq.sv tests/seq_reset_tb.sv} {
+    file mkdir [file join $tree [file dirname $path]]
+    file copy [file join $root $path] [file join $tree $path]
+}
+set env(SIGNOFF_DIR) [file join $build tree_run]
+if {[catch {exec tclsh [file join $tree benches sequencer.tcl] 2>@1} output]} {
+    pass "command bench fails without rtl/laocalidac_model.sv"
+} else {
+    fail "command bench passed without rtl/laocalidac_model.sv"
+}
+unset env(SIGNOFF_DIR)
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]
