@@ -109,7 +109,7 @@ module sequencer_tb;
       errors[group]++;
       failures++;
       if (errors[group] <= 5)
-        $display("ERROR at %t, %s: %s", $realtime, group_name[group], what);
+        $display("check failed at %t, %s: %s", $realtime, group_name[group], what);
     end
   endtask
 
@@ -536,7 +536,7 @@ module sequencer_tb;
     repeat (2 * CELLS) step_period(random_code());
 
     foreach (checks[group])
-      $display("%s: %s (%0d checks, %0d errors)", (errors[group] == 0 && checks[group] > 0) ? "PASS" : "FAIL",
+      $display("%s: %s (%0d checks, %0d failed)", (errors[group] == 0 && checks[group] > 0) ? "PASS" : "FAIL",
                group_name[group], checks[group], errors[group]);
     foreach (checks[group])
       if (checks[group] == 0) failures++;

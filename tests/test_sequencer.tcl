@@ -40,7 +40,7 @@ proc build_bench {name defines sources} {
 proc read_verdicts {text} {
     set verdicts [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^(PASS|FAIL): (.+) \((\d+) checks, (\d+) errors\)$} $line -> verdict group checks errors]} {
+        if {[regexp {^(PASS|FAIL): (.+) \((\d+) checks, (\d+) failed\)$} $line -> verdict group checks errors]} {
             dict set verdicts $group $verdict
         }
     }
