@@ -113,6 +113,10 @@ module sequencer_tb;
     end
   endtask
 
+  function automatic real absolute(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
   // Reference decode
   function automatic int ref_cell(input int edges);
     if (edges < wait_clocks)
@@ -280,10 +284,6 @@ module sequencer_tb;
   // Measure the start-up wait from the outputs
   // Phase 0 ends the wait. Cell 0's sample falls in its low half, and cell 0
   // leaves refline at the next edge.
-  function automatic real absolute(input real value);
-    return (value < 0.0) ? -value : value;
-  endfunction
-
   task automatic run_wait(input string label);
     realtime reset_edge_time;
     realtime expected;
