@@ -40,6 +40,8 @@ noise v(plain_top) iprobe lin 1 1k 1k
 set plain_plot = $curplot
 
 * Unit current while the cell samples
+* The save list comes after the noise runs, because ngspice aborts a noise
+* run whose vectors a save list leaves out.
 save v(xcell_a.hold) v(poly_top) v(plain_top) i(vref_a_meter)
 op
 set op_plot = $curplot
