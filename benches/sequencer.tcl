@@ -39,6 +39,9 @@ if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --top-module sequen
             set status 1
         }
     }
+
+    # Drop the C++ build, which holds about 150 MB of objects
+    file delete -force $model_build
 }
 
 # Compile and run the reset testbench in Icarus

@@ -111,6 +111,7 @@ if {[catch {build_bench clean {} {}} binary]} {
     } else {
         fail "clean: ran without +params"
     }
+    file delete -force [file dirname $binary]
 }
 
 # Extra sample pulse at the rising edge
@@ -120,6 +121,7 @@ if {[catch {build_bench naive_sample {+define+DUT=seq_naive_sample +define+DUT_W
     fail $binary
 } else {
     judge naive_sample $binary {"sample only on refline" "sample clear of role changes"}
+    file delete -force [file dirname $binary]
 }
 
 # Splitter bits 0 and 1 swapped
@@ -129,6 +131,7 @@ if {[catch {build_bench swapped_bits {+define+DUT=seq_swapped_bits +define+DUT_W
     fail $binary
 } else {
     judge swapped_bits $binary {"thermometer and splitter bits" "model current within its INL"}
+    file delete -force [file dirname $binary]
 }
 
 # The command bench must fail when the model is missing
