@@ -74,6 +74,7 @@ test-scripts: all
 	tclsh tests/test_seq.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_flow.tcl
+	tclsh tests/test_sequencer.tcl
 
 # Sign off every configuration in signoff/, each run whole even when another fails
 signoff: all
