@@ -67,6 +67,7 @@ plots:
 
 test-scripts: all
 	tclsh tests/test_dac_post.tcl
+	tclsh tests/test_linearity.tcl
 	tclsh tests/test_seq.tcl
 
 # Sign off every configuration in signoff/, each run whole even when another fails

@@ -1,0 +1,162 @@
+#!/usr/bin/env tclsh
+# linearity tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root benches linearity.tcl]
+set cases [file join $root tests cases]
+set tclsh [info nameofexecutable]
+
+source [file join [file dirname [info script]] tally.tcl]
+
+proc case {name} {
+    return [file join $::cases linearity_$name.txt]
+}
+
+# Run linearity.tcl, return exit status and all output
+proc run {args} {
+    set status 0
+    if {[catch {exec $::tclsh $::script {*}$args 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        } else {
+            set status -1
+        }
+    }
+    return [list $status $output]
+}
+
+proc figures {output} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc expect_near {label output name expected tolerance} {
+    set values [figures $output]
+    if {![dict exists $values $name]} {
+        fail "$label: no $name line"
+    } elseif {![string is double -strict [dict get $values $name]]} {
+        fail "$label: $name is [dict get $values $name]"
+    } elseif {abs([dict get $values $name] - $expected) > $tolerance} {
+        fail "$label: $name = [dict get $values $name], expected $expected +- $tolerance"
+    } else {
+        pass "$label: $name = [dict get $values $name]"
+    }
+}
+
+proc expect_line {label output pattern} {
+    if {[regexp -line -- $pattern $output]} {
+        pass "$label: prints /$pattern/"
+    } else {
+        fail "$label: no line matching /$pattern/"
+    }
+}
+
+proc expect_figures {label output wanted} {
+    set names [lsort [dict keys [figures $output]]]
+    if {$names eq [lsort $wanted]} {
+        pass "$label: figures are exactly {$names}"
+    } else {
+        fail "$label: figures printed are {$names}, expected {[lsort $wanted]}"
+    }
+}
+
+proc expect_success {label args} {
+    lassign [run {*}$args] status output
+    if {$status != 0} {
+        fail "$label exited $status: $output"
+    } else {
+        pass "$label runs"
+    }
+    return $output
+}
+
+proc expect_failure {label fragment args} {
+    lassign [run {*}$args] status output
+    if {$status == 0} {
+        fail "$label: exited 0"
+    } elseif {![string match -nocase *$fragment* $output]} {
+        fail "$label: exited $status without '$fragment' in: $output"
+    } else {
+        pass "$label: refused ([lindex [split [string trim $output] \n] 0])"
+    }
+}
+
+if {![file readable $script]} {
+    fail "missing $script"
+    puts "$passed passed, $failed failed"
+    exit 1
+}
+
+# All codes, worst step late and early
+# Steps into codes 3, 16 and 128 carry +0.1, +0.25 and -0.35 LSB (order a)
+# or +0.1, -0.35 and +0.25 LSB (order b), on a 0.25 uA LSB; the extras add
+# up to zero, so INL is their running sum.
+puts "running: all codes"
+set order_a [expect_success "order a" all [case order_a]]
+expect_near "order a" $order_a dnl_lsb 0.35 1e-4
+expect_near "order a" $order_a inl_lsb 0.35 1e-4
+expect_near "order a" $order_a lsb_a 0.25e-6 1e-12
+expect_line "order a" $order_a {^worst DNL at step 127->128: -0\.3500 LSB$}
+expect_line "order a" $order_a {^worst INL at code \d+: \+0\.3500 LSB$}
+expect_figures "order a" $order_a {lsb_a inl_lsb dnl_lsb}
+
+set order_b [expect_success "order b" all [case order_b]]
+expect_near "order b" $order_b dnl_lsb 0.35 1e-4
+expect_near "order b" $order_b inl_lsb 0.25 1e-4
+expect_line "order b" $order_b {^worst DNL at step 15->16: -0\.3500 LSB$}
+expect_line "order b" $order_b {^worst INL at code \d+: -0\.2500 LSB$}
+
+set reversed [expect_success "order a listed backwards" all [case reversed]]
+expect_near "order a listed backwards" $reversed dnl_lsb 0.35 1e-4
+expect_line "order a listed backwards" $reversed {^worst DNL at step 127->128: -0\.3500 LSB$}
+
+# Coarse transitions of the same ramps and of a whole-DAC code list
+puts "running: coarse transitions"
+set coarse_a [expect_success "coarse, order a" coarse [case order_a]]
+expect_near "coarse, order a" $coarse_a dnl_coarse_lsb 0.35 1e-4
+expect_line "coarse, order a" $coarse_a {^transition 15->16: dnl \+0\.2500 LSB$}
+expect_line "coarse, order a" $coarse_a {^transition 127->128: dnl -0\.3500 LSB$}
+expect_line "coarse, order a" $coarse_a {^transition 7->8: dnl [+-]0\.0000 LSB$}
+expect_figures "coarse, order a" $coarse_a {dnl_coarse_lsb}
+set coarse_b [expect_success "coarse, order b" coarse [case order_b]]
+expect_near "coarse, order b" $coarse_b dnl_coarse_lsb 0.35 1e-4
+expect_line "coarse, order b" $coarse_b {^transition 15->16: dnl -0\.3500 LSB$}
+set transistors [expect_success "coarse, whole-DAC code list" coarse [case transistors_a]]
+expect_near "coarse, whole-DAC code list" $transistors dnl_coarse_lsb 0.30 1e-4
+
+# Agreement, largest difference late and early
+# Against order a, transistors a differ by +0.20 at 16 and -0.05 at 128,
+# transistors b by +0.05 at 16 and -0.30 at 128.
+puts "running: agreement"
+set agree_a [expect_success "agree a" agree [case order_a] [case transistors_a]]
+expect_near "agree a" $agree_a dnl_agree_lsb 0.20 1e-4
+expect_line "agree a" $agree_a {^transition 15->16: model \+0\.2500 LSB, transistors \+0\.0500 LSB, difference \+0\.2000 LSB$}
+expect_figures "agree a" $agree_a {dnl_agree_lsb}
+set agree_b [expect_success "agree b" agree [case order_a] [case transistors_b]]
+expect_near "agree b" $agree_b dnl_agree_lsb 0.30 1e-4
+expect_line "agree b" $agree_b {^transition 127->128: model -0\.3500 LSB, transistors -0\.0500 LSB, difference -0\.3000 LSB$}
+
+# Inputs that must be refused
+puts "running: broken inputs"
+expect_failure "no arguments" usage
+expect_failure "unknown mode" usage sweep [case order_a]
+expect_failure "missing file" missing all [case absent]
+expect_failure "empty file" "lacks codes" all [case empty]
+expect_failure "missing code 77" "lacks codes 77" all [case missing_code]
+expect_failure "missing code 128, coarse" "lacks codes 128" coarse [case missing_coarse]
+expect_failure "missing code 128, agreement" "lacks codes 128" agree [case order_a] [case missing_coarse]
+expect_failure "only coarse codes for all codes" "lacks codes" all [case transistors_a]
+expect_failure "repeated code" "given twice" all [case repeated]
+expect_failure "not a number" "not a number" all [case not_number]
+expect_failure "three fields" "expected CODE CURRENT" all [case three_fields]
+expect_failure "code out of range" "not a code" all [case bad_code]
+expect_failure "currents of the wrong sign" "LSB is not positive" all [case swapped_sign]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]
