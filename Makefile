@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
 CONFIGS  := signoff/unit_array.toml signoff/laocalidac.toml
 
-.PHONY: all netlists rtl generated layout layout-png test test-scripts dac plots crossings signoff clean
+.PHONY: all netlists rtl generated layout layout-png test test-scripts dac plots crossings model-compare signoff clean
 all: netlists rtl generated layout
 
 netlists: $(NETLISTS)
@@ -60,6 +60,12 @@ dac: all
 # Run the cell, droop and loop benches at the corner crossings, once, outside CI
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# Set the model's mismatch draws beside the seeded whole-DAC runs, once, outside CI
+# The table is written even when a row of either bench is unmet.
+model-compare: all
+	-signoff sim $(CONFIG) dac model --corner tt,slow,fast -j 2 --out $(BUILD)/model_compare/sim
+	tclsh benches/model.tcl compare $(BUILD)/model_compare/sim $(BUILD)/model_compare/model_compare.md
 
 # Redraw the datasheet plots from the last 'make dac'
 plots:

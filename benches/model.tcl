@@ -5,6 +5,7 @@ set root [pwd]
 source [file join $root benches linearity.tcl]
 
 set period 1e-6
+set first_phase 1e-6
 set unit_cells 16
 set draws 200
 set swing 0.25
@@ -20,24 +21,85 @@ proc note {message} {
     flush stdout
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        die "$name is not set"
+# Tabulate the seeded model runs beside the seeded whole-DAC runs
+# This mode runs outside sign-off on the folder that 'make model-compare' fills.
+proc compare {sim_dir out} {
+    set table "# Model draws against seeded whole-DAC runs\n\n"
+    append table "Each model figure is the mean and sigma of the coarse-transition DNL over the draws\n"
+    append table "of both seeded model runs at the corner (200 each). The transistor figures are the\n"
+    append table "seeded runs of the dac bench, extracted array. All values are in LSB.\n"
+    set found 0
+    foreach corner {tt slow fast} {
+        set draws [dict create]
+        foreach path [lsort [glob -nocomplain [file join $sim_dir spec model ${corner}_sample_* model_draws_coarse.txt]]] {
+            foreach line [split [read_file $path] \n] {
+                set fields [regexp -inline -all {\S+} $line]
+                if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+                    continue
+                }
+                if {[llength $fields] != 32} {
+                    die "$path: '$line' holds [llength $fields] fields, not 32"
+                }
+                for {set k 1} {$k <= 31} {incr k} {
+                    dict lappend draws [expr {8 * $k}] [lindex $fields $k]
+                }
+            }
+        }
+        set runs {}
+        foreach path [lsort [glob -nocomplain [file join $sim_dir spec dac ${corner}_sample_* post.log]]] {
+            set run [dict create]
+            foreach line [split [read_file $path] \n] {
+                if {[regexp {^transition (\d+)->(\d+): dnl ([-+0-9.]+) LSB} $line -> low high dnl]} {
+                    dict set run $high $dnl
+                }
+            }
+            if {[dict size $run] != 31} {
+                die "$path holds [dict size $run] coarse transitions, not 31"
+            }
+            lappend runs [list [regsub {.*_sample_} [file tail [file dirname $path]] {}] $run]
+        }
+        if {[dict size $draws] == 0 && [llength $runs] == 0} {
+            continue
+        }
+        if {[dict size $draws] == 0 || [llength $runs] == 0} {
+            die "$corner has [dict size $draws] model transitions and [llength $runs] seeded dac runs"
+        }
+        incr found
+        set count [llength [dict get $draws 8]]
+        append table "\n## $corner\n\n"
+        set heading "| Transition | Model mean | Model sigma |"
+        set rule "|---|---|---|"
+        foreach run $runs {
+            append heading " dac seed [lindex $run 0] |"
+            append rule "---|"
+        }
+        append table "$heading Largest distance |\n$rule---|\n"
+        set outside 0
+        dict for {high values} $draws {
+            set average [mean $values]
+            set spread [sigma $values]
+            set row [format "| %d->%d | %+.4f | %.4f |" [expr {$high - 1}] $high $average $spread]
+            set distance 0.0
+            foreach run $runs {
+                set dnl [dict get [lindex $run 1] $high]
+                append row [format " %+.4f |" $dnl]
+                set distance [expr {max($distance, abs($dnl - $average) / max($spread, 1e-9))}]
+            }
+            if {$distance > 3} {
+                incr outside
+            }
+            append table "$row [format %.1f $distance] sigma |\n"
+        }
+        append table "\n$count draws. Transitions where a seeded run lies more than 3 sigma from the model's mean: $outside of 31.\n"
+        puts "model compare: $corner, $count draws, [llength $runs] seeded dac runs, $outside transitions beyond 3 sigma"
     }
+    if {$found == 0} {
+        die "no seeded model or dac runs under $sim_dir"
+    }
+    file mkdir [file dirname $out]
+    write_file $out $table
+    puts "model compare: wrote $out"
 }
-set run_dir $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set vdd $env(SIGNOFF_VDD)
-set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
-if {$seed ne "" && ![string is integer -strict $seed]} {
-    die "SIGNOFF_SEED '$seed' is not an integer"
-}
-set read_v [expr {$vdd - 0.35}]
-
-# Use one DC set with nominal devices and eight for a spread
-set mirror_sets [expr {$seed eq "" ? 1 : 8}]
-cd $run_dir
 
 # Sum the CPU seconds of finished children from /proc
 proc child_cpu {} {
@@ -81,26 +143,36 @@ proc ngspice {name} {
     return $used
 }
 
-# Read "KEY INDEX VALUE..." result lines, each with a set count of numbers
-proc results {path key count} {
-    set rows [dict create]
+# Read the "name = value" lines that ngspice printed into a results file
+proc results {path} {
+    set table [dict create]
+    set number 0
     foreach line [split [read_file $path] \n] {
-        set fields [regexp -inline -all {\S+} $line]
-        if {[lindex $fields 0] ne $key} {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
         }
-        set values [lrange $fields 2 end]
-        if {[llength $values] != $count} {
-            die "$path: '$line' holds [llength $values] values, not $count"
+        if {![regexp {^\s*(\S+) = (\S+)\s*$} $line -> name value] || ![linearity::is_number $value]} {
+            die "$path line $number: '$line' is not 'name = number'"
         }
-        foreach value $values {
-            if {![linearity::is_number $value]} {
-                die "$path: '$value' in '$line' is not a number"
-            }
+        if {[dict exists $table $name]} {
+            die "$path line $number: $name given twice"
         }
-        dict set rows [lindex $fields 1] $values
+        dict set table $name $value
     }
-    return $rows
+    return $table
+}
+
+proc result {table name path} {
+    if {![dict exists $table $name]} {
+        die "$path has no $name"
+    }
+    return [dict get $table $name]
+}
+
+# Read a current that the cell deck measured in uA above 2 uA
+proc current {table name path} {
+    return [expr {([result $table $name $path] + 2) * 1e-6}]
 }
 
 proc mean {values} {
@@ -127,9 +199,7 @@ proc deck_head {title} {
 # tracks refline behind the holder, so each calibration starts from a held
 # level near I_REF, as it does in a running DAC.
 proc cells_deck {} {
-    global root period unit_cells read_v swing
-    set first_phase 1e-6
-    set calibrated [expr {$first_phase + $unit_cells * $period}]
+    global root period unit_cells read_v swing first_phase
     set window [expr {$period / 2}]
     set tr 1e-9
     set deck [deck_head "laocalidac model bench: cells calibrated in turn, held and read"]
@@ -139,11 +209,7 @@ proc cells_deck {} {
     set saves {i(vref_meter) i(vmirror_meter) i(vres_meter) v(vdd) v(load)}
     set measures ""
 
-    # Windows after the calibrations, as the fixture steps the output
-    set windows [dict create]
-    foreach name {mid low1 high low2 late} {
-        dict set windows $name [expr {$calibrated + [dict size $windows] * $window}]
-    }
+    set windows [windows]
 
     for {set k 0} {$k < $unit_cells} {incr k} {
         set phase [expr {$first_phase + $k * $period}]
@@ -169,23 +235,21 @@ proc cells_deck {} {
                          $k $k $role [expr {$role + $tr}]]
 
         # Measure the mirror and reference while the cell samples
-        append measures [format "meas tran mirror_%d avg i(vmirror_meter) from=%.9g to=%.9g\n" \
+        append measures [format "meas tran mirror_%d avg mirror_above from=%.9g to=%.9g\n" \
                              $k [expr {$phase + 0.35 * $period}] [expr {$phase + 0.49 * $period}]]
-        append measures [format "meas tran iref_%d avg i(vref_meter) from=%.9g to=%.9g\n" \
+        append measures [format "meas tran iref_%d avg iref_above from=%.9g to=%.9g\n" \
                              $k [expr {$phase + 0.35 * $period}] [expr {$phase + 0.49 * $period}]]
-        append measures "echo \"mirror $k \$&mirror_$k \$&iref_$k\" >> model_cells.txt\n"
 
         # Measure the unit early, at the swing and late
-        append measures [format "meas tran early_%d avg i(vout_%d_meter) from=%.9g to=%.9g\n" \
+        append measures "let out_above_$k = i(vout_${k}_meter) * 1e6 - 2\n"
+        append measures [format "meas tran early_%d avg out_above_%d from=%.9g to=%.9g\n" \
                              $k $k [expr {$role + 0.6 * $period}] [expr {$role + 0.95 * $period}]]
-        set names [list "\$&early_$k"]
         foreach name {late mid low1 high low2} {
             set start [dict get $windows $name]
-            append measures [format "meas tran %s_%d avg i(vout_%d_meter) from=%.9g to=%.9g\n" \
+            append measures [format "meas tran %s_%d avg out_above_%d from=%.9g to=%.9g\n" \
                                  $name $k $k [expr {$start + 0.3 * $period}] [expr {$start + 0.48 * $period}]]
-            lappend names "\$&${name}_$k"
         }
-        append measures "echo \"unit $k [join $names]\" >> model_cells.txt\n"
+        append measures "print mirror_$k iref_$k early_$k late_$k mid_$k low1_$k high_$k low2_$k >> model_cells.txt\n"
     }
 
     # Measure the load resistor at read_v
@@ -194,17 +258,30 @@ proc cells_deck {} {
         append measures [format "meas tran %s avg %s from=%.9g to=%.9g\n" \
                              $name $vector [expr {$start + 0.3 * $period}] [expr {$start + 0.48 * $period}]]
     }
-    append measures "echo \"load 0 \$&supply_level \$&load_level \$&res_current\" >> model_cells.txt\n"
+    append measures "print supply_level load_level res_current >> model_cells.txt\n"
 
     set stop [expr {[dict get $windows late] + $window}]
-    append deck "\n.control\nset num_threads=1\n"
+    append deck "\n.control\nset num_threads=1\nset numdgt=10\n"
     append deck "save [join $saves]\n"
     append deck [format "tran 1n %.9g 0 20n\n" $stop]
-    append deck "echo \"# model bench cell results\" > model_cells.txt\n"
+
+    # Measure currents as uA above 2 uA, since a measure keeps only seven digits
+    append deck "let mirror_above = i(vmirror_meter) * 1e6 - 2\n"
+    append deck "let iref_above = i(vref_meter) * 1e6 - 2\n"
+    append deck "echo \"# model bench cell results, currents in uA above 2 uA\" > model_cells.txt\n"
     append deck $measures
     append deck ".endc\n.end\n"
     write_file model_cells.spice $deck
-    return [dict create first_phase $first_phase late [dict get $windows late]]
+}
+
+# Place the half-period windows after the calibrations, as the fixture steps the output
+proc windows {} {
+    global first_phase unit_cells period
+    set windows [dict create]
+    foreach name {mid low1 high low2 late} {
+        dict set windows $name [expr {$first_phase + $unit_cells * $period + [dict size $windows] * $period / 2}]
+    }
+    return $windows
 }
 
 # Write the deck of DC sets, each a mirror, a sampling cell and a splitter
@@ -229,7 +306,7 @@ proc mirror_deck {} {
         append deck "vsplit_out_${k}_meter load split_out_$k 0\n"
         append deck "vsplit_dump_${k}_meter vdd split_dump_$k 0\n"
     }
-    append deck "\n.control\nset num_threads=1\n"
+    append deck "\n.control\nset num_threads=1\nset numdgt=10\n"
     append deck "echo \"# model bench mirror and splitter results\" > model_mirror.txt\n"
     foreach {name bits level} [list b2 {1 0 0} $read_v b1 {0 1 0} $read_v b0 {0 0 1} $read_v \
                                    low {1 1 1} [expr {$read_v - $swing}] \
@@ -240,9 +317,9 @@ proc mirror_deck {} {
         }
         append deck "alter vload = $level\nop\n"
         for {set k 0} {$k < $mirror_sets} {incr k} {
-            append deck "let out_$k = i(vsplit_out_${k}_meter)\nlet dump_$k = i(vsplit_dump_${k}_meter)\n"
-            append deck "let mirror_$k = i(vmirror_${k}_meter)\nlet iref_$k = i(vref_${k}_meter)\n"
-            append deck "echo \"$name $k \$&out_$k \$&dump_$k \$&mirror_$k \$&iref_$k\" >> model_mirror.txt\n"
+            append deck "let ${name}_out_$k = i(vsplit_out_${k}_meter)\nlet ${name}_dump_$k = i(vsplit_dump_${k}_meter)\n"
+            append deck "let ${name}_mirror_$k = i(vmirror_${k}_meter)\nlet ${name}_iref_$k = i(vref_${k}_meter)\n"
+            append deck "print ${name}_out_$k ${name}_dump_$k ${name}_mirror_$k ${name}_iref_$k >> model_mirror.txt\n"
         }
     }
     append deck ".endc\n.end\n"
@@ -250,20 +327,17 @@ proc mirror_deck {} {
 }
 
 # Derive the unit parameters from the cell results
-proc cell_parameters {timing} {
-    global unit_cells period swing read_v vdd cycle_cells
-    set mirror [results model_cells.txt mirror 2]
-    set units [results model_cells.txt unit 6]
-    set load [results model_cells.txt load 3]
-    if {[dict size $mirror] != $unit_cells || [dict size $units] != $unit_cells || [dict size $load] != 1} {
-        die "model_cells.txt lacks results: [dict size $mirror] mirror and [dict size $units] unit lines for $unit_cells cells"
-    }
+proc cell_parameters {} {
+    global unit_cells period swing read_v vdd cycle_cells first_phase
+    set path model_cells.txt
+    set table [results $path]
 
     # Reference and copy error
     set irefs {}
     set copies {}
-    dict for {k values} $mirror {
-        lassign $values mirror_a iref_a
+    for {set k 0} {$k < $unit_cells} {incr k} {
+        set mirror_a [current $table mirror_$k $path]
+        set iref_a [current $table iref_$k $path]
         if {$iref_a <= 0 || abs($mirror_a / $iref_a - 1) > 0.1} {
             die "cell $k: mirror $mirror_a A against reference $iref_a A is not a working copy"
         }
@@ -274,16 +348,15 @@ proc cell_parameters {timing} {
     set copy [mean $copies]
 
     # Droop between the early and late windows, hold error at the sample's fall, slope
-    set first_phase [dict get $timing first_phase]
-    set late_mid [expr {[dict get $timing late] + 0.39 * $period}]
+    set late_mid [expr {[dict get [windows] late] + 0.39 * $period}]
     set holds {}
     set droops {}
     set slopes {}
-    dict for {k values} $units {
-        lassign $values early late mid low1 high low2
-        foreach value $values {
-            if {$value < 0.5 * $iref || $value > 1.5 * $iref} {
-                die "unit $k reads $value A, not near the reference $iref A"
+    for {set k 0} {$k < $unit_cells} {incr k} {
+        foreach name {early late mid low1 high low2} {
+            set $name [current $table ${name}_$k $path]
+            if {[set $name] < 0.5 * $iref || [set $name] > 1.5 * $iref} {
+                die "unit $k reads [set $name] A in its $name window, not near the reference $iref A"
             }
         }
         set phase [expr {$first_phase + $k * $period}]
@@ -296,11 +369,12 @@ proc cell_parameters {timing} {
         lappend slopes [expr {($high - 0.5 * ($low1 + $low2)) / (2 * $swing) / $mid}]
     }
 
-    lassign [dict get $load 0] supply_level load_level res_current
+    # Load resistor at read_v
+    set res_current [result $table res_current $path]
     if {$res_current <= 0} {
         die "load resistor carries $res_current A"
     }
-    set load_ohm [expr {($supply_level - $load_level) / $res_current}]
+    set load_ohm [expr {([result $table supply_level $path] - [result $table load_level $path]) / $res_current}]
 
     return [dict create \
         vdd_v $vdd load_ohm $load_ohm i_ref_a $iref copy_error $copy read_v $read_v \
@@ -311,29 +385,29 @@ proc cell_parameters {timing} {
 # Derive the splitter weights and slope and the copy spread from the DC sets
 proc static_parameters {parameters} {
     global mirror_sets swing
-    set rows [dict create]
-    foreach name {b2 b1 b0 low high} {
-        dict set rows $name [results model_mirror.txt $name 4]
-        if {[dict size [dict get $rows $name]] != $mirror_sets} {
-            die "model_mirror.txt holds [dict size [dict get $rows $name]] $name lines, not $mirror_sets"
-        }
-    }
+    set path model_mirror.txt
+    set table [results $path]
     set weights [dict create 2 {} 1 {} 0 {}]
     set split_slopes {}
     set copies {}
     for {set k 0} {$k < $mirror_sets} {incr k} {
         foreach bit {2 1 0} {
-            lassign [dict get $rows b$bit $k] out dump
+            set out [result $table b${bit}_out_$k $path]
+            set dump [result $table b${bit}_dump_$k $path]
             set total [expr {$out + $dump}]
             if {$out <= 0 || $dump <= 0 || abs($total / 2e-6 - 1) > 0.2} {
                 die "splitter $k with b$bit on sends $out A to the output and $dump A to dump, not a split unit"
             }
             dict lappend weights $bit [expr {$out / $total}]
         }
-        lassign [dict get $rows b2 $k] - - mirror_a iref_a
-        set low [lindex [dict get $rows low $k] 0]
-        set high [lindex [dict get $rows high $k] 0]
+        set low [result $table low_out_$k $path]
+        set high [result $table high_out_$k $path]
+        if {$low <= 0 || $high <= 0} {
+            die "splitter $k sends $low A and $high A to the output with every bit on"
+        }
         lappend split_slopes [expr {($high - $low) / $swing / ($high + $low)}]
+        set mirror_a [result $table b2_mirror_$k $path]
+        set iref_a [result $table b2_iref_$k $path]
         if {$iref_a <= 0 || abs($mirror_a / $iref_a - 1) > 0.1} {
             die "mirror $k: $mirror_a A against $iref_a A is not a working copy"
         }
@@ -539,6 +613,48 @@ proc dac_run {} {
     return [list $codes $points]
 }
 
+# Derive the parameters from result files already written, for the tests
+if {[lindex $argv 0] eq "derive"} {
+    if {$argc != 5} {
+        die "usage: tclsh benches/model.tcl derive RESULT_FOLDER VDD SETS PARAMETER_FILE"
+    }
+    lassign [lrange $argv 1 end] folder vdd mirror_sets params
+    set read_v [expr {$vdd - 0.35}]
+    set params [file normalize $params]
+    cd $folder
+    set parameters [static_parameters [cell_parameters]]
+    print_parameters $parameters
+    nominal_parameters $params $parameters
+    exit 0
+}
+
+if {[lindex $argv 0] eq "compare"} {
+    if {$argc != 3} {
+        die "usage: tclsh benches/model.tcl compare SIM_FOLDER TABLE"
+    }
+    compare [file normalize [lindex $argv 1]] [file normalize [lindex $argv 2]]
+    exit 0
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        die "$name is not set"
+    }
+}
+set run_dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vdd $env(SIGNOFF_VDD)
+set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+if {$seed ne "" && ![string is integer -strict $seed]} {
+    die "SIGNOFF_SEED '$seed' is not an integer"
+}
+set read_v [expr {$vdd - 0.35}]
+
+# Use one DC set with nominal devices and eight for a spread
+set mirror_sets [expr {$seed eq "" ? 1 : 8}]
+cd $run_dir
+
 set cpu_start [child_cpu]
 set sweep {}
 for {set code 0} {$code <= 255} {incr code} {
@@ -547,9 +663,9 @@ for {set code 0} {$code <= 255} {incr code} {
 
 # Run the blocks and derive the parameters
 note "corner $env(SIGNOFF_CORNER), [expr {$seed eq {} ? {nominal devices} : "seed $seed"}]"
-set timing [cells_deck]
+cells_deck
 ngspice model_cells
-set parameters [cell_parameters $timing]
+set parameters [cell_parameters]
 mirror_deck
 ngspice model_mirror
 set parameters [static_parameters $parameters]
