@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root benches linearity.tcl]
+set bench [file join $root benches model.tcl]
 set cases [file join $root tests cases]
 set tclsh [info nameofexecutable]
 
@@ -157,6 +158,95 @@ expect_failure "not a number" "not a number" all [case not_number]
 expect_failure "three fields" "expected CODE CURRENT" all [case three_fields]
 expect_failure "code out of range" "not a code" all [case bad_code]
 expect_failure "currents of the wrong sign" "LSB is not positive" all [case swapped_sign]
+
+# Model bench parameters from known block results
+# The cases hold 16 units at +0.1% copy error, 0.2% mean hold error with
+# +-0.1% alternating, 100 /s droop and 0.2%/V slope, and 8 DC sets with
+# weights 0.5, 0.25 and 0.125 (+-0.002, 0.001, 0.0005 alternating), a 0.4%/V
+# split slope and +-0.05% on the copy error, on a 10 kOhm load.
+proc derive {name parameter_file} {
+    set status 0
+    if {[catch {exec $::tclsh $::bench derive [file join $::cases linearity_bench_$name] 1.8 8 $parameter_file 2>@1} output options]} {
+        set status [expr {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : -1}]
+    }
+    return [list $status $output]
+}
+
+puts "running: model bench parameters"
+close [file tempfile parameter_file]
+lassign [derive known $parameter_file] status known
+if {$status != 0} {
+    fail "known block results exited $status: $known"
+} else {
+    pass "known block results run"
+}
+set sample_sigma [expr {sqrt(8.0 / 7)}]
+foreach {name expected tolerance} [list load_ohm 10000 0.01 iref_ua 2.01 1e-5 read_v 1.45 1e-6 \
+        copy_error_pct 0.1 1e-4 copy_sigma_pct [expr {0.05 * $sample_sigma}] 1e-4 \
+        hold_error_pct 0.2 1e-4 hold_sigma_pct [expr {0.1 * sqrt(16.0 / 15)}] 1e-4 \
+        droop_cycle_pct 0.33 1e-3 droop_cycle_sigma_pct 0 1e-4 \
+        unit_slope_pct_per_v 0.2 1e-3 split_slope_pct_per_v 0.4 1e-4 \
+        weight_b2 0.5 1e-5 weight_b1 0.25 1e-5 weight_b0 0.125 1e-5 \
+        weight_b2_sigma_pct [expr {0.2 * $sample_sigma}] 1e-4 weight_b0_sigma_pct [expr {0.05 * $sample_sigma}] 1e-4] {
+    expect_near "known block results" $known $name $expected $tolerance
+}
+
+# Parameter file written from the same results
+set fh [open $parameter_file]
+set text [read $fh]
+close $fh
+file delete $parameter_file
+set counts [dict create]
+set written [dict create]
+foreach line [split $text \n] {
+    set fields [regexp -inline -all {\S+} $line]
+    if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+        continue
+    }
+    dict incr counts [lindex $fields 0]
+    dict set written [join [lrange $fields 0 end-1]] [lindex $fields end]
+}
+foreach {key count} {vdd_v 1 load_ohm 1 i_ref_a 1 copy_error 1 read_v 1 unit_slope_per_v 1 split_slope_per_v 1 \
+                         hold_error 33 droop_per_s 33 weight 3} {
+    if {![dict exists $counts $key] || [dict get $counts $key] != $count} {
+        fail "parameter file: [expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}] $key lines, expected $count"
+    } else {
+        pass "parameter file: $count $key lines"
+    }
+}
+if {[dict size $counts] == 10} {
+    pass "parameter file: no other keys"
+} else {
+    fail "parameter file: keys are {[dict keys $counts]}"
+}
+foreach {key expected tolerance} {load_ohm 10000 0.01 i_ref_a 2.01e-6 1e-12 copy_error 0.001 1e-7 read_v 1.45 1e-9 \
+                                      {hold_error 0} 0.002 1e-7 {hold_error 32} 0.002 1e-7 {droop_per_s 16} 100 0.1 \
+                                      {weight 2} 0.5 1e-7 {weight 1} 0.25 1e-7 {weight 0} 0.125 1e-7 \
+                                      unit_slope_per_v 0.002 2e-6 split_slope_per_v 0.004 1e-7} {
+    if {![dict exists $written $key]} {
+        fail "parameter file: no $key"
+    } elseif {abs([dict get $written $key] - $expected) > $tolerance} {
+        fail "parameter file: $key [dict get $written $key], expected $expected +- $tolerance"
+    } else {
+        pass "parameter file: $key [dict get $written $key]"
+    }
+}
+
+# Block results that must be refused
+foreach {name fragment} {missing_window "has no late_5" garbled_window "is not 'name = number'"
+                         repeated_window "given twice" dead_unit "not near the reference"
+                         missing_set "has no b2_out_7" no_mirror "model_mirror.txt was not written"} {
+    close [file tempfile parameter_file]
+    lassign [derive $name $parameter_file] status output
+    file delete $parameter_file
+    if {$status == 0} {
+        fail "block results $name: exited 0"
+    } elseif {![string match *$fragment* $output]} {
+        fail "block results $name: exited $status without '$fragment' in: $output"
+    } else {
+        pass "block results $name: refused ([lindex [split [string trim $output] \n] 0])"
+    }
+}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 ? 1 : 0}]

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # linearity test inputs
-# Writes the linearity_*.txt files beside this script. Run it again after any
+# Writes the linearity_*.txt files and the linearity_bench_* folders beside
+# this script. Run it again after any
 # change here, and commit the files with it.
 
 set here [file dirname [file normalize [info script]]]
@@ -71,3 +72,75 @@ set f [open [file join $here linearity_empty.txt] w]
 puts $f "# linearity test case empty, written by make_linearity_cases.tcl"
 close $f
 puts "wrote linearity_empty.txt"
+
+# Block results of the model bench, for its parameter derivation
+# Sixteen units and eight DC sets, with the bench's own timing: cells
+# calibrated one a microsecond from 1 us, the late window from 19 us.
+proc cell_results {} {
+    set iref 2.01e-6
+    set copy 0.001
+    set droop 100.0
+    set slope 0.002
+    set swing 0.25
+    set lines [list]
+    for {set k 0} {$k < 16} {incr k} {
+        set hold [expr {0.002 + ($k % 2 ? 0.001 : -0.001)}]
+        set phase [expr {1e-6 + $k * 1e-6}]
+        set fall [expr {$phase + 0.5e-6}]
+        set held [expr {$iref * (1 + $copy + $hold)}]
+        set times [dict create early [expr {$phase + 1.775e-6}] mid 17.39e-6 low1 17.89e-6 \
+                       high 18.39e-6 low2 18.89e-6 late 19.39e-6]
+        set gains [dict create early 1 mid 1 low1 [expr {1 - $slope * $swing}] \
+                       high [expr {1 + $slope * $swing}] low2 [expr {1 - $slope * $swing}] late 1]
+        lappend lines [format "mirror_%d = %.10e" $k [expr {($iref * (1 + $copy)) * 1e6 - 2}]]
+        lappend lines [format "iref_%d = %.10e" $k [expr {$iref * 1e6 - 2}]]
+        foreach window {early late mid low1 high low2} {
+            set amps [expr {$held * (1 - $droop * ([dict get $times $window] - $fall)) * [dict get $gains $window]}]
+            lappend lines [format "%s_%d = %.10e" $window $k [expr {$amps * 1e6 - 2}]]
+        }
+    }
+    lappend lines "supply_level = 1.8" "load_level = 1.45" "res_current = 3.5e-05"
+    return $lines
+}
+
+proc mirror_results {} {
+    set total 2.0e-6
+    set lines [list]
+    for {set k 0} {$k < 8} {incr k} {
+        set sign [expr {$k % 2 ? 1 : -1}]
+        foreach bit {2 1 0} nominal {0.5 0.25 0.125} spread {0.002 0.001 0.0005} {
+            set weight [expr {$nominal + $sign * $spread}]
+            lappend lines [format "b%d_out_%d = %.10e" $bit $k [expr {$weight * $total}]]
+            lappend lines [format "b%d_dump_%d = %.10e" $bit $k [expr {(1 - $weight) * $total}]]
+            lappend lines [format "b%d_mirror_%d = %.10e" $bit $k [expr {$total * (1.001 + $sign * 0.0005)}]]
+            lappend lines [format "b%d_iref_%d = %.10e" $bit $k $total]
+        }
+        set all [expr {0.875 * $total}]
+        lappend lines [format "low_out_%d = %.10e" $k [expr {$all * (1 - 0.004 * 0.25)}]]
+        lappend lines [format "high_out_%d = %.10e" $k [expr {$all * (1 + 0.004 * 0.25)}]]
+    }
+    return $lines
+}
+
+# Known results in one folder each, as the bench leaves them
+foreach {name cells mirror} [list \
+        known [cell_results] [mirror_results] \
+        missing_window [lsearch -all -inline -not [cell_results] {late_5 = *}] [mirror_results] \
+        garbled_window [lreplace [cell_results] 2 2 "early_0 = 1.0e-2x"] [mirror_results] \
+        repeated_window [concat [cell_results] [list [lindex [cell_results] 3]]] [mirror_results] \
+        dead_unit [lreplace [cell_results] 3 3 "late_0 = -2"] [mirror_results] \
+        missing_set [cell_results] [lsearch -all -inline -not [mirror_results] {*_7 = *}]] {
+    file mkdir [file join $here linearity_bench_$name]
+    set f [open [file join $here linearity_bench_$name model_cells.txt] w]
+    puts $f "# model bench test case $name, written by make_linearity_cases.tcl"
+    puts $f [join $cells \n]
+    close $f
+    set f [open [file join $here linearity_bench_$name model_mirror.txt] w]
+    puts $f "# model bench test case $name, written by make_linearity_cases.tcl"
+    puts $f [join $mirror \n]
+    close $f
+    puts "wrote linearity_bench_$name"
+}
+file mkdir [file join $here linearity_bench_no_mirror]
+file copy -force [file join $here linearity_bench_known model_cells.txt] [file join $here linearity_bench_no_mirror]
+puts "wrote linearity_bench_no_mirror"
