@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # linearity test inputs
 # Writes the linearity_*.txt files and the linearity_bench_* folders beside
-# this script. Run it again after any
-# change here, and commit the files with it.
+# this script. Run it again after any change here, and commit the files with it.
 
 set here [file dirname [file normalize [info script]]]
 
