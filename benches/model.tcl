@@ -332,7 +332,7 @@ proc cell_parameters {} {
     set path model_cells.txt
     set table [results $path]
 
-    # Reference and copy error
+    # Average the reference and the copy error
     set irefs {}
     set copies {}
     for {set k 0} {$k < $unit_cells} {incr k} {
@@ -347,7 +347,7 @@ proc cell_parameters {} {
     set iref [mean $irefs]
     set copy [mean $copies]
 
-    # Droop between the early and late windows, hold error at the sample's fall, slope
+    # Take droop between the early and late windows, the hold error at the sample's fall, and the slope
     set late_mid [expr {[dict get [windows] late] + 0.39 * $period}]
     set holds {}
     set droops {}
@@ -369,7 +369,7 @@ proc cell_parameters {} {
         lappend slopes [expr {($high - 0.5 * ($low1 + $low2)) / (2 * $swing) / $mid}]
     }
 
-    # Load resistor at read_v
+    # Take the load resistance at read_v
     set res_current [result $table res_current $path]
     if {$res_current <= 0} {
         die "load resistor carries $res_current A"
@@ -442,7 +442,7 @@ proc print_parameters {parameters} {
 }
 
 # Write a model parameter file
-# cell_holds and cell_droops hold 33 values; weights holds bits 2, 1 and 0.
+# cell_holds and cell_droops hold one value a cell, and weights holds bits 2, 1 and 0 in that order.
 proc write_parameters {path parameters copy cell_holds cell_droops weights} {
     set text "# laocalidac model parameters, written by benches/model.tcl from the block runs\n"
     foreach key {vdd_v load_ohm i_ref_a} {
@@ -564,11 +564,12 @@ proc write_points {path points} {
 # Run the whole DAC on transistors from the dac bench's own deck and stimulus
 proc dac_run {} {
     global root header netlist
+    # Drop the top level's schematic array, so that the netlist's extracted one stands
     set top [read_file [file join $root spice laocalidac.spice]]
-    if {![regsub -line {^\.include unit_array\.spice\s*$} $top "" top]} {
-        die "spice/laocalidac.spice no longer includes unit_array.spice as expected"
+    if {![regsub -line {^\.include unit_array\.spice\s*$} $top "" top]
+        || ![regsub -line {^\.include laocalidac_seq\.spice\s*$} $top ".include [file join $root spice laocalidac_seq.spice]" top]} {
+        die "spice/laocalidac.spice no longer includes unit_array.spice and laocalidac_seq.spice as expected"
     }
-    regsub -line {^\.include laocalidac_seq\.spice\s*$} $top ".include [file join $root spice laocalidac_seq.spice]" top
     write_file model_top.spice $top
 
     set bench [read_file [file join $root benches dac.spice]]
@@ -578,11 +579,11 @@ proc dac_run {} {
         || ![regsub -line {^\.include dac_stimulus\.spice\s*$} $body ".include [file join $root benches dac_stimulus.spice]" body]} {
         die "benches/dac.spice no longer includes its top level and stimulus as expected"
     }
-    # The sequencer is copied here, since d_cosim opens it from the run folder
+    # Copy the sequencer here, since d_cosim opens it from the run folder
     regsub -line {^shell cp \$ROOT/build/rtl/laocalidac_seq\.vvp laocalidac_seq\.vvp\s*$} $body "" body
     set vvp [file join $root build rtl laocalidac_seq.vvp]
     if {![file readable $vvp]} {
-        die "$vvp is missing; run make rtl"
+        die "$vvp is missing, run make rtl first"
     }
     file copy -force $vvp laocalidac_seq.vvp
     file delete dac_points.txt dac_settle.txt
