@@ -708,13 +708,13 @@ if {$seed eq ""} {
             set worst [expr {abs($dnl)}]
             set worst_draw $draw
             set worst_step [expr {$index + 1}]
-            set worst_sign $dnl
+            set worst_signed $dnl
             file copy -force model_draw.txt model_worst_draw.txt
         }
     }
     write_file model_draws_coarse.txt $coarse_table
     note [format "worst draw %d of %d: DNL %+.4f LSB at step %d->%d, its parameters in model_worst_draw.txt" \
-              $worst_draw $draws $worst_sign [expr {$worst_step - 1}] $worst_step]
+              $worst_draw $draws $worst_signed [expr {$worst_step - 1}] $worst_step]
     puts [format "mc_dnl_lsb = %.5f" $worst]
 }
 
