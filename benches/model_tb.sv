@@ -27,7 +27,7 @@ module model_tb;
     .sample(sample), .sel_out(sel_out), .sel_split(sel_split), .bits(bits), .iout_a(iout_a)
   );
 
-  // Clock at 1 MHz, first rising rising at 2 us
+  // Clock at 1 MHz, first rising edge at 2 us
   initial begin
     #(2 * PERIOD);
     forever begin
@@ -38,7 +38,7 @@ module model_tb;
     end
   end
 
-  // Release reset just after the first rising rising, as in the whole-DAC bench
+  // Release reset just after the first rising edge, as in the whole-DAC bench
   initial #(2.2 * PERIOD) rst_n = 1'b1;
 
   // Find the cell on refline
@@ -120,7 +120,7 @@ module model_tb;
       $fatal(1, "model_tb: cannot write %s", out_path);
 
     // Place the first code one full cycle after phase 0
-    // Cell 1 first samples at the rising rising that starts phase 1.
+    // Cell 1 first samples at the rising edge that starts phase 1.
     @(posedge sample[1]);
     phase0 = $realtime - PERIOD;
     first_edge = phase0 + CELLS * PERIOD;
