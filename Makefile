@@ -71,9 +71,10 @@ model-compare: all
 	-signoff sim $(CONFIG) dac model --corner tt,slow,fast -j 2 --out $(BUILD)/model_compare/sim
 	tclsh benches/model.tcl compare $(BUILD)/model_compare/sim $(BUILD)/model_compare/model_compare.md
 
-# Redraw the datasheet plots from the last 'make dac'
+# Redraw the datasheet plots from the last 'make dac' and the last sign-off run
 plots:
 	tclsh scripts/plots.tcl build/signoff/laocalidac.sim.dac/spec/dac/tt doc
+	tclsh scripts/model_plots.tcl build/signoff/laocalidac/spec/model doc
 
 test-scripts: all
 	tclsh tests/test_dac_post.tcl

@@ -66,8 +66,11 @@ finding, or says that nothing covers it yet.
        the spare swap adds a second unit difference.
      - minor
      - Budgeted; each code is measured in its own phase.
-     - The dac post prints each transition's phases and swapped units.
-       The .noise estimate of sampled noise is not run yet (milestone 3).
+     - The dac post prints each transition's phases and swapped units, and
+       the model follows the phase of every code. The noise bench gives the
+       sampled noise from .noise (stretch row ``sampled_noise``), an
+       estimate that reads above the 0.14% that the budget holds (figures in
+       the datasheet).
    * - R6
      - The loop-gain formula left Ch off refline; settling at slow takes
        most of the 500 ns window.
@@ -150,14 +153,17 @@ finding, or says that nothing covers it yet.
      - Only the measured vectors are saved, and trtol is set back to 7
        (ngspice lowers it to 1 in any deck with XSPICE devices). reltol
        1e-5 moves dnl_coarse_lsb by 0.0004 LSB.
-     - CPU times recorded in the README. The model bench is not built yet.
+     - CPU times recorded in the README. The model bench runs the whole DAC
+       only in its three nominal runs, the seeded runs take the block spreads
+       alone, and the model fault aims at row ``model_dnl``, judged at tt
+       only.
    * - L5
      - The power row reads the analog supply only; the sequencer runs in
        d_cosim without a supply.
      - minor
-     - The flow's power estimate of the synthesised sequencer is to be added
-       to the power figure.
-     - Not covered yet: the flow script is on the pending list.
+     - The flow's power estimate of the routed sequencer is added to the
+       power figure in the README and the datasheet.
+     - The flow bench prints ``power_uw`` and ``area_um2``.
    * - L6
      - A follower whose tail is mirrored from the reference can't start,
        since the all-off state is stable.
@@ -199,4 +205,6 @@ finding, or says that nothing covers it yet.
      - minor
      - A row on the model's own all-code DNL and a comparison with seeded
        transistor runs.
-     - Not covered yet: the model is on the pending list.
+     - Row ``model_dnl`` at tt with the planted fault ``split_b0_wide``;
+       ``make model-compare`` sets the model's draws beside the seeded dac runs
+       at every coarse transition (table in the datasheet).

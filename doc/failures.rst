@@ -141,3 +141,27 @@ exist, and the sequencer's outputs never moved. The subcircuit now opens
 laocalidac_seq.vvp from the run folder, and the whole-DAC deck copies it
 there with a shell command in its control block, which keeps its case and
 runs before the analysis opens the file.
+
+Sampled noise above its budget
+------------------------------
+
+The noise bench's estimate of the noise that a unit samples is 0.166% rms at
+tt, 0.178% at slow and 0.171% at fast, above the 0.14% that the DNL budget
+holds for it. About 63% of the noise power at tt comes from the memory
+device itself, mostly its flicker noise, and about 21% from the mirror's
+output stack. Nothing was changed. The figure is 0.014 LSB rms for one unit,
+and every measured DNL stays below 0.05 LSB, so the budget's margin absorbs
+it. The estimate also counts flicker noise that partly cancels between
+sampling and reading. The stretch row ``sampled_noise`` prints it.
+
+Fine steps of the splitter stalled the block run
+------------------------------------------------
+
+A transient block run with four splitters on one vsplit line stalled ngspice
+at 26 iterations a time point whenever a bit changed, because each change
+pulled vsplit down by 0.13 V and it recovered over about 0.5 us. The model
+bench now takes the splitter's weights and slope from DC operating points of
+mirror, cell and splitter sets. The dip itself is not in the model. The whole
+DAC has one splitter on vsplit, and its dip was not measured apart. The dac
+bench reads each code 0.7 to 0.95 us after the edge, so its fine steps hold
+whatever the dip leaves by then.

@@ -1,0 +1,486 @@
+laocalidac datasheet
+====================
+
+laocalidac is an 8-bit current-sink DAC for SKY130 that sets the reference
+current of a buck regulator's error loop. It sinks code x I_REF / 8 from its
+iout pin, 63.75 uA at code 255 with the nominal I_REF of 2 uA. Its 32 units
+are dynamic current mirrors that are recalibrated from I_REF one at a time,
+so their random mismatch is calibrated out. A spare cell takes the place of
+each unit while the unit is recalibrated, and the three LSBs split the 32nd
+unit in a binary splitter.
+
+Every figure below names the run that made it and says whether it comes from
+the model, the schematic or the extracted layout. "CI" is the clean-clone run
+of ``bash .ci/run`` recorded in the README, which runs ``signoff run`` on
+signoff/laocalidac.toml and signoff/unit_array.toml. In that run the unit array
+and dm_cell are extracted from the layout (capacitance only) and the other
+blocks are schematics with estimated wire loads. The corners are tt (1.8 V,
+27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff,
+1.98 V, 105 C, resistors and capacitors low).
+
+Key figures
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 26 20
+
+   * - Parameter
+     - Value
+     - Conditions
+     - Source
+   * - Resolution
+     - 8 bits
+     - LSB = I_REF / 8, 250 nA
+     -
+   * - Full scale, code 255
+     - 31.875 x I_REF
+     - 63.75 uA at 2 uA
+     -
+   * - Coarse-transition DNL
+     - 0.016 LSB
+     - tt, nominal devices
+     - CI, dac, extracted array
+   * - Coarse-transition DNL
+     - 0.043 LSB
+     - worst of 2 seeds at each corner
+     - CI, dac, extracted array
+   * - DNL of the steps from code 0 to 8
+     - 0.030 LSB
+     - worst of 2 seeds at each corner
+     - CI, dac, extracted array
+   * - All-code INL
+     - 0.082 LSB
+     - worst corner (fast)
+     - CI, model
+   * - All-code DNL
+     - 0.020 LSB
+     - worst corner (fast)
+     - CI, model
+   * - All-code DNL under mismatch
+     - 0.186 LSB
+     - worst of 400 draws, slow
+     - CI, model
+   * - Full-scale error
+     - -0.098% to +0.022%
+     - nominal devices, three corners
+     - CI, dac, extracted array
+   * - Full-scale error
+     - -0.26% to -0.007%
+     - 2 seeds at each corner
+     - CI, dac, extracted array
+   * - Calibrated unit error
+     - within 0.42%
+     - 20 seeds at each corner
+     - CI, cell, extracted dm_cell
+   * - Settling, code 127 to 128, to 0.5 LSB
+     - 66.2 ns
+     - worst corner (fast)
+     - CI, dac, extracted array
+   * - Power at code 255, load included
+     - 195 uW
+     - tt, analog 170 uW and logic 25 uW
+     - CI, dac and flow
+   * - Output valid after reset
+     - 57 clock periods
+     - from the reset edge
+     - sequencer RTL
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V and ground. The analog blocks and the sequencer share
+       one supply.
+   * - iref
+     - in
+     - Reference current, 2 uA drawn out of the pin by your sink.
+   * - iout
+     - out
+     - Current sink, code x I_REF / 8.
+   * - clk
+     - in
+     - 1 MHz, 50% duty. Every unit is recalibrated once in 33 periods.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low, synchronised inside.
+   * - code[7:0]
+     - in
+     - Registered on the rising edge of clk. Change it at the falling edge.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Condition
+     - Min
+     - Max
+     - Note
+   * - Supply vdd
+     - 1.62 V
+     - 1.98 V
+     -
+   * - Temperature
+     - -40 C
+     - 105 C
+     -
+   * - I_REF
+     -
+     -
+     - 2 uA nominal. Every unit copies it, so its accuracy sets the gain.
+   * - Capacitance of your source on iref
+     - 0 pF
+     - 10 pF
+     - The chip adds 11 pF.
+   * - Load on iout
+     -
+     - 11 kOhm to vdd
+     - All figures use 10 kOhm res_high_po with 2 pF.
+   * - Clock
+     -
+     -
+     - 1 MHz. Sampling takes the high half of each period.
+
+Start-up and reset
+------------------
+
+Hold rst_n low over at least one rising edge of clk once the supply is up.
+You can release it right after that edge. During reset and the start-up wait
+cell 0 samples the reference continuously, so the reference line never
+floats. The wait lasts WAIT_CLOCKS = 24 clock periods from the edge over which
+rst_n was low, two of which synchronise the release. Then one full cycle of
+33 phases calibrates every cell, and the output is valid 57 clock periods
+after that edge.
+
+The reference settles 16.4 us after the start of a 2 us supply ramp at the
+slow corner, and 23.1 us with 10 pF on iref (cell bench, schematic mirror),
+while cell 0 samples until 26.5 us when rst_n is released at 2.2 us. The row
+startup reads code 255 at the first valid moment after that ramp with every
+hold capacitor empty: +0.176% at worst (tt), within the specification's 2% at every
+corner (CI, dac, extracted array).
+
+The iref pin
+------------
+
+The mirror's pair is driven from the iref pin through an NMOS follower, so
+the pin sits above the pair's gate. Your sink must keep its current with its
+terminal at the levels below (iref_pin_v of the cell bench, nominal devices,
+CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref pin
+   * - slow
+     - 0.676 V
+   * - tt
+     - 0.931 V
+   * - fast
+     - 1.193 V
+
+At the corner crossings (``make crossings``) the pin stayed between 0.68 V and
+1.18 V. The pin is also the dominant pole of the follower's loop, and the
+phase margin stays at 61.6 deg or more with 0 to 10 pF from your source
+(iref_loop bench, schematic).
+
+Transfer
+--------
+
+The model computes all 256 codes, each in the phase in which it is measured,
+with its parameters taken from block runs that the model bench makes at the
+same corner. The transistors are measured at the 31 coarse transitions and
+the steps from code 0 to 8 in the whole-DAC bench, where the sequencer runs
+in ngspice through d_cosim. INL and DNL are endpoint figures in LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model INL
+     - Model DNL
+     - Transistors, coarse DNL
+     - Model against transistors
+     - Transistors, steps 0 to 8
+   * - tt
+     - 0.018 LSB
+     - 0.007 LSB
+     - 0.016 LSB
+     - 0.016 LSB
+     - 0.002 LSB
+   * - slow
+     - 0.005 LSB
+     - 0.004 LSB
+     - 0.009 LSB
+     - 0.009 LSB
+     - 0.003 LSB
+   * - fast
+     - 0.082 LSB
+     - 0.020 LSB
+     - 0.018 LSB
+     - 0.016 LSB
+     - 0.010 LSB
+
+Every entry is the worst magnitude, with nominal devices, from CI. The model
+columns are the model bench's all-code sweep (model). The transistors'
+coarse DNL is the model bench's own whole-DAC run, which gave the same worst
+values as the dac bench (extracted array). "Model against transistors" is the
+largest difference of the 31 coarse-transition DNLs, each pair taken in the
+same phases (row model_agree, at most 0.1 LSB). The last column is the dac
+bench (extracted array).
+
+At the fast corner the INL follows a triangle with a period of 33 codes. In
+the all-code sweep the code advances with the phase, so the units that a
+code adds were calibrated at different times before it is read, and droop
+(0.26% of a unit over one cycle at fast) sets the shape.
+
+.. image:: dnl_model.png
+   :alt: All-code DNL and INL of the model at tt, slow and fast
+
+The DNL plot shows the model over all codes and the transistors at the
+coarse transitions, from the CI run at each corner (model bench, drawn by
+scripts/model_plots.tcl with ``make plots``). The transistors' transitions are
+read in the phases of the dac bench's code sequence, which differ from those
+of the all-code sweep.
+
+.. image:: dnl_tt.png
+   :alt: Step DNL of the transistors at the typical corner
+
+The step plot shows every measured step of the dac bench at tt with nominal
+devices (CI, extracted array, drawn by scripts/plots.tcl).
+
+Mismatch
+--------
+
+Calibration removes the mismatch of the memory devices. What remains per
+unit is the spread of the charge injection and droop of each cell, and the
+fine steps carry the spread of the splitter's branches. The model bench takes
+these spreads from its block runs with the seeds of the row model_mismatch
+and draws 200 sets of cell and splitter errors from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spread at slow, one sigma
+     - Seed 1
+     - Seed 2
+   * - Hold error of a cell (16 cells)
+     - 0.042%
+     - 0.033%
+   * - Mirror's copy error (8 mirrors)
+     - 0.096%
+     - 0.086%
+   * - Splitter weight of b2 (8 splitters)
+     - 0.55% of a unit
+     - 0.32% of a unit
+   * - Splitter weight of b1
+     - 0.38% of a unit
+     - 0.30% of a unit
+   * - Splitter weight of b0
+     - 0.25% of a unit
+     - 0.23% of a unit
+   * - Worst all-code DNL of 200 draws (model)
+     - 0.151 LSB (step 103 to 104)
+     - 0.186 LSB (step 223 to 224)
+
+The spreads come from the block runs of the model bench in CI (extracted
+dm_cell, schematic mirror and splitter). The worst draws meet the
+specification's 0.5 LSB (row model_mismatch). The seeded whole-DAC runs of
+the same CI run gave at most 0.043 LSB at the coarse transitions and 0.030
+LSB on the steps from code 0 to 8 (dac, extracted array).
+
+The model's draws were set beside seeded whole-DAC runs once, outside CI,
+with ``make model-compare`` on the design of the CI run. At each corner the
+model bench drew 200 sets from each of two seeds, and the dac bench ran the
+same two seeds. For every coarse transition the table gives the model's mean
+and sigma over the 400 draws and the distance of each seeded transistor run
+from that mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model mean
+     - Model sigma
+     - Transistors, seeds 1 and 2
+     - Largest distance
+   * - tt
+     - -0.009 to -0.008 LSB
+     - 0.042 to 0.045 LSB
+     - -0.043 to +0.024 LSB
+     - 0.8 sigma
+   * - slow
+     - -0.010 to -0.009 LSB
+     - 0.048 to 0.049 LSB
+     - -0.043 to +0.026 LSB
+     - 0.7 sigma
+   * - fast
+     - -0.009 to -0.006 LSB
+     - 0.038 to 0.041 LSB
+     - -0.041 to +0.027 LSB
+     - 0.9 sigma
+
+No seeded transition lies more than 1 sigma from the model's mean. Within
+one seed the transistors' coarse transitions share one splitter, so their
+spread over the 31 transitions is smaller than the model's spread over
+independent draws. Two seeds are too few to show that the model's sigma is
+right, but they show no transition that the model misses. The whole table,
+transition by transition, is written to build/model_compare/model_compare.md.
+
+Error budget
+------------
+
+Calibration removes the mismatch of each unit's memory device. The
+remaining errors are listed below, per unit and as their effect on the
+transfer. The figures are from the CI run's model bench (block runs with the
+extracted dm_cell) unless the source says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 28 18
+
+   * - Term
+     - Per unit
+     - Effect
+     - Source
+   * - Charge-injection mismatch
+     - 0.033 to 0.042% sigma at slow, about 0.003 LSB, on a common
+       offset of -0.03% (slow) to +0.09% (fast)
+     - DNL of a few thousandths of an LSB. The common part is a gain error.
+     - model bench, seeds 1 and 2
+   * - Droop over one 33-phase cycle
+     - -0.006% (slow), -0.058% (tt), +0.26% (fast)
+     - INL up to 0.082 LSB at fast, in the phase pattern described under
+       Transfer
+     - model bench, nominal
+   * - Droop, worst change in the droop bench
+     - 0.37% at fast, 1.98 V, 105 C (limit 0.5%)
+     - reads high, because Magic writes the hold diffusion that S1 shares
+       with its dummy about 1.7 times
+     - CI, droop, extracted dm_cell, gmin 1e-15
+   * - Output impedance
+     - 0.003% per volt (units), 0.009 to 0.010% per volt (splitter)
+     - under 0.01 LSB over the output swing at code 255
+     - model bench, nominal
+   * - Fine-splitter mismatch
+     - 0.23 to 0.55% of a unit sigma per branch at slow (0.02 to 0.04 LSB)
+     - sets the fine steps and most of the coarse-transition spread under
+       mismatch
+     - model bench, seeds 1 and 2
+   * - Mirror's copy error
+     - 0.081% (fast) to 0.103% (slow) sigma
+     - common to every unit, so a gain error only
+     - CI, cell, 20 seeds
+   * - Sampled noise
+     - 0.166 to 0.178% rms, about 0.014 LSB
+     - random from one calibration to the next
+     - CI, noise, estimate
+
+The models of the low-Vt devices carry no GIDL, so the droop at 105 C leaves
+out that share of the hold node's leakage.
+
+Output settling
+---------------
+
+Code 127 to 128 settles to 0.5 LSB at the output within 66.2 ns (row settle,
+dac bench with the extracted array, worst corner of CI). The step includes the
+spare swap, which shares the clock edge with the code change.
+
+.. image:: settle_tt.png
+   :alt: Output current at the 127 to 128 step, typical corner
+
+Power
+-----
+
+At code 255 and the typical corner the analog blocks draw 169.9 uW from
+vdd, the load current included (row power, CI, dac bench, extracted array).
+The sequencer runs in d_cosim without a supply there, so its power comes from
+the flow bench: 25.2 uW at the typical Liberty (1.8 V, 25 C) and 1 MHz, a
+vectorless estimate with every code bit toggling at an activity of 0.5 and
+0.15 pF on every output (CI, flow, routed). The total is 195 uW, against the
+specification's 300 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Analog at code 255, load included
+   * - slow
+     - 129.6 uW
+   * - tt
+     - 169.9 uW
+   * - fast
+     - 239.6 uW
+
+The logic's cell area is 7088 um2 after the stock flow on sky130hd (117
+flip-flops), with a setup slack of 14.1 ns at the slow Liberty and a hold
+slack of 0.21 ns at the fast Liberty, both with a 5% derate, and no routing
+violation (CI, flow).
+
+Sampled noise
+-------------
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient run, so the noise that a unit samples onto its hold capacitor is an
+estimate. The noise bench runs .noise on the closed sampling loop (dm_cell
+with its steering cell on refline, fed by the reference mirror), integrates
+the noise on the hold node from 30.3 kHz (one refresh in 33 us) to 10 GHz, and
+converts it to the unit current through the memory device's gm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold node
+     - M1 gm
+     - Unit current, rms
+   * - tt
+     - 172 uV
+     - 19.4 uS
+     - 0.166% (0.013 LSB)
+   * - slow
+     - 159 uV
+     - 22.5 uS
+     - 0.178% (0.014 LSB)
+   * - fast
+     - 195 uV
+     - 17.7 uS
+     - 0.171% (0.014 LSB)
+
+The figures are from CI (noise bench, extracted dm_cell, schematic mirror).
+They exceed the 0.14% that the DNL budget holds for sampled noise, which the
+stretch row sampled_noise prints, but a coarse transition that combines four
+unit errors still moves by only about 0.03 LSB rms.
+
+The estimate is conservative. It counts the memory device's flicker noise
+as if it were sampled and read independently, although the part below the
+refresh rate is common to sampling and reading and cancels.
+
+Layout
+------
+
+.. image:: unit_array.png
+   :alt: Unit array layout
+
+The unit array (637 x 28.2 um) holds the 33 cells in one row, with a dummy cell
+at each end and dummy MIM strips along both long edges::
+
+    D 30 28 ... 2 0 32 31 1 3 ... 29 D
+
+The spare (32) and unit 31 sit at the centre, and consecutive thermometer
+units lie on alternate sides, so that a linear gradient of the residual
+injection and leakage cancels along the code. DRC is clean in the kit's
+KLayout deck and in Magic's full rules, and LVS matches (CI,
+signoff/unit_array.toml). Antenna and density rules were not run. The
+reference mirror, steering cells, splitter and bias are not drawn yet.

@@ -15,6 +15,8 @@ every unit is recalibrated every 33 us at 1 MHz. Random mismatch of the unit
 transistors is calibrated out. What remains is the copy error of the
 reference mirror, common to all units, and the charge injection and droop of
 each cell.
+The datasheet, doc/datasheet.rst, gives the transfer, the error budget and
+the conditions of use.
 
 ## Block diagram
 
@@ -41,6 +43,7 @@ each cell.
 | unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
 | laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads outside the drawn array |
 | laocalidac_seq | rtl/laocalidac_seq.sv | Input register, thermometer decode, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, spare substitution, glitch-free sample timing |
+| laocalidac_model | rtl/laocalidac_model.sv | Real-number model of the analog part, driven by the sequencer's outputs: each cell's held current with its hold error, droop and output slope, the splitter's measured weights, and the load line |
 
 ## Pins
 
@@ -96,9 +99,18 @@ vcasp from a low-Vt replica of the cascodes. The follower's tail draws
 
 In simulation the sequencer runs as RTL in Icarus through ngspice's d_cosim.
 Its outputs reach the analog cells through XSPICE bridges with 1 ns edges,
-which stand in for the standard-cell output stages, so the power figure
-leaves out the logic and the logic's own gate delays are not simulated there.
-The gate-level check of the sample timing is in tests/test_seq.tcl.
+which stand in for the standard-cell output stages, so the dac bench's power
+figure leaves out the logic and the logic's own gate delays are not simulated
+there. The flow bench gives the logic's power (25.2 uW at tt and 1 MHz, a
+vectorless estimate) and area (7088 um2), and the gate-level check of the
+sample timing is in tests/test_seq.tcl.
+
+The real-number model (rtl/laocalidac_model.sv) is driven by the sequencer's
+outputs. Each cell holds I_REF x (1 + copy error + its hold error) from the
+fall of its sample, loses current with the time since then (droop), and
+moves with the iout voltage. The cell on split adds the splitter's measured
+weights of its current, and the load line sets the iout voltage. The model
+bench takes every parameter from block runs at the same corner.
 
 A code change takes effect at the next rising edge of clk, on the same edge
 as the spare swap, and settles within 50 ns at the typical corner.
@@ -155,7 +167,8 @@ splitter are not drawn yet, which is why sign-off prints "on the schematic"
 for the laocalidac rows.
 
 Each figure is the worst over the corners and seeds that the row names, from
-the clean-clone CI run of 2026-12-24 (`bash .ci/run`, which runs
+the clean-clone CI run of 2026-12-24 on the commit that added the model,
+the flow and the sequencer's testbench (`bash .ci/run`, which runs
 `signoff run` on signoff/unit_array.toml and signoff/laocalidac.toml). The
 corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and
 fast (ff, 1.98 V, 105 C, res and cap low).
@@ -168,14 +181,23 @@ fast (ff, 1.98 V, 105 C, res and cap low).
 | fullscale: code 255 against 31.875 I_REF | within 2% | -0.098% | fast | dac, extracted array |
 | startup: code 255 at the first valid moment | within 2% | 0.176% | tt | dac, extracted array |
 | settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 66.2 ns | fast | dac, extracted array |
-| power: code 255, load included | at most 300 uW | 170 uW | tt | dac, extracted array; the logic is not included |
+| power: code 255, load included | at most 300 uW | 170 uW analog, 195 uW with the logic | tt | dac, extracted array; the logic's 25.2 uW from the flow bench |
 | cal_error: calibrated unit, 20 seeds | within 1% | 0.421% | fast, seed 20 | cell, extracted dm_cell |
 | first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.424% | fast, seed 18 | cell, extracted dm_cell |
 | uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.9% | slow | cell, schematic copy |
 | droop: over one 33-phase cycle | at most 0.5% | 0.370% | fast | droop, extracted dm_cell, gmin 1e-15 |
 | loop_stability: sampling loop phase margin | at least 45 deg | 82.5 deg | slow | loop, extracted dm_cell |
 | iref_loop_stability: level-shift loop, 0 to 10 pF on iref | at least 45 deg | 62.6 deg | fast | iref_loop, schematic |
+| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.016 LSB | fast | model, extracted array beside the model |
+| model_inl: all-code INL (stretch) | at most 0.25 LSB | 0.082 LSB | fast | model |
+| model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.186 LSB | slow, seed 2 | model |
+| model_dnl: all-code DNL, nominal devices | at most 0.5 LSB | 0.007 LSB | tt | model |
+| sequencer_bench: failed checks around the model | 0 | 0 | | Verilator |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | | Icarus |
+| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 | 14.1 ns | slow Liberty | flow, routed |
+| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | 0.206 ns | fast Liberty | flow, routed |
+| flow_violations: routing violations | 0 | 0 | | flow, routed |
+| sampled_noise: sampled noise of a unit, rms (stretch, estimate) | at most 0.14% | 0.178%, missed | slow | noise, extracted dm_cell |
 | dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, extracted dm_cell |
 | refline_held: refline shift during hold | within 100 mV | -4.3 mV | fast | cell, extracted dm_cell |
 | array_cal_error: one cell of the array, nominal devices | within 1% | -0.086% | fast | array, extracted array |
@@ -183,8 +205,12 @@ fast (ff, 1.98 V, 105 C, res and cap low).
 
 DRC of dm_cell and unit_array is clean in the kit's KLayout deck and in
 Magic's full rules, and LVS matches (signoff/unit_array.toml). Antenna and
-density rules are not run. The model rows, the sequencer's bench around the
-model and the flow rows are not built yet and stand in signoff/pending.
+density rules are not run. Both configurations end SIGNOFF PASS, and every
+planted fault is caught: wide_s1 by droop (1.04%), split_b0_wide by
+model_dnl (1.22 LSB), spare_late by sequencer_bench (172 failed checks) and
+hold_cap_open by LVS. The only row missed is the stretch row sampled_noise,
+which gates nothing. The datasheet (doc/datasheet.rst) gives the transfer,
+the error budget and the model's comparison with seeded runs.
 
 The mirror's copy sigma over the 20 seeds of the cal_error row is 0.091% at
 tt, 0.103% at slow and 0.081% at fast (mirror_error_pct of the same run). The
@@ -211,8 +237,8 @@ the seeded figures above are printed by the same runs and judged by no row.
 
 ![Output current at the 127 to 128 step](doc/settle_tt.png)
 
-Both plots are drawn by scripts/plots.tcl (`make plots`) from the typical run
-of `make dac`.
+Both plots are drawn by scripts/plots.tcl from the typical dac run of the CI
+run above (`make plots` draws them from the last `make dac`).
 
 ### Corner crossings
 
@@ -237,9 +263,12 @@ was changed for them.
 ## Use
 
 You need the tools of this machine kind on PATH: ngspice 45 with its Icarus
-bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, tclsh, gnuplot
-(for `make plots` only) and the
-`signoff` sign-off command, with the SKY130 PDK in $PDK_ROOT. `signoff` is the
+bridge, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator 5, Yosys,
+OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, tclsh with tcllib,
+python3, GNU time, gnuplot (for `make plots` only) and the `signoff` sign-off
+command, with the SKY130 PDK in $PDK_ROOT. `.ci/run` installs make, Tcl,
+tcllib, python3 and GNU time from apt where they are missing, and stops on
+any other missing tool. `signoff` is the
 project's sign-off tool. It draws nothing and runs no flow of its own: it
 runs the project's benches at every corner, checks the drawn array with the
 kit's DRC decks and LVS, and judges each figure against the limits in
@@ -256,16 +285,24 @@ is what CI runs):
 
     make test
 
-`make test` builds the netlists and the layout, runs the measurement
-script's tests (tests/test_dac_post.tcl), the sequencer tests
+`make test` builds the netlists and the layout and runs the script tests:
+the dac bench's measurement (tests/test_dac_post.tcl), INL and DNL and the
+model bench's parameter derivation (tests/test_linearity.tcl), the sequencer
 (tests/test_seq.tcl: the RTL and its synthesised netlist in Icarus, and the
-d_cosim subcircuit in ngspice), then `signoff run` on signoff/unit_array.toml
-and signoff/laocalidac.toml.
+d_cosim subcircuit in ngspice), the model on known answers
+(tests/test_model.tcl), the flow's report reading (tests/test_flow.tcl) and
+the sequencer testbench against known bad sequencers
+(tests/test_sequencer.tcl). Then it runs `signoff run` on
+signoff/unit_array.toml and signoff/laocalidac.toml.
+
+Run the stock flow on the sequencer alone with `make flow`, and set the
+model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
+(outside CI, about an hour on two cores).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/unit_array.toml | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS of dm_cell and unit_array, the array bench on the extracted array at tt, slow and fast, and the fault hold_cap_open |
-| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array and dm_cell with the other blocks as schematics, and the fault wide_s1 |
+| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array and dm_cell with the other blocks as schematics, the model, the sequencer's benches and the flow, and the faults wide_s1, split_b0_wide and spare_late |
 
 ## Benches
 
@@ -276,7 +313,10 @@ and signoff/laocalidac.toml.
 | loop | laocalidac | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Middlebrook's combination of the two), every element in place |
 | iref_loop | laocalidac | benches/iref_loop.spice | .ac of the mirror's level-shift loop, broken between the iref pin and the follower's gate, with 0, 2 and 10 pF of source capacitance; prints each margin and the worst |
 | dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
-| sequencer | laocalidac | benches/sequencer.tcl | Reset test of the RTL in Icarus |
+| model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held and read at two output levels and over 33 us (hold error, droop and output slope of each cell, the mirror's copy error, the load's resistance), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
+| noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
+| sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits, after reset and after a second reset in mid-cycle, and 612 codes of the model's output against code x LSB within the INL of its parameters. Then the reset test in Icarus. Prints failures and reset_unknowns |
+| flow | laocalidac | benches/flow.tcl | The kit's stock OpenROAD flow (ORFS, sky130hd, flow/config.mk and flow/constraint.sdc) on laocalidac_seq, lpflow cells excluded, then OpenSTA on the routed design at the slow and at the fast Liberty with a 5% derate. Prints the worst setup and hold slack, the routing violations, the cell area and the power |
 | array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
 LVS drops the S1 dummies as shorted devices, so the array bench is the check
@@ -301,6 +341,8 @@ project, and must fail the item that it names.
 | Fault | Configuration | Patch | Must fail |
 |---|---|---|---|
 | wide_s1 | laocalidac | tests/faults/wide_s1.patch widens the NMOS half of S1 to 4 um in the schematic and in the layout, where it moves under the hold capacitor | row droop (1.04% at fast in a trial run on the extracted cell) |
+| split_b0_wide | laocalidac | tests/faults/split_b0_wide.patch draws the splitter's b0 unit 2 um wide instead of 1 um | row model_dnl, on the model's all-code DNL with the splitter's measured weights |
+| spare_late | laocalidac | tests/faults/spare_late.patch makes the spare copy the role of the present phase instead of the coming one | row sequencer_bench |
 | hold_cap_open | unit_array | tests/faults/hold_cap_open.patch leaves out the via from the hold node to the hold capacitor's top plate | LVS of dm_cell |
 
 ## Run time and records
@@ -311,7 +353,10 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 |---|---|
 | One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.6 CPU minutes for the whole command, extraction and model loading included, against a budget of 8 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
-| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and both planted faults | 15.9 minutes wall, 95 CPU minutes (an earlier run of the same design took 14.3 and 89) |
+| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and all four planted faults | 27.2 minutes wall and 127 CPU minutes; sign-off of laocalidac.toml took 17.6 minutes for its rows and 6.8 for its faults. Before the model, the sequencer's testbench and the flow were added, it took 15.9 minutes and 95 CPU minutes |
+| One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
+| The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
+| The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 93 CPU minutes; the summary is in the datasheet |
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 | Corner crossings (`make crossings`) | 13 minutes wall; the table is under Results |
@@ -322,8 +367,16 @@ Open items are listed in signoff/pending, which CI prints. Design failures met
 so far, with their causes and fixes, are in doc/failures.rst, and the design
 review with the test that covers each finding is in doc/design_review.rst.
 
-The power row and the figure above leave out the sequencer, which runs in
-d_cosim without a supply. The models of the low-Vt devices carry no GIDL, so
+The power row leaves out the sequencer, which runs in d_cosim without a
+supply, so its figure is added from the flow bench's vectorless estimate. The
+flow times the sequencer at ss_n40C_1v60 and ff_n40C_1v95, the kit's nearest
+Liberty views, which are 20 mV below the slow corner's supply and away from
+the fast corner's 1.98 V and 105 C, with one set of parasitics extracted at
+typical. The models of the low-Vt devices carry no GIDL, so
 droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
-the sequencer in tests/test_seq.tcl excludes the kit's lpflow cells, which
-Yosys would otherwise pick, and the flow must do the same.
+the sequencer in tests/test_seq.tcl and in the flow excludes the kit's lpflow
+cells, which Yosys would otherwise pick. The sampled noise of a unit is an
+estimate from .noise, because ngspice has no periodic noise analysis, and it
+reads above the 0.14% that the DNL budget holds for it (stretch row
+sampled_noise). The splitter's weights in the model come from operating
+points, so the dip of vsplit after a bit change is not in the model.
