@@ -14,26 +14,7 @@ proc case {name} {
 
 # Read reports through the bench, return exit status and all output
 proc read_reports {args} {
-    set status 0
-    if {[catch {exec $::tclsh $::script --read {*}$args 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code eq "CHILDSTATUS"} {
-            set status [lindex [dict get $options -errorcode] 2]
-        } else {
-            set status -1
-        }
-    }
-    return [list $status $output]
-}
-
-proc figures {output} {
-    set result [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
+    return [run_script $::script --read {*}$args]
 }
 
 proc expect_figures {label output expected} {
