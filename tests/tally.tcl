@@ -57,3 +57,15 @@ proc expect_line {label output pattern} {
         fail "$label: no line matching /$pattern/"
     }
 }
+
+# Judge a run that must be refused, from its {status output}
+proc expect_refusal {label fragment result} {
+    lassign $result status output
+    if {$status == 0} {
+        fail "$label: exited 0"
+    } elseif {![string match -nocase *$fragment* $output]} {
+        fail "$label: exited $status without '$fragment' in: $output"
+    } else {
+        pass "$label: refused ([lindex [split [string trim $output] \n] 0])"
+    }
+}

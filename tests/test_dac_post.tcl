@@ -18,14 +18,7 @@ proc post {args} {
 }
 
 proc expect_failure {label fragment args} {
-    lassign [post {*}$args] status output
-    if {$status == 0} {
-        fail "$label: exited 0"
-    } elseif {![string match -nocase *$fragment* $output]} {
-        fail "$label: exited $status without '$fragment' in: $output"
-    } else {
-        pass "$label: refused ([lindex [split [string trim $output] \n] 0])"
-    }
+    expect_refusal $label $fragment [post {*}$args]
 }
 
 if {![file readable $script]} {

@@ -38,14 +38,7 @@ proc expect_success {label args} {
 }
 
 proc expect_failure {label fragment args} {
-    lassign [run {*}$args] status output
-    if {$status == 0} {
-        fail "$label: exited 0"
-    } elseif {![string match -nocase *$fragment* $output]} {
-        fail "$label: exited $status without '$fragment' in: $output"
-    } else {
-        pass "$label: refused ([lindex [split [string trim $output] \n] 0])"
-    }
+    expect_refusal $label $fragment [run {*}$args]
 }
 
 if {![file readable $script]} {

@@ -114,24 +114,19 @@ if {[catch {build_bench clean {} {}} binary]} {
     file delete -force [file dirname $binary]
 }
 
-# Extra sample pulse at the rising edge
-puts "running: testbench on the hazardous sample decode"
-if {[catch {build_bench naive_sample {+define+DUT=seq_naive_sample +define+DUT_WAIT=dut.core.WAIT_CLOCKS} \
-                [list [file join $cases seq_naive_sample.sv]]} binary]} {
-    fail $binary
-} else {
-    judge naive_sample $binary {"sample only on refline" "sample clear of role changes"}
-    file delete -force [file dirname $binary]
-}
-
-# Splitter bits 0 and 1 swapped
-puts "running: testbench on swapped splitter bits"
-if {[catch {build_bench swapped_bits {+define+DUT=seq_swapped_bits +define+DUT_WAIT=dut.core.WAIT_CLOCKS} \
-                [list [file join $cases seq_swapped_bits.sv]]} binary]} {
-    fail $binary
-} else {
-    judge swapped_bits $binary {"thermometer and splitter bits" "model current within its INL"}
-    file delete -force [file dirname $binary]
+# Run the testbench on known bad sequencers
+foreach {name what failing} {
+    naive_sample "the hazardous sample decode" {"sample only on refline" "sample clear of role changes"}
+    swapped_bits "swapped splitter bits" {"thermometer and splitter bits" "model current within its INL"}
+} {
+    puts "running: testbench on $what"
+    if {[catch {build_bench $name [list +define+DUT=seq_$name +define+DUT_WAIT=dut.core.WAIT_CLOCKS] \
+                    [list [file join $cases seq_$name.sv]]} binary]} {
+        fail $binary
+    } else {
+        judge $name $binary $failing
+        file delete -force [file dirname $binary]
+    }
 }
 
 # The command bench must fail when the model is missing
