@@ -353,7 +353,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 |---|---|
 | One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.6 CPU minutes for the whole command, extraction and model loading included, against a budget of 8 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
-| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and all four planted faults | 24.4 minutes wall and 113 CPU minutes on the last commit, of which sign-off of laocalidac.toml took 15.6 minutes for its rows and 5.9 for its faults; an earlier run of the same circuits and benches took 27.2 minutes and 127 CPU minutes, with the same figures. Before the model, the sequencer's testbench and the flow were added, it took 15.9 minutes and 95 CPU minutes |
+| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and all four planted faults | 23.1 minutes wall and 107 CPU minutes on the last commit, of which sign-off of laocalidac.toml took 14.7 minutes for its rows and 5.9 for its faults; two earlier runs of the same circuits and benches took 24.4 and 27.2 minutes (113 and 127 CPU minutes), with the same figures. Before the model, the sequencer's testbench and the flow were added, it took 15.9 minutes and 95 CPU minutes |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 93 CPU minutes; the summary is in the datasheet |
