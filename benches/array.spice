@@ -15,9 +15,9 @@ cref_source iref_ext 0 2p
 vref_meter iref iref_ext 0
 
 * Reference mirror and bias
-xmirror vdd 0 iref iref refline_mirror bias vcasp ref_mirror
+xmirror vdd 0 iref iref refline_mirror bias vcasp vdd ref_mirror
 vmirror_meter refline_mirror refline 0
-xbias vdd 0 bias vcasp vcasn vsplit cas_bias
+xbias vdd 0 bias vcasp vcasn vsplit vdd cas_bias
 
 * Unit array: cell 29 under test, the spare (32) holding refline, the rest held empty
 * Cell 29 sits at the far end from the array's pins, beside an end dummy.

@@ -13,6 +13,7 @@
 vsupply supply 0 pwl(0 0 2u {vdd})
 iref_source iref_ext 0 pwl(0 0 2u 2u)
 vref_a_meter refline_a refline 0
+ren vdd en 1k
 
 * Cell 1 of the array, which first samples from an empty hold capacitor in phase 1
 xcell_c vdd 0 refline top_c vcasn sample_c dm_cell

@@ -9,9 +9,10 @@ cref_source iref_ext 0 2p
 vref_meter iref iref_ext 0
 
 * Reference mirror and bias, the follower's gate joined to the pin as at the top level
-xmirror vdd 0 iref iref refline_mirror bias vcasp ref_mirror
+* The deck drives en.
+xmirror vdd 0 iref iref refline_mirror bias vcasp en ref_mirror
 vmirror_meter refline_mirror refline 0
-xbias vdd 0 bias vcasp vcasn vsplit cas_bias
+xbias vdd 0 bias vcasp vcasn vsplit en cas_bias
 
 * Gate loads of the cells and the splitter that this fixture leaves out
 cload_vcasn vcasn 0 130f

@@ -7,6 +7,7 @@
 vsupply supply 0 pwl(0 0 2u {vdd})
 iref_source iref_ext 0 pwl(0 0 2u 2u)
 vref_a_meter refline_a refline 0
+ren vdd en 1k
 
 * Holder cell samples through the start-up wait, then in every phase but the test cell's
 vsample_b_wait sample_b_drive sample_b_train pwl(0 0 2u {vdd} 15.5u {vdd} 15.501u 0

@@ -11,8 +11,8 @@ cref_source iref_ext 0 1e-18
 vref_meter iref iref_ext 0
 
 * Reference mirror with the loop opened between the pin and the follower's gate
-xmirror vdd 0 iref iref_sense refline bias vcasp ref_mirror
-xbias vdd 0 bias vcasp vcasn vsplit cas_bias
+xmirror vdd 0 iref iref_sense refline bias vcasp vdd ref_mirror
+xbias vdd 0 bias vcasp vcasn vsplit vdd cas_bias
 cload_vcasn vcasn 0 130f
 cload_vsplit vsplit 0 40f
 cwire_refline refline 0 160f

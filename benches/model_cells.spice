@@ -15,9 +15,9 @@ cref_source iref_ext 0 2p
 vref_meter iref iref_ext 0
 
 * Reference mirror and bias, the follower's gate joined to the pin as at the top level
-xmirror vdd 0 iref iref refline_mirror bias vcasp ref_mirror
+xmirror vdd 0 iref iref refline_mirror bias vcasp vdd ref_mirror
 vmirror_meter refline_mirror refline 0
-xbias vdd 0 bias vcasp vcasn vsplit cas_bias
+xbias vdd 0 bias vcasp vcasn vsplit vdd cas_bias
 
 * Wire loads as at the top level
 cwire_refline refline 0 160f

@@ -5,8 +5,8 @@
 * statically and feeds the splitter through its split switch. The splitter's
 * weights are ratios, so the static copy's own error drops out of them.
 .subckt mirror_set vdd iref mirror_out refline split_out split_dump b2 b1 b0
-xmirror vdd 0 iref iref mirror_out bias vcasp ref_mirror
-xbias vdd 0 bias vcasp vcasn vsplit cas_bias
+xmirror vdd 0 iref iref mirror_out bias vcasp vdd ref_mirror
+xbias vdd 0 bias vcasp vcasn vsplit vdd cas_bias
 xcell_sample vdd 0 refline top_sample vcasn on dm_cell
 xsteer_sample vdd 0 top_sample refline dump dump dump 0 on 0 steer_cell
 xcell_copy vdd 0 refline top_copy vcasn on dm_cell

@@ -6,6 +6,7 @@
 * Test cell sampling on refline, holder cell on the output
 vsupply supply 0 {vdd}
 iref_source iref_ext 0 2u
+ren vdd en 1k
 vref_a_meter refline_a refline 0
 vsample_a sample_a_drive 0 {vdd}
 vsel_ref_a sel_ref_a_drive 0 {vdd}

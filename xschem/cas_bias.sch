@@ -70,6 +70,7 @@ C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=bias}
 C {devices/opin.sym} -200 90 0 0 {name=p4 lab=vcasp}
 C {devices/opin.sym} -200 120 0 0 {name=p5 lab=vcasn}
 C {devices/opin.sym} -200 150 0 0 {name=p6 lab=vsplit}
+C {devices/ipin.sym} -200 180 0 0 {name=p7 lab=en}
 T {MCASN copies the unit cascode at its own 2 uA, so tap_casn is the memory device's Vds.} 600 180 0 0 0.2 0.2 {}
 T {MRCASN and MRSPLIT are triode resistors with the gate on vdd. Mobility and supply
 move together across the corners, so tap_casn stays near 0.3 V and tap_split near 0.48 V.} 600 400 0 0 0.2 0.2 {}
@@ -81,3 +82,41 @@ Its overdrive follows the pair's with mobility, so the pair's Vsd runs 0.41 V (s
 T {MPCASN and MPSPLIT are low-overdrive copies, so MPSPLIT stays
 saturated with vsplit 0.29 V below vdd.} 160 560 0 0 0.2 0.2 {}
 T {MNREF and MNMIR, 2/4: mirror of the 0.25 uA bias current, kept small since only vcasp and the replicas hang on it.} 160 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MENP1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 70 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l101 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l102 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1120 100 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MENN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l104 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l105 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MENP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 100 0 0 {name=l109 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l110 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1320 100 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MENN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l112 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l113 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 200 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {Local inverters from en, 1/0.5 to keep their leakage low at 105 C.} 1060 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MOFFCASP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l117 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l118 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 520 0 0 {name=MOFFCASN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 490 0 1 {name=l120 sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 1080 520 0 0 {name=l121 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1120 550 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 520 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=MOFFSPLIT L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 610 0 1 {name=l124 sig_type=std_logic lab=vsplit}
+C {devices/lab_pin.sym} 1080 640 0 0 {name=l125 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1120 670 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 640 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {Shutdown pulls 0.42/1: vcasp to vdd, vcasn and vsplit to vss, so every unit cascode and splitter device is off.} 1160 400 0 0 0.2 0.2 {}
+T {Small and long, because their leakage loads the bias lines while en is high.} 1160 420 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -180 -140 0 0 {name=p4 lab=iref_sense}
 C {devices/opin.sym} -180 -120 0 0 {name=p5 lab=refline}
 C {devices/opin.sym} -180 -100 0 0 {name=p6 lab=bias}
 C {devices/ipin.sym} -180 -80 0 0 {name=p7 lab=vcasp}
+C {devices/ipin.sym} -180 -60 0 0 {name=p8 lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MIN1 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l2 sig_type=std_logic lab=in1}
@@ -75,7 +76,7 @@ T {Follower 80/0.5 low-Vt: the pair's gate sits about 0.52 V below the pin.} 760
 T {iref_sense is the follower's gate, tied to iref at the top level. It is a port of its own so that a bench can break the loop there.} 760 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RTAIL L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l45 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 700 230 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l46 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {Tail 20 kOhm, never from the mirror, so the all-off state cannot hold:} 760 180 0 0 0.2 0.2 {}
 T {with the follower off the gate falls and the pair turns on. 7.5 uA at slow, 39 uA at fast.} 760 200 0 0 0.2 0.2 {}
@@ -105,3 +106,67 @@ C {devices/lab_pin.sym} 720 530 0 1 {name=l61 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l62 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 720 500 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {Bias copy 0.71/20 on the shifted gate, 0.23 to 0.25 uA for cas_bias.} 760 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MENP1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l65 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1120 -170 0 1 {name=l66 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1120 -200 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MENN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -130 0 1 {name=l68 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l69 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -100 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MENP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -230 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 -200 0 0 {name=l73 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1320 -170 0 1 {name=l74 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1320 -200 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MENN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l76 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l77 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {Local inverters from en, 1/0.5 to keep their leakage low at 105 C.} 1060 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MTAIL L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l80 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l81 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 300 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {Tail switch 8/0.5, closed by det. It drops about 15 mV at 39 uA (fast).} 760 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MPGATE L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l85 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l86 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l87 sig_type=std_logic lab=vdd}
+T {MPGATE holds the pair gate at vdd in shutdown, so both sides and the bias copy are off.} 1160 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MCLAMP L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l88 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l89 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {MCLAMP 1/8 holds iref at vss in shutdown against the external sink, so the pin never falls below vss.} 1160 200 0 0 0.2 0.2 {}
+T {It is long so that its leakage stays far below 0.02% of I_REF at fast while en is high.} 1160 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MDETEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l93 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l94 sig_type=std_logic lab=det_source}
+C {devices/lab_pin.sym} 1520 -200 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MDET L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l96 sig_type=std_logic lab=det_source}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l97 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l98 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=l99 sig_type=std_logic lab=det_source}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MDETPULL L=13.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l100 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l101 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MDETOFF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l104 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l105 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {det opens the tail in shutdown and whenever I_REF is absent, so the follower cannot draw (vdd - Vgs) / 20 kOhm.} 1560 -160 0 0 0.2 0.2 {}
+T {MDET, low-Vt 1/0.5, is on while your sink holds iref more than about 0.5 V below vdd, from power-up on.} 1560 -140 0 0 0.2 0.2 {}
+T {Without I_REF the pin rises to vdd, MDET turns off, and MDETPULL, 0.42/13.5 on the pair gate, pulls det down.} 1560 -120 0 0 0.2 0.2 {}
+T {It carries about 0.2 uA at fast in operation and nothing at slow, and the open tail lets pgate rise further, which latches det low.} 1560 -100 0 0 0.2 0.2 {}
