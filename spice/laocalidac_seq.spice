@@ -5,7 +5,7 @@
 * before the analysis. ngspice lowercases the .model line, quoted strings too,
 * so an absolute path with capitals would not be found.
 
-.subckt laocalidac_seq_cosim vdd vss clk rst_n code7 code6 code5 code4 code3 code2 code1 code0
+.subckt laocalidac_seq_cosim vdd vss clk rst_n en slew1 slew0 code7 code6 code5 code4 code3 code2 code1 code0
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8
 + sample9 sample10 sample11 sample12 sample13 sample14 sample15 sample16
 + sample17 sample18 sample19 sample20 sample21 sample22 sample23 sample24
@@ -30,15 +30,16 @@
 * One threshold at half the supply, because a band between two thresholds
 * gives x, and a clock passing 0-x-1 makes two rising edges in Verilog.
 ainput
-+ [ %vd(clk vss) %vd(rst_n vss) %vd(code7 vss) %vd(code6 vss) %vd(code5 vss)
-+ %vd(code4 vss) %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss) ]
-+ [ d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
-+ d_code0 ] seq_input
++ [ %vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(slew1 vss) %vd(slew0 vss)
++ %vd(code7 vss) %vd(code6 vss) %vd(code5 vss) %vd(code4 vss) %vd(code3 vss)
++ %vd(code2 vss) %vd(code1 vss) %vd(code0 vss) ]
++ [ d_clk d_rst_n d_en d_slew1 d_slew0 d_code7 d_code6 d_code5 d_code4 d_code3
++ d_code2 d_code1 d_code0 ] seq_input
 .model seq_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=100p fall_delay=100p
 
 * Sequencer in Icarus
-aseq [ d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 ]
+aseq [ d_clk d_rst_n d_en d_slew1 d_slew0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 ]
 + [ d_sample32 d_sample31 d_sample30 d_sample29 d_sample28 d_sample27
 + d_sample26 d_sample25 d_sample24 d_sample23 d_sample22 d_sample21 d_sample20
 + d_sample19 d_sample18 d_sample17 d_sample16 d_sample15 d_sample14 d_sample13

@@ -33,7 +33,7 @@ proc wrapped {words} {
 
 set groups {sample sel_out sel_ref sel_split}
 set code_pins [series code 7 0]
-set input_pins [concat clk rst_n $code_pins]
+set input_pins [concat clk rst_n en slew1 slew0 $code_pins]
 
 set output_pins {}
 foreach group $groups {
