@@ -29,7 +29,7 @@ rclock clock_drive clk 1k
 cclock clk 0 20f
 
 * DAC
-xdac vdd 0 iref iout clk rst_n code7 code6 code5 code4 code3 code2 code1 code0 laocalidac
+xdac vdd 0 iref iout clk rst_n en slew1 slew0 code7 code6 code5 code4 code3 code2 code1 code0 laocalidac
 
 * Load: res_high_po 10 kOhm to vdd with 2 pF
 * l=9.08 gives 10.0 kOhm and 31.5 um square gives 2.0 pF at tt, both checked in a DC and an AC run.

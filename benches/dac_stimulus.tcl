@@ -60,5 +60,15 @@ for {set bit 7} {$bit >= 0} {incr bit -1} {
     puts $f "rcode$bit code${bit}_drive code$bit 1k"
     puts $f "ccode$bit code$bit 0 20f"
 }
+
+# Hold en high from the supply ramp on and slew at 0, through the same drivers
+puts $f "ven en_drive 0 pwl(0 0 2e-6 {vdd})"
+puts $f "ren en_drive en 1k"
+puts $f "cen en 0 20f"
+foreach bit {1 0} {
+    puts $f "vslew$bit slew${bit}_drive 0 0"
+    puts $f "rslew$bit slew${bit}_drive slew$bit 1k"
+    puts $f "cslew$bit slew$bit 0 20f"
+}
 close $f
-puts "wrote $out: [llength $codes] codes, WAIT_CLOCKS = $wait_clocks, first valid edge at [format %.6g [expr {$first_edge * 1e6}]] us"
+puts "wrote $out: [llength $codes] codes, en high, slew 0, WAIT_CLOCKS = $wait_clocks, first valid edge at [format %.6g [expr {$first_edge * 1e6}]] us"

@@ -3,11 +3,11 @@
 .include unit_array.spice
 .include laocalidac_seq.spice
 
-.subckt laocalidac vdd vss iref iout clk rst_n code7 code6 code5 code4 code3 code2 code1 code0
+.subckt laocalidac vdd vss iref iout clk rst_n en slew1 slew0 code7 code6 code5 code4 code3 code2 code1 code0
 
 * Reference and bias
-xmirror vdd vss iref iref refline bias vcasp ref_mirror
-xbias vdd vss bias vcasp vcasn vsplit cas_bias
+xmirror vdd vss iref iref refline bias vcasp en ref_mirror
+xbias vdd vss bias vcasp vcasn vsplit en cas_bias
 
 * Dynamic-mirror cells
 xarray vdd vss refline vcasn
@@ -61,7 +61,7 @@ xsteer32 vdd vss top32 refline iout dump nsplit sel_out32 sel_ref32 sel_split32 
 xsplit vdd vss nsplit vsplit iout dump b2 b1 b0 splitter
 
 * Sequencer
-xseq vdd vss clk rst_n code7 code6 code5 code4 code3 code2 code1 code0
+xseq vdd vss clk rst_n en slew1 slew0 code7 code6 code5 code4 code3 code2 code1 code0
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 sample9 sample10 sample11
 + sample12 sample13 sample14 sample15 sample16 sample17 sample18 sample19 sample20 sample21 sample22
 + sample23 sample24 sample25 sample26 sample27 sample28 sample29 sample30 sample31 sample32
