@@ -18,44 +18,51 @@ xarray vdd vss refline vcasn
 + sample23 sample24 sample25 sample26 sample27 sample28 sample29 sample30 sample31 sample32
 + unit_array
 
+* Steering supply, cut in shutdown
+* The drivers of the 33 steering cells leak about 0.23 uA each at fast with
+* every select low, so their rail goes through a header that en opens.
+xen_inv_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_inv_n en_n en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsteer_header vdd_steer en_n vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Steering, units 0 to 30
 * Their split switch is never used, so its gate is tied low and its drain sits on dump.
-xsteer0 vdd vss top0 refline iout dump dump sel_out0 sel_ref0 vss steer_cell
-xsteer1 vdd vss top1 refline iout dump dump sel_out1 sel_ref1 vss steer_cell
-xsteer2 vdd vss top2 refline iout dump dump sel_out2 sel_ref2 vss steer_cell
-xsteer3 vdd vss top3 refline iout dump dump sel_out3 sel_ref3 vss steer_cell
-xsteer4 vdd vss top4 refline iout dump dump sel_out4 sel_ref4 vss steer_cell
-xsteer5 vdd vss top5 refline iout dump dump sel_out5 sel_ref5 vss steer_cell
-xsteer6 vdd vss top6 refline iout dump dump sel_out6 sel_ref6 vss steer_cell
-xsteer7 vdd vss top7 refline iout dump dump sel_out7 sel_ref7 vss steer_cell
-xsteer8 vdd vss top8 refline iout dump dump sel_out8 sel_ref8 vss steer_cell
-xsteer9 vdd vss top9 refline iout dump dump sel_out9 sel_ref9 vss steer_cell
-xsteer10 vdd vss top10 refline iout dump dump sel_out10 sel_ref10 vss steer_cell
-xsteer11 vdd vss top11 refline iout dump dump sel_out11 sel_ref11 vss steer_cell
-xsteer12 vdd vss top12 refline iout dump dump sel_out12 sel_ref12 vss steer_cell
-xsteer13 vdd vss top13 refline iout dump dump sel_out13 sel_ref13 vss steer_cell
-xsteer14 vdd vss top14 refline iout dump dump sel_out14 sel_ref14 vss steer_cell
-xsteer15 vdd vss top15 refline iout dump dump sel_out15 sel_ref15 vss steer_cell
-xsteer16 vdd vss top16 refline iout dump dump sel_out16 sel_ref16 vss steer_cell
-xsteer17 vdd vss top17 refline iout dump dump sel_out17 sel_ref17 vss steer_cell
-xsteer18 vdd vss top18 refline iout dump dump sel_out18 sel_ref18 vss steer_cell
-xsteer19 vdd vss top19 refline iout dump dump sel_out19 sel_ref19 vss steer_cell
-xsteer20 vdd vss top20 refline iout dump dump sel_out20 sel_ref20 vss steer_cell
-xsteer21 vdd vss top21 refline iout dump dump sel_out21 sel_ref21 vss steer_cell
-xsteer22 vdd vss top22 refline iout dump dump sel_out22 sel_ref22 vss steer_cell
-xsteer23 vdd vss top23 refline iout dump dump sel_out23 sel_ref23 vss steer_cell
-xsteer24 vdd vss top24 refline iout dump dump sel_out24 sel_ref24 vss steer_cell
-xsteer25 vdd vss top25 refline iout dump dump sel_out25 sel_ref25 vss steer_cell
-xsteer26 vdd vss top26 refline iout dump dump sel_out26 sel_ref26 vss steer_cell
-xsteer27 vdd vss top27 refline iout dump dump sel_out27 sel_ref27 vss steer_cell
-xsteer28 vdd vss top28 refline iout dump dump sel_out28 sel_ref28 vss steer_cell
-xsteer29 vdd vss top29 refline iout dump dump sel_out29 sel_ref29 vss steer_cell
-xsteer30 vdd vss top30 refline iout dump dump sel_out30 sel_ref30 vss steer_cell
+xsteer0 vdd_steer vss top0 refline iout dump dump sel_out0 sel_ref0 vss steer_cell
+xsteer1 vdd_steer vss top1 refline iout dump dump sel_out1 sel_ref1 vss steer_cell
+xsteer2 vdd_steer vss top2 refline iout dump dump sel_out2 sel_ref2 vss steer_cell
+xsteer3 vdd_steer vss top3 refline iout dump dump sel_out3 sel_ref3 vss steer_cell
+xsteer4 vdd_steer vss top4 refline iout dump dump sel_out4 sel_ref4 vss steer_cell
+xsteer5 vdd_steer vss top5 refline iout dump dump sel_out5 sel_ref5 vss steer_cell
+xsteer6 vdd_steer vss top6 refline iout dump dump sel_out6 sel_ref6 vss steer_cell
+xsteer7 vdd_steer vss top7 refline iout dump dump sel_out7 sel_ref7 vss steer_cell
+xsteer8 vdd_steer vss top8 refline iout dump dump sel_out8 sel_ref8 vss steer_cell
+xsteer9 vdd_steer vss top9 refline iout dump dump sel_out9 sel_ref9 vss steer_cell
+xsteer10 vdd_steer vss top10 refline iout dump dump sel_out10 sel_ref10 vss steer_cell
+xsteer11 vdd_steer vss top11 refline iout dump dump sel_out11 sel_ref11 vss steer_cell
+xsteer12 vdd_steer vss top12 refline iout dump dump sel_out12 sel_ref12 vss steer_cell
+xsteer13 vdd_steer vss top13 refline iout dump dump sel_out13 sel_ref13 vss steer_cell
+xsteer14 vdd_steer vss top14 refline iout dump dump sel_out14 sel_ref14 vss steer_cell
+xsteer15 vdd_steer vss top15 refline iout dump dump sel_out15 sel_ref15 vss steer_cell
+xsteer16 vdd_steer vss top16 refline iout dump dump sel_out16 sel_ref16 vss steer_cell
+xsteer17 vdd_steer vss top17 refline iout dump dump sel_out17 sel_ref17 vss steer_cell
+xsteer18 vdd_steer vss top18 refline iout dump dump sel_out18 sel_ref18 vss steer_cell
+xsteer19 vdd_steer vss top19 refline iout dump dump sel_out19 sel_ref19 vss steer_cell
+xsteer20 vdd_steer vss top20 refline iout dump dump sel_out20 sel_ref20 vss steer_cell
+xsteer21 vdd_steer vss top21 refline iout dump dump sel_out21 sel_ref21 vss steer_cell
+xsteer22 vdd_steer vss top22 refline iout dump dump sel_out22 sel_ref22 vss steer_cell
+xsteer23 vdd_steer vss top23 refline iout dump dump sel_out23 sel_ref23 vss steer_cell
+xsteer24 vdd_steer vss top24 refline iout dump dump sel_out24 sel_ref24 vss steer_cell
+xsteer25 vdd_steer vss top25 refline iout dump dump sel_out25 sel_ref25 vss steer_cell
+xsteer26 vdd_steer vss top26 refline iout dump dump sel_out26 sel_ref26 vss steer_cell
+xsteer27 vdd_steer vss top27 refline iout dump dump sel_out27 sel_ref27 vss steer_cell
+xsteer28 vdd_steer vss top28 refline iout dump dump sel_out28 sel_ref28 vss steer_cell
+xsteer29 vdd_steer vss top29 refline iout dump dump sel_out29 sel_ref29 vss steer_cell
+xsteer30 vdd_steer vss top30 refline iout dump dump sel_out30 sel_ref30 vss steer_cell
 
 * Steering, unit 31 and the spare
 * Unit 31 never drives iout, so its out switch is tied off onto dump.
-xsteer31 vdd vss top31 refline dump dump nsplit vss sel_ref31 sel_split31 steer_cell
-xsteer32 vdd vss top32 refline iout dump nsplit sel_out32 sel_ref32 sel_split32 steer_cell
+xsteer31 vdd_steer vss top31 refline dump dump nsplit vss sel_ref31 sel_split31 steer_cell
+xsteer32 vdd_steer vss top32 refline iout dump nsplit sel_out32 sel_ref32 sel_split32 steer_cell
 
 * Fine splitter
 xsplit vdd vss nsplit vsplit iout dump b2 b1 b0 splitter

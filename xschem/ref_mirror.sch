@@ -151,12 +151,12 @@ C {devices/lab_pin.sym} 1520 -230 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l93 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l94 sig_type=std_logic lab=det_source}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MDET L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MDET L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l96 sig_type=std_logic lab=det_source}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l97 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l98 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l99 sig_type=std_logic lab=det_source}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MDETPULL L=13.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MDETPULL L=13.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l100 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l101 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l102 sig_type=std_logic lab=vss}
@@ -166,7 +166,12 @@ C {devices/lab_pin.sym} 1720 -30 0 1 {name=l104 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l105 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {det opens the tail in shutdown and whenever I_REF is absent, so the follower cannot draw (vdd - Vgs) / 20 kOhm.} 1560 -160 0 0 0.2 0.2 {}
-T {MDET, low-Vt 1/0.5, is on while your sink holds iref more than about 0.5 V below vdd, from power-up on.} 1560 -140 0 0 0.2 0.2 {}
-T {Without I_REF the pin rises to vdd, MDET turns off, and MDETPULL, 0.42/13.5 on the pair gate, pulls det down.} 1560 -120 0 0 0.2 0.2 {}
-T {It carries about 0.2 uA at fast in operation and nothing at slow, and the open tail lets pgate rise further, which latches det low.} 1560 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MSENSE L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l108 sig_type=std_logic lab=det_source}
+C {devices/lab_pin.sym} 1680 -100 0 0 {name=l109 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l110 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1720 -100 0 1 {name=l111 sig_type=std_logic lab=det_source}
+T {det closes the tail switch only while the pair carries current or your sink holds iref low, so without I_REF the follower cannot draw (vdd - Vgs) / 20 kOhm.} 1560 -300 0 0 0.2 0.2 {}
+T {MSENSE, 1/20 on the pair gate, copies about 0.2 uA of the pair current onto det in operation.} 1560 -280 0 0 0.2 0.2 {}
+T {MDET, 1/0.5 on the pin, turns on only with iref more than about 1 V below vdd, which starts the reference at power-up and wake-up.} 1560 -260 0 0 0.2 0.2 {}
+T {MDETPULL, low-Vt 0.42/13.5 on the pair gate, wins once the pair current falls to a few percent, and the open tail lets pgate rise, which latches det low.} 1560 -240 0 0 0.2 0.2 {}
