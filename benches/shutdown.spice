@@ -15,9 +15,9 @@
 * wait_clocks + 33 periods after that edge.
 .param t_sink_off=8u
 .param t_enable=12.2u
-.param t_disable=17.1u
-.param t_sink_on=17.3u
-.param t_wake_edge=18u
+.param t_disable=22.1u
+.param t_sink_on=22.3u
+.param t_wake_edge=23u
 .param t_wake={t_wake_edge + 0.2u}
 .param t_valid={t_wake_edge + (wait_clocks + 33) * 1u}
 .csparam valid_edge={t_valid}
@@ -107,10 +107,10 @@ meas tran off_noref_supply avg analog_supply from=10u to=12u
 meas tran off_ref_iout avg i(vload_meter) from=6u to=8u
 meas tran off_noref_iout avg i(vload_meter) from=10u to=12u
 meas tran pin_min_first min v(iref) from=2u to=12.2u
-meas tran pin_min_second min v(iref) from=17.2u to=18.2u
+meas tran pin_min_second min v(iref) from=22.2u to=23.2u
 
 * en high without I_REF
-meas tran noiref_supply avg analog_supply from=15u to=17u
+meas tran noiref_supply avg analog_supply from=20u to=22u
 
 * First valid moment after the wake-up, code 255
 let t_from = valid_edge + 0.7u

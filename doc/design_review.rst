@@ -6,7 +6,7 @@ and were given only the requirements and the plan. Each finding below was
 worked through a concrete failing case. A second reading of the plan added
 cases C1 to C3. The first landed design was then read as at a design review,
 with its netlists, benches and a clean-clone sign-off report, which added
-findings L1 to L10. The last column names the test or run that now covers each
+findings L1 to L10. A reading of the plan's shutdown part added S1. The last column names the test or run that now covers each
 finding, or says that nothing covers it yet.
 
 .. list-table::
@@ -208,3 +208,17 @@ finding, or says that nothing covers it yet.
      - Row ``model_dnl`` at tt with the planted fault ``split_b0_wide``;
        ``make model-compare`` sets the model's draws beside the seeded dac runs
        at every coarse transition (table in the datasheet).
+   * - S1
+     - Shutdown left iref with no DC path, so an ideal bench sink drove the
+       pin far below vss through junction breakdown, the shutdown current
+       read the sink's 2 uA, and a wake-up had to recharge 13 pF from there.
+     - serious
+     - An iref clamp, an nfet 1/8 to vss, holds the pin at vss while en is
+       low, and its leakage with en high is under 0.02% of I_REF at fast.
+       The shutdown bench draws I_REF through a kit nfet mirror, which can't
+       pull the pin below vss.
+     - Rows ``shutdown_supply``, ``shutdown_supply_fast`` and
+       ``shutdown_iout``, with I_REF present and absent, and row
+       ``startup_en`` (shutdown bench, whole DAC); the bench prints
+       ``iref_pin_min_v``. Row ``first_cal_en`` (cell wake-up bench, with
+       the fixture's ideal sink on the clamped pin).

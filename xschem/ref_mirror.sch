@@ -166,12 +166,12 @@ C {devices/lab_pin.sym} 1720 -30 0 1 {name=l104 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l105 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MSENSE L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MSENSE L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -130 0 1 {name=l108 sig_type=std_logic lab=det_source}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=l109 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1720 -70 0 1 {name=l110 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l111 sig_type=std_logic lab=det_source}
 T {det closes the tail switch only while the pair carries current or your sink holds iref low, so without I_REF the follower cannot draw (vdd - Vgs) / 20 kOhm.} 1560 -300 0 0 0.2 0.2 {}
-T {MSENSE, 1/20 on the pair gate, copies about 0.2 uA of the pair current onto det in operation.} 1560 -280 0 0 0.2 0.2 {}
+T {MSENSE, 2/20 on the pair gate, copies about 0.4 uA of the pair current onto det in operation, about three times what MDETPULL draws at fast.} 1560 -280 0 0 0.2 0.2 {}
 T {MDET, 1/0.5 on the pin, turns on only with iref more than about 1 V below vdd, which starts the reference at power-up and wake-up.} 1560 -260 0 0 0.2 0.2 {}
 T {MDETPULL, low-Vt 0.42/13.5 on the pair gate, wins once the pair current falls to a few percent, and the open tail lets pgate rise, which latches det low.} 1560 -240 0 0 0.2 0.2 {}
