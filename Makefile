@@ -80,6 +80,7 @@ test-scripts: all
 	tclsh tests/test_dac_post.tcl
 	tclsh tests/test_linearity.tcl
 	tclsh tests/test_seq.tcl
+	tclsh tests/test_bench_wait.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_sequencer.tcl

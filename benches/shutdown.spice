@@ -5,7 +5,7 @@
 .csparam vdd_level={vdd}
 
 * Start-up wait of laocalidac_seq, in clocks
-* It must equal WAIT_CLOCKS in rtl/laocalidac_seq.sv, which tests/test_seq.tcl checks.
+* It must equal WAIT_CLOCKS in rtl/laocalidac_seq.sv, which tests/test_bench_wait.tcl checks.
 .param wait_clocks=24
 .param tr=1n
 

@@ -85,6 +85,10 @@ Key figures
      - 57 clock periods
      - from the reset edge
      - sequencer RTL
+   * - Supply current in shutdown
+     - 0.005 uA
+     - tt, I_REF present or absent; 0.28 uA at fast
+     - shutdown bench, extracted array
 
 Pins
 ----
@@ -112,6 +116,13 @@ Pins
    * - rst_n
      - in
      - Asynchronous reset, active low, synchronised inside.
+   * - en
+     - in
+     - Shutdown, active high and level, synchronised inside like rst_n.
+   * - slew[1:0]
+     - in
+     - Registered with code. 0 takes each code at the next edge. 1, 2 and 3
+       step the output one LSB every 1, 4 or 16 clock periods.
    * - code[7:0]
      - in
      - Registered on the rising edge of clk. Change it at the falling edge.
@@ -163,12 +174,67 @@ rst_n was low, two of which synchronise the release. Then one full cycle of
 33 phases calibrates every cell, and the output is valid 57 clock periods
 after that edge.
 
-The reference settles 16.4 us after the start of a 2 us supply ramp at the
-slow corner, and 23.1 us with 10 pF on iref (cell bench, schematic mirror),
+The reference settles 16.8 us after the start of a 2 us supply ramp at the
+slow corner, and 23.4 us with 10 pF on iref (cell bench, schematic mirror),
 while cell 0 samples until 26.5 us when rst_n is released at 2.2 us. The row
 startup reads code 255 at the first valid moment after that ramp with every
 hold capacitor empty: +0.176% at worst (tt), within the specification's 2% at every
 corner (CI, dac, extracted array).
+
+Shutdown
+--------
+
+Pull en low to shut the DAC down. The reference, the bias and every unit turn
+off, every cell goes to dump, the sequencer's clock is gated, and the supply of
+the steering cells' drivers is cut. iout then sinks nothing, and the DAC draws
+only leakage from vdd, with the clock running and with I_REF present or
+absent (shutdown bench, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply, en low
+     - iout, en low
+     - Supply, en high, no I_REF
+     - Supply in operation, code 255
+   * - tt
+     - 0.005 uA
+     - 0.13 nA
+     - 1.2 uA
+     - 30.0 uA
+   * - slow
+     - 0.004 uA
+     - 0.06 nA
+     - 20.3 uA
+     - 16.0 uA
+   * - fast
+     - 0.28 uA
+     - 0.63 nA
+     - 9.6 uA
+     - 56.3 uA
+
+The supply currents exclude the load. With en high and no I_REF, the
+reference opens its follower's tail once the pair current has fallen to a few
+percent, within about 10 us at tt and fast (block runs). At slow this takes 50 to 100 us,
+and the table gives the reading 8 to 10 us after en.
+
+While en is low, an nfet clamp holds iref at vss. Your sink's current then
+flows from vss through the clamp, not from vdd, so the sink must tolerate its
+terminal being held at vss. It must not force the pin below vss: a sink that
+loses its current near 0 V holds the pin within 1 mV of vss, and an ideal
+2 uA source pulls it to -52 to -72 mV (cell_wake bench). The clamp's leakage with en high is
+6.6 pA at fast, 0.0003% of I_REF (operating point, schematic).
+
+Release en right after a rising edge of clk at which it was low, as you would
+release rst_n. A wake-up is the start-up path. Cell 0 samples the reference at
+once, the wait of WAIT_CLOCKS = 24 periods runs, and one cycle calibrates
+every cell from its drained hold capacitor. The output is valid 57 clock
+periods after the last rising edge at which en was low. Code 255 at that
+moment is within 0.16% of 31.875 x I_REF at every corner (row startup_en,
+shutdown bench), and the first calibrations of cells 0 and 1 are within
+0.28% (row first_cal_en, 2 seeds at each corner, cell_wake bench, extracted
+dm_cell).
 
 The iref pin
 ------------

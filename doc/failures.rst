@@ -165,3 +165,31 @@ mirror, cell and splitter sets. The dip itself is not in the model. The whole
 DAC has one splitter on vsplit, and its dip was not measured apart. The dac
 bench reads each code 0.7 to 0.95 us after the edge, so its fine steps hold
 whatever the dip leaves by then.
+
+Reference drew more without I_REF than in operation
+---------------------------------------------------
+
+With en high and no I_REF, the iref pin rose toward vdd, the follower pulled
+the pair's gate up, and its 20 kOhm tail carried (vdd - Vgs) / 20 kOhm: 59 uA
+at tt, 76 uA at fast and 42 uA at slow, against 30, 47 and 16 uA in operation
+(block runs of mirror, bias and one cell, schematic). A first detector cut
+the tail once a low-Vt pfet saw the pin within about 0.4 V of vdd. Its
+operating point was right, but from a wake-up without I_REF the pin crept up
+on the pair's subthreshold current, and the tail stayed closed for 40 us at
+fast and up to 0.5 ms at slow. The tail switch is now closed by det, which a
+2/20 copy of the pair current (MSENSE) holds high in operation, a normal-Vt
+pfet on the pin (MDET) holds high from power-up until the pin rises, and a
+low-Vt nfet on the pair's gate (MDETPULL) pulls low once the pair current has
+fallen to a few percent. The opening tail lets the gate rise further, which
+latches det low. The supply then falls to 1 uA or less within about 10 us of
+en at tt and at fast. At slow the gate rises slowly in the cold, and the
+tail stays closed for about 50 to 100 us (block runs).
+
+Steering drivers leaked in shutdown
+-----------------------------------
+
+The first shutdown run at fast drew 7.7 uA with en low, against 5 uA allowed.
+Each steering cell's drivers, with their L = 0.15 um devices, leak about
+0.23 uA at 1.98 V and 105 C with every select low. The 33 steering cells now
+take their supply through a 20/0.5 pfet header that en opens, which brings the
+shutdown current at fast to 0.28 uA (shutdown bench).

@@ -30,19 +30,19 @@ the conditions of use.
                                                           [dm_cell k]     -- split -> nsplit -> [splitter] b2 b1 b0 -> iout
                                                            x33: units 0..30 thermometer,                   remainder -> dump
                                                            unit 31 feeds the splitter, cell 32 is the spare
- clk, rst_n, code[7:0] -> [laocalidac_seq] -> sample[32:0], sel_out/sel_ref/sel_split[32:0], b[2:0]
+ clk, rst_n, en, slew[1:0], code[7:0] -> [laocalidac_seq] -> sample[32:0], sel_out/sel_ref/sel_split[32:0], b[2:0]
 ```
 
 | Block | Source | Contents |
 |---|---|---|
-| ref_mirror | xschem/ref_mirror.sch | pfet_01v8 pair of four 40/20 devices in series a side (3200 um2), its gate driven from iref by a low-Vt NMOS follower with a 20 kOhm tail to vss, low-Vt cascodes, 11 pF of MIM on iref, and a bias copy for cas_bias |
-| cas_bias | xschem/cas_bias.sch | vcasp from a low-Vt replica of the mirror's cascodes, vcasn from a replica of the unit stack, vsplit from a replica of the splitter |
+| ref_mirror | xschem/ref_mirror.sch | pfet_01v8 pair of four 40/20 devices in series a side (3200 um2), its gate driven from iref by a low-Vt NMOS follower with a 20 kOhm tail to vss, low-Vt cascodes, 11 pF of MIM on iref, a bias copy for cas_bias, and the shutdown devices (tail switch, gate pull-up, iref clamp) with the tail cut that acts without I_REF |
+| cas_bias | xschem/cas_bias.sch | vcasp from a low-Vt replica of the mirror's cascodes, vcasn from a replica of the unit stack, vsplit from a replica of the splitter, each pulled to its off level while en is low |
 | dm_cell | xschem/dm_cell.sch | Memory nfet_01v8 1/2, cascode 1/0.5, 0.51 pF MIM hold capacitor, complementary low-Vt S1 with half-size dummies, local drivers |
 | steer_cell | xschem/steer_cell.sch | Switches to refline, iout, dump and nsplit; dump is the NOR of the other roles; every role change is make-before-break |
 | splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
 | unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
-| laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads outside the drawn array |
-| laocalidac_seq | rtl/laocalidac_seq.sv | Input register, thermometer decode, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, spare substitution, glitch-free sample timing |
+| laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads outside the drawn array and the header that en opens on the steering cells' supply |
+| laocalidac_seq | rtl/laocalidac_seq.sv | Input register, shutdown and slewed codes, thermometer decode, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, spare substitution, glitch-free sample timing |
 | laocalidac_model | rtl/laocalidac_model.sv | Real-number model of the analog part, driven by the sequencer's outputs: each cell's held current with its hold error, droop and output slope, the splitter's measured weights, and the load line |
 
 ## Pins
@@ -54,6 +54,8 @@ the conditions of use.
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
 | rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge once the supply is up. You can release it right after that edge |
+| en | in | Shutdown, active high and level. While en is low the DAC draws leakage only, iout sinks nothing and iref is held at vss. Release it like rst_n, right after a rising clk edge at which it was low; the output is then valid 57 clock periods after that edge |
+| slew[1:0] | in | Registered with code. 0 takes each code at the next rising clk edge. With 1, 2 or 3 the output code stays at 0 after reset or wake-up until the output is valid, then moves one LSB toward code every 1, 4 or 16 clock periods (soft start) |
 | code[7:0] | in | Registered on the rising edge of clk |
 
 ## Operation
@@ -67,11 +69,33 @@ high half of clk. For p <= 31 the spare takes the role of unit p. The output
 is valid 57 clock periods after that edge (24 for the wait and 33 for one
 full cycle), with I_REF present.
 
-The reference settles 16.4 us after the start of a 2 us supply ramp at slow,
-and 23.1 us with 10 pF on iref (cell bench, schematic), while cell 0 samples
+The reference settles 16.8 us after the start of a 2 us supply ramp at slow,
+and 23.4 us with 10 pF on iref (cell bench, schematic), while cell 0 samples
 until 26.5 us when rst_n is released right after the clock edge at 2 us. The
 wait therefore holds 3 clock periods of margin with a 10 pF source and 9 with
 2 pF.
+
+### Shutdown
+
+While en is low, local inverters in ref_mirror and cas_bias open the
+follower's tail, pull the pair's gate and vcasp to vdd, and pull vcasn and
+vsplit to vss. With vcasn at vss every unit's cascode is off, so no cell sinks
+current whatever its hold capacitor holds. An nfet clamp (1/8) holds iref at
+vss, so your sink can't pull the pin below vss. Its leakage with en high is
+6.6 pA at fast, 0.0003% of I_REF. The sequencer holds every cell on dump with
+its clock gated, and a 20/0.5 pfet header cuts the supply of the steering
+cells' drivers, which would otherwise leak 7.5 uA at fast.
+
+With en high and no I_REF, the follower's tail would see the whole supply. The
+tail switch is therefore closed only while a copy of the pair's current, or a
+detector of a low pin at power-up, holds its gate high, and the tail opens
+once the pair current falls to a few percent. At slow this takes 50 to 100 us
+after en in the cold (block runs), which is longer than the shutdown bench
+reads (signoff/pending).
+
+A wake-up is the start-up path. After en rises, cell 0 samples on refline at
+once, the wait runs, and the output is valid WAIT_CLOCKS + 33 clock periods
+after the last rising clk edge at which en was low.
 
 ### Reference mirror
 
@@ -203,6 +227,34 @@ fast (ff, 1.98 V, 105 C, res and cap low).
 | array_cal_error: one cell of the array, nominal devices | within 1% | -0.086% | fast | array, extracted array |
 | array_injection: held cell against the mirror's current | within 0.2% | -0.091% | fast | array, extracted array |
 
+The shutdown rows came after that run. Their figures are from `signoff sim`
+runs of the shutdown and cell_wake benches at each corner, on the extracted
+array (shutdown) and the extracted dm_cell (cell_wake), the other blocks as
+schematics.
+
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.0048 uA | tt | shutdown, extracted array |
+| shutdown_supply_fast: the same at fast | at most 5 uA | 0.284 uA | fast | shutdown, extracted array |
+| shutdown_iout: iout with en low | at most 0.1 uA | 0.63 nA | fast | shutdown, extracted array |
+| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | -28.9 uA at tt, -46.8 uA at fast, +4.3 uA at slow, missed | slow | shutdown, extracted array |
+| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | 0.157% | tt | shutdown, extracted array |
+| first_cal_en: cells 0 and 1 after the earliest en release, 2 seeds | within 1% | 0.278% | fast, seed 2 | cell_wake, extracted dm_cell |
+
+| Corner | Shutdown supply, I_REF present / absent | iout in shutdown | iref pin, lowest in shutdown | Supply, en high and no I_REF | Supply in operation, code 255 | Start-up from en |
+|---|---|---|---|---|---|---|
+| tt | 4.8 / 3.1 nA | 0.13 nA | -0.5 mV | 1.2 uA | 30.0 uA | 0.157% |
+| slow | 3.7 / 2.3 nA | 0.06 nA | -0.4 mV | 20.3 uA | 16.0 uA | 0.075% |
+| fast | 284 / 281 nA | 0.63 nA | -0.6 mV | 9.6 uA | 56.3 uA | -0.074% |
+
+With en high and no I_REF, the supply is read 8 to 10 us after en. At tt and
+fast the tail has opened by then, and block runs of mirror, bias and one cell
+fall to 0.19 uA (tt) and 0.45 uA (fast) 20 us after en. At slow it opens 50 to
+100 us after en, so the bench reads the closed tail. The cell_wake bench with
+nominal devices gave first_cal_en_error_pct of 0.072% (tt), -0.031% (slow) and
+0.131% (fast), with the fixture's ideal sink holding the clamped pin at -52 to
+-72 mV in shutdown.
+
 DRC of dm_cell and unit_array is clean in the kit's KLayout deck and in
 Magic's full rules, and LVS matches (signoff/unit_array.toml). Antenna and
 density rules are not run. Both configurations end SIGNOFF PASS, and every
@@ -289,7 +341,9 @@ is what CI runs):
 the dac bench's measurement (tests/test_dac_post.tcl), INL and DNL and the
 model bench's parameter derivation (tests/test_linearity.tcl), the sequencer
 (tests/test_seq.tcl: the RTL and its synthesised netlist in Icarus, and the
-d_cosim subcircuit in ngspice), the model on known answers
+d_cosim subcircuit in ngspice), the start-up wait of the cell_wake and
+shutdown benches against the RTL (tests/test_bench_wait.tcl), the model on
+known answers
 (tests/test_model.tcl), the flow's report reading (tests/test_flow.tcl) and
 the sequencer testbench against known bad sequencers
 (tests/test_sequencer.tcl). Then it runs `signoff run` on
@@ -312,6 +366,8 @@ model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
 | droop | laocalidac | benches/droop.spice | The same fixture, the test cell held on the output for 33 us while the second cell samples every phase. Prints the largest absolute change of the unit current (droop_pct) with its sign, at gmin 1e-15, and the same at gmin 1e-12 |
 | loop | laocalidac | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Middlebrook's combination of the two), every element in place |
 | iref_loop | laocalidac | benches/iref_loop.spice | .ac of the mirror's level-shift loop, broken between the iref pin and the follower's gate, with 0, 2 and 10 pF of source capacitance; prints each margin and the worst |
+| cell_wake | laocalidac | benches/cell_wake.spice | The cell fixture with a steady supply and I_REF, en low from the start and every hold capacitor empty, and en released 0.2 us after the clock edge at 3 us. Cells 0 and 1 are read after their first calibrations exactly as in the cell bench, relative to the wait; the worse of the two is first_cal_en_error_pct. Prints the iref pin's level in shutdown with the fixture's ideal 2 uA source |
+| shutdown | laocalidac | benches/shutdown.spice | The whole DAC as in the dac bench, with I_REF drawn by a kit nfet_01v8 mirror fed 2 uA, which can't pull the pin below vss, and the clock running throughout. A 2 us supply ramp with en low, then the analog supply and iout in shutdown with I_REF present and absent, 10 us with en high and I_REF absent, en low again with the sink on, and the earliest en release at 23.2 us with code 255. Reads iout at the first valid moment against 31.875 x the current out of iref, and the analog supply in the same period. The analog supply is the current from vdd into the DAC, dump included and load excluded |
 | dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
 | model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
 | noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
@@ -352,6 +408,8 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | What | Result |
 |---|---|
 | One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.6 CPU minutes for the whole command, extraction and model loading included, against a budget of 8 |
+| The shutdown bench at one corner (`signoff sim signoff/laocalidac.toml shutdown --corner tt --samples 0`, and the same at slow and fast) | 2.5 CPU minutes at tt, 3.2 at slow and 3.3 at fast, extraction included, against a budget of 5 |
+| The cell_wake bench (`signoff sim signoff/laocalidac.toml cell_wake -j 3`, 2 seeds at tt, slow and fast) | 2.4 CPU minutes for the six runs, 0.4 a run; 20 seeds would take about 24 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
 | The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and all four planted faults | 23.1 minutes wall and 107 CPU minutes on the last commit, of which sign-off of laocalidac.toml took 14.7 minutes for its rows and 5.9 for its faults; two earlier runs of the same circuits and benches took 24.4 and 27.2 minutes (113 and 127 CPU minutes), with the same figures. Before the model, the sequencer's testbench and the flow were added, it took 15.9 minutes and 95 CPU minutes |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
@@ -379,4 +437,7 @@ cells, which Yosys would otherwise pick. The sampled noise of a unit is an
 estimate from .noise, because ngspice has no periodic noise analysis, and it
 reads above the 0.14% that the DNL budget holds for it (stretch row
 sampled_noise). The splitter's weights in the model come from operating
-points, so the dip of vsplit after a bit change is not in the model.
+points, so the dip of vsplit after a bit change is not in the model. With en
+high and no I_REF, the reference at slow keeps its tail closed for 50 to
+100 us before it finds its low-current state, and in that time it draws more
+than in operation (row noiref_supply, in signoff/pending).
