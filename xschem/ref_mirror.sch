@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 720 270 0 1 {name=l80 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l81 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {Tail switch 8/0.5, closed by det. It drops about 15 mV at 39 uA (fast).} 760 300 0 0 0.2 0.2 {}
+T {Tail switch 8/0.5, closed by det. It drops about 12 mV at fast.} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MPGATE L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l85 sig_type=std_logic lab=en_on}
@@ -172,6 +172,6 @@ C {devices/lab_pin.sym} 1680 -100 0 0 {name=l109 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1720 -70 0 1 {name=l110 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l111 sig_type=std_logic lab=det_source}
 T {det closes the tail switch only while the pair carries current or your sink holds iref low, so without I_REF the follower cannot draw (vdd - Vgs) / 20 kOhm.} 1560 -300 0 0 0.2 0.2 {}
-T {MSENSE, 2/20 on the pair gate, copies about 0.4 uA of the pair current onto det in operation, about three times what MDETPULL draws at fast.} 1560 -280 0 0 0.2 0.2 {}
+T {MSENSE, 2/20 on the pair gate, copies about 0.5 uA of the pair current onto det in operation, twice what MDETPULL draws at fast.} 1560 -280 0 0 0.2 0.2 {}
 T {MDET, 1/0.5 on the pin, turns on only with iref more than about 1 V below vdd, which starts the reference at power-up and wake-up.} 1560 -260 0 0 0.2 0.2 {}
 T {MDETPULL, low-Vt 0.42/13.5 on the pair gate, wins once the pair current falls to a few percent, and the open tail lets pgate rise, which latches det low.} 1560 -240 0 0 0.2 0.2 {}
