@@ -214,17 +214,17 @@ absent (shutdown bench, extracted array):
      - 9.6 uA
      - 56.3 uA
 
-The supply currents exclude the load. With en high and no I_REF, the
-reference opens its follower's tail once the pair current has fallen to a few
-percent, within about 10 us at tt and fast (block runs). At slow this takes 50 to 100 us,
-and the table gives the reading 8 to 10 us after en.
+The supply currents exclude the load. With en high and no I_REF, the reference
+opens its follower's tail once the pair current has fallen to a few percent,
+within about 10 us at tt and fast (block runs). At slow this takes 50 to 100
+us, and the table gives the reading 8 to 10 us after en.
 
 While en is low, an nfet clamp holds iref at vss. Your sink's current then
 flows from vss through the clamp, not from vdd, so the sink must tolerate its
 terminal being held at vss. It must not force the pin below vss: a sink that
-loses its current near 0 V holds the pin within 1 mV of vss, and an ideal
-2 uA source pulls it to -52 to -72 mV (cell_wake bench). The clamp's leakage with en high is
-6.6 pA at fast, 0.0003% of I_REF (operating point, schematic).
+loses its current near 0 V holds the pin within 1 mV of vss, and an ideal 2 uA
+source pulls it to -52 to -72 mV (cell_wake bench). The clamp's leakage with
+en high is 6.6 pA at fast, 0.0003% of I_REF (operating point, schematic).
 
 Release en right after a rising edge of clk at which it was low, as you would
 release rst_n. A wake-up is the start-up path. Cell 0 samples the reference at
