@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
 CONFIGS  := signoff/unit_array.toml signoff/laocalidac.toml
 
-.PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings model-compare signoff clean
+.PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings ramp model-compare signoff clean
 all: netlists rtl generated layout
 
 netlists: $(NETLISTS)
@@ -64,6 +64,11 @@ flow:
 # Run the cell, droop and loop benches at the corner crossings, once, outside CI
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# Ramp the whole DAC through every code at three corners, once, outside CI
+# Each corner takes about 18 CPU minutes; the figures are in build/ramp/spec.
+ramp: all
+	signoff sim benches/ramp.toml ramp --corner tt,slow,fast --samples 0 -j 3 --out $(BUILD)/ramp
 
 # Set the model's mismatch draws beside the seeded whole-DAC runs, once, outside CI
 # The table is written even when a row of either bench is unmet.
