@@ -11,16 +11,18 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # testbenches, and 1 ns covers both.
 set_input_transition 1.0 [all_inputs]
 
-# Code
-# code changes after the falling edge of clk and is registered on the rising
-# edge. Up to 100 ns is left to its source.
-set_input_delay -clock clk -clock_fall -max 100 [get_ports {code[*]}]
-set_input_delay -clock clk -clock_fall -min 0 [get_ports {code[*]}]
+# Code and slew
+# code and slew change after the falling edge of clk and are registered on
+# the rising edge. Up to 100 ns is left to their source.
+set_input_delay -clock clk -clock_fall -max 100 [get_ports {code[*] slew[*]}]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports {code[*] slew[*]}]
 
-# Reset
-# rst_n is asynchronous and is synchronised inside.
-set_input_delay -clock clk 0 [get_ports rst_n]
-set_false_path -from [get_ports rst_n]
+# Reset and shutdown
+# rst_n and en are asynchronous and are synchronised inside. en also clears
+# every output through an AND gate without a clock, and that path is
+# asynchronous by design, so it is not timed either.
+set_input_delay -clock clk 0 [get_ports {rst_n en}]
+set_false_path -from [get_ports {rst_n en}]
 
 # Output load
 # Each select drives a steering cell's delay inverter (pfet 0.42/8, about

@@ -15,19 +15,22 @@ module seq_tb #(
   localparam int SPARE       = 32;
   localparam int SPLIT_UNIT  = 31;
   localparam int CYCLES      = 3;
-  localparam int GROUPS      = 10;
+  localparam int GROUPS      = 11;
+  localparam int SYNC_STAGES = 2;
   localparam realtime HALF   = 500;
 
   typedef enum int {ROLE_DUMP, ROLE_OUT, ROLE_REF, ROLE_SPLIT, ROLE_BAD} role_t;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        en = 1'b1;
+  logic [1:0]  slew = 2'd0;
   logic [7:0]  code = 8'd0;
   logic [32:0] sample, sel_out, sel_ref, sel_split;
   logic [2:0]  bits;
 
   `DUT dut (
-    .clk(clk), .rst_n(rst_n), .code(code),
+    .clk(clk), .rst_n(rst_n), .en(en), .slew(slew), .code(code),
     .sample(sample), .sel_out(sel_out), .sel_ref(sel_ref),
     .sel_split(sel_split), .bits(bits)
   );
@@ -43,7 +46,8 @@ module seq_tb #(
     "start-up wait",
     "reset acts at once",
     "sample only while clk high",
-    "sample pulses once per cycle in its phase"
+    "sample pulses once per cycle in its phase",
+    "shutdown clears every output"
   };
   int checks [GROUPS];
   int errors [GROUPS];
@@ -52,6 +56,8 @@ module seq_tb #(
 
   // Clock and edge count
   // The count moves before clk rises, so every response to an edge sees it.
+  // The gated clock first reaches the registers at the second edge after a
+  // release, so they hold code 0 until then.
   int     edge_count = 0;
   logic   released = 1'b0;
   logic [7:0] code_at_edge = 8'd0;
@@ -60,7 +66,7 @@ module seq_tb #(
     #(HALF);
     if (released)
       edge_count++;
-    code_at_edge = code;
+    code_at_edge = (released && edge_count < SYNC_STAGES) ? 8'd0 : code;
     clk = 1'b1;
     #(HALF);
     clk = 1'b0;
@@ -174,7 +180,28 @@ module seq_tb #(
     end
   end
 
-  // Run one reset and three cycles
+  // Shut down while a cell samples, and wake up again
+  task automatic shutdown();
+    @(posedge clk);
+    #(HALF * 0.43);
+    en = 1'b0;
+    #(10);
+    check(10, {sample, sel_out, sel_ref, sel_split, bits} === '0,
+          $sformatf("10 ns into shutdown sample %h ref %h split %h", sample, sel_ref, sel_split));
+    repeat (3) begin
+      @(negedge clk);
+      #(HALF / 2);
+      check(10, {sample, sel_out, sel_ref, sel_split, bits} === '0, "in shutdown, clk low");
+      @(posedge clk);
+      #(HALF / 2);
+      check(10, {sample, sel_out, sel_ref, sel_split, bits} === '0, "in shutdown, clk high");
+    end
+    @(negedge clk);
+    #(HALF * 0.3);
+    en = 1'b1;
+  endtask
+
+  // Run one shutdown, one reset and three cycles
   task automatic run(input string label, input bit sweep);
     int seed;
     seed = 7;
@@ -184,6 +211,8 @@ module seq_tb #(
       run_errors[group] = errors[group];
     end
     foreach (rises[slot, cycle]) rises[slot][cycle] = 0;
+
+    shutdown();
 
     // Assert reset away from a clock edge
     @(negedge clk);

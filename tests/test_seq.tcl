@@ -15,7 +15,7 @@ set cell_bench [file join $root benches cell.spice]
 
 source [file join [file dirname [info script]] tally.tcl]
 set sample_groups {"sample only while clk high" "sample pulses once per cycle in its phase"}
-set group_count 10
+set group_count 11
 set run_labels {"code 0" "code 127" "code 128" "code 255" "code sweep"}
 
 # Read the start-up wait from the RTL
@@ -117,14 +117,15 @@ proc synthesise {name sources top} {
 
 # Run the d_cosim subcircuit in ngspice and time its outputs
 # The deck releases reset before the clock edge at 2.5 us, so phase 0 starts
-# WAIT_CLOCKS edges later. Each entry: measure, nominal time in s (clock
+# WAIT_CLOCKS edges later, and shuts the sequencer down at 58.75 us. The
+# gated clock first reaches the registers at the second edge, 3.5 us. Each entry: measure, nominal time in s (clock
 # source edge), window in s.
 proc cosim_expected {wait} {
     set phase0 [expr {(1.5 + $wait) * 1e-6}]
     set edge {1e-9 6e-9}
     return [list \
-        bit0_rise     2.5e-6                        $edge \
-        out32_rise    2.5e-6                        $edge \
+        bit0_rise     3.5e-6                        $edge \
+        out32_rise    3.5e-6                        $edge \
         sample0_fall  [expr {$phase0 + 0.5e-6}]     $edge \
         sample1_rise  [expr {$phase0 + 1.0e-6}]     $edge \
         ref1_rise     [expr {$phase0 + 1.0e-6}]     $edge \
@@ -132,7 +133,12 @@ proc cosim_expected {wait} {
         split32_rise  [expr {$phase0 + 31.0e-6}]    $edge \
         ref32_rise    [expr {$phase0 + 32.0e-6}]    $edge \
         sample32_rise [expr {$phase0 + 32.0e-6}]    $edge \
-        sample1_high  1.62                          {-0.005 0.005}]
+        sample1_high  1.62                          {-0.005 0.005} \
+        en_sample0_fall  58.75e-6                   $edge \
+        en_ref0_fall     58.75e-6                   $edge \
+        en_out1_fall     58.75e-6                   $edge \
+        en_split31_fall  58.75e-6                   $edge \
+        en_bit0_fall     58.75e-6                   $edge]
 }
 
 proc cosim {} {

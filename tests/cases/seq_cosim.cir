@@ -13,11 +13,18 @@ vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclock clock_source clk 1k
 cclock clk 0 20f
 
-* Code 255 from the supply ramp on
+* Code 255 from the supply ramp on, slew 0
 vcode code_source 0 pwl(0 0 2u {vdd})
 rcode code_source code 1k
+rslew slew 0 1k
 
-xseq vdd 0 clk rst_n code code code code code code code code
+* Shutdown at 58.75 us, in the high half of phase 0 of the second cycle
+* with the 24-clock wait, while cell 0 samples
+ven en_source 0 pwl(0 0 2u {vdd} 58.75u {vdd} 58.751u 0)
+ren en_source en 1k
+cen en 0 20f
+
+xseq vdd 0 clk rst_n en slew slew code code code code code code code code
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
 + s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32
 + o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 o16
@@ -29,8 +36,8 @@ xseq vdd 0 clk rst_n code code code code code code code code
 + b2 b1 b0 laocalidac_seq_cosim
 
 .control
-save s0 s1 s32 r1 r32 o32 p32 b0
-tran 5n 52u
+save s0 s1 s32 r0 r1 r32 o1 o32 p31 p32 b0
+tran 5n 61u
 meas tran sample0_fall when v(s0)=0.81 fall=1 from=3u
 meas tran sample1_rise when v(s1)=0.81 rise=1
 meas tran sample1_fall when v(s1)=0.81 fall=1
@@ -41,5 +48,10 @@ meas tran split32_rise when v(p32)=0.81 rise=1
 meas tran out32_rise when v(o32)=0.81 rise=1
 meas tran bit0_rise when v(b0)=0.81 rise=1
 meas tran sample1_high max v(s1)
+meas tran en_sample0_fall when v(s0)=0.81 fall=1 from=58.6u
+meas tran en_ref0_fall when v(r0)=0.81 fall=1 from=58.6u
+meas tran en_out1_fall when v(o1)=0.81 fall=1 from=58.6u
+meas tran en_split31_fall when v(p31)=0.81 fall=1 from=58.6u
+meas tran en_bit0_fall when v(b0)=0.81 fall=1 from=58.6u
 .endc
 .end

@@ -9,6 +9,8 @@
 module seq_naive_sample (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        en,
+  input  logic [1:0]  slew,
   input  logic [7:0]  code,
   output logic [32:0] sample,
   output logic [32:0] sel_out,
@@ -21,7 +23,7 @@ module seq_naive_sample (
   logic [32:0] ref_late;
 
   laocalidac_seq core (
-    .clk(clk), .rst_n(rst_n), .code(code),
+    .clk(clk), .rst_n(rst_n), .en(en), .slew(slew), .code(code),
     .sample(sample_core), .sel_out(sel_out), .sel_ref(sel_ref),
     .sel_split(sel_split), .bits(bits)
   );

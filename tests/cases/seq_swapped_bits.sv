@@ -7,6 +7,8 @@
 module seq_swapped_bits (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        en,
+  input  logic [1:0]  slew,
   input  logic [7:0]  code,
   output logic [32:0] sample,
   output logic [32:0] sel_out,
@@ -18,7 +20,7 @@ module seq_swapped_bits (
   logic [2:0] bits_core;
 
   laocalidac_seq core (
-    .clk(clk), .rst_n(rst_n), .code(code),
+    .clk(clk), .rst_n(rst_n), .en(en), .slew(slew), .code(code),
     .sample(sample), .sel_out(sel_out), .sel_ref(sel_ref),
     .sel_split(sel_split), .bits(bits_core)
   );
