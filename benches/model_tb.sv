@@ -10,6 +10,8 @@ module model_tb;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        en = 1'b1;
+  logic [1:0]  slew = 2'd0;
   logic [7:0]  code = 8'd0;
   logic [32:0] sample;
   logic [32:0] sel_out;
@@ -19,12 +21,12 @@ module model_tb;
   real         iout_a;
 
   laocalidac_seq sequencer (
-    .clk(clk), .rst_n(rst_n), .code(code),
+    .clk(clk), .rst_n(rst_n), .en(en), .slew(slew), .code(code),
     .sample(sample), .sel_out(sel_out), .sel_ref(sel_ref), .sel_split(sel_split), .bits(bits)
   );
 
   laocalidac_model model (
-    .sample(sample), .sel_out(sel_out), .sel_split(sel_split), .bits(bits), .iout_a(iout_a)
+    .en(en), .sample(sample), .sel_out(sel_out), .sel_split(sel_split), .bits(bits), .iout_a(iout_a)
   );
 
   // Clock at 1 MHz, first rising edge at 2 us
@@ -72,6 +74,9 @@ module model_tb;
     realtime phase0;
     realtime first_edge;
     realtime rising;
+    int      slew_mode;
+    int      sleep_index;
+    int      wake_index;
 
     if (!$value$plusargs("params=%s", params_path))
       $fatal(1, "model_tb: no +params=FILE");
@@ -80,6 +85,23 @@ module model_tb;
     if (!$value$plusargs("out=%s", out_path))
       $fatal(1, "model_tb: no +out=FILE");
     model.load_params(params_path);
+
+    // Take the slew mode and the shutdown, both optional
+    // en falls in the high half of the period that registers code SLEEP and
+    // rises in the low half before the edge that registers code WAKE.
+    if (!$value$plusargs("slew=%d", slew_mode))
+      slew_mode = 0;
+    if (slew_mode < 0 || slew_mode > 3)
+      $fatal(1, "model_tb: slew %0d is not 0 to 3", slew_mode);
+    slew = 2'(slew_mode);
+    if (!$value$plusargs("sleep=%d", sleep_index))
+      sleep_index = -1;
+    if (!$value$plusargs("wake=%d", wake_index))
+      wake_index = -1;
+    if (wake_index >= 0 && wake_index <= sleep_index + 1)
+      $fatal(1, "model_tb: wake at code %0d leaves no clock edge in shutdown after code %0d", wake_index, sleep_index);
+    if (wake_index >= 0 && sleep_index < 0)
+      $fatal(1, "model_tb: +wake without +sleep");
 
     // Read the code list
     file = $fopen(codes_path, "r");
@@ -134,11 +156,19 @@ module model_tb;
         #(first_edge + index * PERIOD - PERIOD / 2 - $realtime);
         code = 8'(codes[index]);
       end
+      if (sleep_index >= 0) begin
+        #(first_edge + sleep_index * PERIOD + PERIOD / 4 - $realtime);
+        en = 1'b0;
+        if (wake_index >= 0) begin
+          #(first_edge + wake_index * PERIOD - 0.3 * PERIOD - $realtime);
+          en = 1'b1;
+        end
+      end
       foreach (codes[index]) begin
         rising = first_edge + index * PERIOD;
         #(rising + READ_AFTER - $realtime);
         phase = ref_cell();
-        if (phase < 0)
+        if (phase < 0 && en)
           $fatal(1, "model_tb: no single cell on refline at %0.1f ns", $realtime);
         $fdisplay(out_file, "point %.9e %0d %0d %.9e", rising * 1e-9, codes[index], phase,
                   model.output_current());

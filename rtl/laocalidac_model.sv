@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 
 module laocalidac_model (
+  input  logic        en,
   input  logic [32:0] sample,
   input  logic [32:0] sel_out,
   input  logic [32:0] sel_split,
@@ -11,7 +12,7 @@ module laocalidac_model (
 );
 
   localparam int CELLS = 33;
-  localparam int SCALARS = 7;
+  localparam int SCALARS = 8;
   localparam realtime REFRESH = 10;
 
   // Parameters from the block runs
@@ -22,6 +23,7 @@ module laocalidac_model (
   real read_v;
   real unit_slope_per_v;
   real split_slope_per_v;
+  real first_hold_error;
   real hold_error [CELLS];
   real droop_per_s [CELLS];
   real weight [3];
@@ -135,6 +137,7 @@ module laocalidac_model (
           "read_v":            begin index = 4; read_v = value; end
           "unit_slope_per_v":  begin index = 5; unit_slope_per_v = value; end
           "split_slope_per_v": begin index = 6; split_slope_per_v = value; end
+          "first_hold_error":  begin index = 7; first_hold_error = value; end
           default: $fatal(1, "laocalidac_model: %s line %0d: unknown key %s", path, line_number, key);
         endcase
         if (scalar_seen[index])
@@ -159,13 +162,24 @@ module laocalidac_model (
   endtask
 
   // Hold each cell when its sample falls
+  // A cell's first calibration after start-up or wake-up begins from an
+  // empty hold capacitor, so it takes the first-calibration error instead
+  // of the cell's own hold error.
   for (genvar n = 0; n < CELLS; n++) begin : cells
     always @(negedge sample[n]) begin
-      held_a[n]     = i_ref_a * (1.0 + copy_error + hold_error[n]);
-      held_at[n]    = $realtime;
-      calibrated[n] = 1'b1;
+      if (en) begin
+        held_a[n]     = i_ref_a * (1.0 + copy_error + (calibrated[n] ? hold_error[n] : first_hold_error));
+        held_at[n]    = $realtime;
+        calibrated[n] = 1'b1;
+      end
     end
   end
+
+  // Drop every calibration in shutdown
+  always @(en)
+    if (!en)
+      foreach (calibrated[n])
+        calibrated[n] = 1'b0;
 
   // Sum the units and the splitter at the present time
   // Every held current moves with the iout voltage, which falls with the
@@ -176,6 +190,9 @@ module laocalidac_model (
     real split_share;
     real held;
     real age_s;
+
+    if (!en)
+      return 0.0;
 
     unit_sum = 0.0;
     split_sum = 0.0;
@@ -204,7 +221,7 @@ module laocalidac_model (
     forever #(REFRESH) refresh = !refresh;
   end
 
-  always @(sample or sel_out or sel_split or bits or refresh)
+  always @(en or sample or sel_out or sel_split or bits or refresh)
     iout_a = output_current();
 
 endmodule

@@ -41,10 +41,10 @@ proc write_codes {name codes} {
 }
 
 # Run the harness, return a list of {code phase current}
-proc run_model {params codes} {
+proc run_model {params codes args} {
     set out [file join $::build out.txt]
     file delete $out
-    exec $::harness +params=$params +codes=$codes +out=$out >& [file join $::build run.log]
+    exec $::harness +params=$params +codes=$codes +out=$out {*}$args >& [file join $::build run.log]
     set fh [open $out]; set text [read $fh]; close $fh
     set points {}
     foreach line [split [string trim $text] \n] {
@@ -88,15 +88,16 @@ near "slope code 255 on the load line" [lindex $points 255 2] \
     [expr {$sum * (1 + 0.01 * (1.8 - 1.2)) / (1 + 10000 * $sum * 0.01)}] 1e-14
 
 # One cell's hold error, with its sign
-# In the first code's cycle cell 3 carries its unit at code 248 unless it is on refline.
+# Point 5 is read in phase 5 of the second cycle, after cell 3 has
+# calibrated a second time, and cell 3 carries its unit at code 248.
 puts "hold error of one cell"
 set params [variant hold {{hold_error 3} 0.01}]
-set codes [write_codes hold {248 0}]
+set codes [write_codes hold {0 0 0 0 0 248}]
 set points [run_model $params $codes]
-near "cell 3 at +1% adds 20 nA at code 248" [lindex $points 0 2] [expr {31 * 2e-6 + 0.01 * 2e-6}] 1e-14
+near "cell 3 at +1% adds 20 nA at code 248" [lindex $points 5 2] [expr {31 * 2e-6 + 0.01 * 2e-6}] 1e-14
 set params [variant hold_low {{hold_error 3} -0.01}]
 set points [run_model $params $codes]
-near "cell 3 at -1% takes 20 nA at code 248" [lindex $points 0 2] [expr {31 * 2e-6 - 0.01 * 2e-6}] 1e-14
+near "cell 3 at -1% takes 20 nA at code 248" [lindex $points 5 2] [expr {31 * 2e-6 - 0.01 * 2e-6}] 1e-14
 
 # Droop of one cell since its sample fell
 # Cell 5 samples in phase 5 and its sample falls half a period in; code 48
@@ -115,11 +116,81 @@ set points [run_model $params $all]
 near "code 1 takes the bit-0 weight" [lindex $points 1 2] 1e-6 1e-15
 near "code 4 takes the bit-2 weight" [lindex $points 4 2] 0.5e-6 1e-15
 
+# Read the start-up wait from the RTL
+set fh [open [file join $root rtl laocalidac_seq.sv]]; set text [read $fh]; close $fh
+set found [regexp -all -inline {WAIT_CLOCKS\s*=\s*(\d+)} $text]
+if {[llength $found] != 2} {
+    fail "expected one WAIT_CLOCKS assignment in the RTL"
+    exit 1
+}
+set wait_clocks [lindex $found 1]
+puts "start-up wait of the RTL: $wait_clocks clocks"
+
+# Shutdown
+# en falls in the period of point 40 and rises before the edge of point 100.
+puts "shutdown"
+set points [run_model [file join $cases model_ideal.txt] $all +sleep=40 +wake=100]
+set worst 0.0
+foreach point [lrange $points 40 99] {
+    set worst [expr {max($worst, abs([lindex $point 2]))}]
+}
+near "largest current in shutdown, points 40 to 99" $worst 0.0 0.0
+near "code 39 before shutdown" [lindex $points 39 2] [expr {39 * 0.25e-6}] 1e-15
+near "code 100 right after wake-up, no cell calibrated" [lindex $points 100 2] 0.0 0.0
+
+# First calibration after start-up and after wake-up, with its sign
+# Point 0 and the point that the edge WAIT_CLOCKS + 33 after the last edge in
+# shutdown registers fall in phase 0 of the second cycle, so cell 0 is on
+# refline and the other 31 cells on the output hold their first calibration.
+# 31 phases later every one of them has calibrated again.
+puts "first calibration"
+set wake 60
+set valid [expr {$wake - 1 + $wait_clocks + 33}]
+set codes [write_codes first [lrepeat [expr {$valid + 40}] 248]]
+foreach {name error} {high 0.01 low -0.01} {
+    set points [run_model [variant first_$name [list first_hold_error $error]] $codes +sleep=20 +wake=$wake]
+    set first [expr {31 * 2e-6 * (1 + $error)}]
+    near "first calibration at $error, code 248 after start-up" [lindex $points 0 2] $first 1e-14
+    near "first calibration at $error, code 248 after wake-up" [lindex $points $valid 2] $first 1e-14
+    if {[lindex $points $valid 1] != 0} {
+        fail "point $valid read in phase [lindex $points $valid 1], not 0"
+    }
+    near "first calibration at $error, code 248 after the second calibration" \
+        [lindex $points [expr {$valid + 31}] 2] 62e-6 1e-14
+}
+
+# Slewed ramp toward code 255 from the valid moment
+# Point 0 is read after the valid edge. A step lands on an edge whose count
+# after the last edge in reset, less the two synchroniser clocks, is a
+# multiple of 1, 4 or 16.
+puts "slewed ramp"
+set ramp_codes [write_codes ramp [lrepeat 300 255]]
+foreach {slew divider} {1 1 2 4 3 16} {
+    set points [run_model [file join $cases model_ideal.txt] $ramp_codes +slew=$slew]
+    set worst 0.0
+    set steps 0
+    set worst_index 0
+    for {set index 0} {$index < 300} {incr index} {
+        if {$index > 0 && ($wait_clocks + 33 + $index - 2) % $divider == 0 && $steps < 255} {
+            incr steps
+        }
+        set error [expr {abs([lindex $points $index 2] - $steps * 0.25e-6)}]
+        if {$error > $worst} {
+            set worst $error
+            set worst_index $index
+        }
+    }
+    near "slew $slew, worst error from the ramp of one LSB every $divider clocks (point $worst_index)" $worst 0.0 1e-15
+    near "slew $slew, point 0 at the valid moment reads code 0" [lindex $points 0 2] 0.0 0.0
+}
+
 # Bad parameter files and code lists must stop the run
 puts "bad inputs"
 foreach {name path} [list \
         "missing weight" [variant missing {} {{weight 1}}] \
         "missing hold error" [variant missing_hold {} {{hold_error 32}}] \
+        "missing first-calibration error" [variant missing_first {} {first_hold_error}] \
+        "garbled first-calibration error" [variant garbled_first {first_hold_error 0.0l}] \
         "garbled value" [variant garbled {load_ohm 1o000}] \
         "unknown key" [file join $cases model_unknown_key.txt] \
         "repeated key" [file join $cases model_repeated_key.txt] \
