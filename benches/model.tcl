@@ -7,6 +7,7 @@ source [file join $root benches linearity.tcl]
 set period 1e-6
 set first_phase 1e-6
 set unit_cells 16
+set first_cells 4
 set draws 200
 set swing 0.25
 set cycle_cells 33
@@ -274,6 +275,64 @@ proc cells_deck {} {
     write_file model_cells.spice $deck
 }
 
+# Write the deck that calibrates cells in turn from empty hold capacitors
+# This is the first calibration after start-up or wake-up. Each hold node
+# starts at 0 V, the output stays at read_v, and each cell is read in the
+# period after its calibration.
+proc first_deck {} {
+    global root period first_cells read_v first_phase
+    set tr 1e-9
+    set deck [deck_head "laocalidac model bench: cells calibrated in turn from empty hold capacitors"]
+    append deck ".param cells=$first_cells first_phase=$first_phase read_v=$read_v swing=0\n"
+    append deck ".include [file join $root benches model_cells.spice]\n"
+    append deck ".option method=gear klu\n"
+    set saves {i(vref_meter) i(vmirror_meter)}
+    set measures ""
+
+    for {set k 0} {$k < $first_cells} {incr k} {
+        set phase [expr {$first_phase + $k * $period}]
+        set fall [expr {$phase + $period / 2}]
+        set role [expr {$phase + $period}]
+        append deck "\n* Cell $k, empty until phase $k\n"
+        append deck "xcell_$k vdd 0 refline top_$k vcasn sample_$k dm_cell\n"
+        append deck "xsteer_$k vdd 0 top_$k refline out_$k dump dump sel_out_$k sel_ref_$k 0 steer_cell\n"
+        append deck "vout_${k}_meter load out_$k 0\n"
+        append deck "cwire_top_$k top_$k 0 5f\n"
+        append deck "rsample_$k sample_${k}_drive sample_$k 1k\n"
+        append deck "rsel_ref_$k sel_ref_${k}_drive sel_ref_$k 1k\n"
+        append deck "rsel_out_$k sel_out_${k}_drive sel_out_$k 1k\n"
+        append deck ".ic v(xcell_$k.hold)=0\n"
+        lappend saves i(vout_${k}_meter)
+
+        append deck [format "vsample_%d sample_%d_drive 0 pwl(0 0 %.9g 0 %.9g {vdd} %.9g {vdd} %.9g 0)\n" \
+                         $k $k $phase [expr {$phase + $tr}] $fall [expr {$fall + $tr}]]
+        append deck [format "vsel_ref_%d sel_ref_%d_drive 0 pwl(0 0 %.9g 0 %.9g {vdd} %.9g {vdd} %.9g 0)\n" \
+                         $k $k $phase [expr {$phase + $tr}] $role [expr {$role + $tr}]]
+        append deck [format "vsel_out_%d sel_out_%d_drive 0 pwl(0 0 %.9g 0 %.9g {vdd})\n" \
+                         $k $k $role [expr {$role + $tr}]]
+
+        append measures [format "meas tran mirror_%d avg mirror_above from=%.9g to=%.9g\n" \
+                             $k [expr {$phase + 0.35 * $period}] [expr {$phase + 0.49 * $period}]]
+        append measures [format "meas tran iref_%d avg iref_above from=%.9g to=%.9g\n" \
+                             $k [expr {$phase + 0.35 * $period}] [expr {$phase + 0.49 * $period}]]
+        append measures "let out_above_$k = i(vout_${k}_meter) * 1e6 - 2\n"
+        append measures [format "meas tran early_%d avg out_above_%d from=%.9g to=%.9g\n" \
+                             $k $k [expr {$role + 0.6 * $period}] [expr {$role + 0.95 * $period}]]
+        append measures "print mirror_$k iref_$k early_$k >> model_first.txt\n"
+    }
+
+    set stop [expr {$first_phase + ($first_cells + 1) * $period}]
+    append deck "\n.control\nset num_threads=1\nset numdgt=10\n"
+    append deck "save [join $saves]\n"
+    append deck [format "tran 1n %.9g 0 20n\n" $stop]
+    append deck "let mirror_above = i(vmirror_meter) * 1e6 - 2\n"
+    append deck "let iref_above = i(vref_meter) * 1e6 - 2\n"
+    append deck "echo \"# model bench first-calibration results, currents in uA above 2 uA\" > model_first.txt\n"
+    append deck $measures
+    append deck ".endc\n.end\n"
+    write_file model_first.spice $deck
+}
+
 # Place the half-period windows after the calibrations, as the fixture steps the output
 proc windows {} {
     global first_phase unit_cells period
@@ -382,6 +441,43 @@ proc cell_parameters {} {
         droop_mean [mean $droops] droop_sigma [sigma $droops] cycle_s [expr {$cycle_cells * $period}]]
 }
 
+# Derive the first-calibration error from the cells calibrated from empty
+# Droop back to the sample's fall is taken at the mean rate of the held cells.
+proc first_parameters {parameters} {
+    global first_cells period first_phase
+    set path model_first.txt
+    set table [results $path]
+    set irefs {}
+    set copies {}
+    for {set k 0} {$k < $first_cells} {incr k} {
+        set mirror_a [current $table mirror_$k $path]
+        set iref_a [current $table iref_$k $path]
+        if {$iref_a <= 0 || abs($mirror_a / $iref_a - 1) > 0.1} {
+            die "first calibration of cell $k: mirror $mirror_a A against reference $iref_a A is not a working copy"
+        }
+        lappend irefs $iref_a
+        lappend copies [expr {$mirror_a / $iref_a - 1}]
+    }
+    set iref [mean $irefs]
+    set copy [mean $copies]
+
+    set droop [dict get $parameters droop_mean]
+    set errors {}
+    for {set k 0} {$k < $first_cells} {incr k} {
+        set early [current $table early_$k $path]
+        if {$early < 0.5 * $iref || $early > 1.5 * $iref} {
+            die "unit $k reads $early A after its first calibration, not near the reference $iref A"
+        }
+        set fall [expr {$first_phase + $k * $period + $period / 2}]
+        set early_mid [expr {$first_phase + $k * $period + 1.775 * $period}]
+        set at_fall [expr {$early * (1 + $droop * ($early_mid - $fall))}]
+        lappend errors [expr {$at_fall / $iref - 1 - $copy}]
+    }
+    dict set parameters first_hold_error [mean $errors]
+    dict set parameters first_hold_sigma [sigma $errors]
+    return $parameters
+}
+
 # Derive the splitter weights and slope and the copy spread from the DC sets
 proc static_parameters {parameters} {
     global mirror_sets swing
@@ -431,6 +527,8 @@ proc print_parameters {parameters} {
     puts [format "copy_sigma_pct = %.4f" [expr {100 * $copy_sigma}]]
     puts [format "hold_error_pct = %.4f" [expr {100 * $hold_mean}]]
     puts [format "hold_sigma_pct = %.4f" [expr {100 * $hold_sigma}]]
+    puts [format "first_hold_error_pct = %.4f" [expr {100 * $first_hold_error}]]
+    puts [format "first_hold_sigma_pct = %.4f" [expr {100 * $first_hold_sigma}]]
     puts [format "droop_cycle_pct = %.4f" [expr {100 * $droop_mean * $cycle_s}]]
     puts [format "droop_cycle_sigma_pct = %.4f" [expr {100 * $droop_sigma * $cycle_s}]]
     puts [format "unit_slope_pct_per_v = %.4f" [expr {100 * $unit_slope_per_v}]]
@@ -449,7 +547,7 @@ proc write_parameters {path parameters copy cell_holds cell_droops weights} {
         append text [format "%s %.9g\n" $key [dict get $parameters $key]]
     }
     append text [format "copy_error %.9g\n" $copy]
-    foreach key {read_v unit_slope_per_v split_slope_per_v} {
+    foreach key {read_v unit_slope_per_v split_slope_per_v first_hold_error} {
         append text [format "%s %.9g\n" $key [dict get $parameters $key]]
     }
     set cell 0
@@ -623,7 +721,7 @@ if {[lindex $argv 0] eq "derive"} {
     set read_v [expr {$vdd - 0.35}]
     set params [file normalize $params]
     cd $folder
-    set parameters [static_parameters [cell_parameters]]
+    set parameters [static_parameters [first_parameters [cell_parameters]]]
     print_parameters $parameters
     nominal_parameters $params $parameters
     exit 0
@@ -667,6 +765,9 @@ note "corner $env(SIGNOFF_CORNER), [expr {$seed eq {} ? {nominal devices} : "see
 cells_deck
 ngspice model_cells
 set parameters [cell_parameters]
+first_deck
+ngspice model_first
+set parameters [first_parameters $parameters]
 mirror_deck
 ngspice model_mirror
 set parameters [static_parameters $parameters]

@@ -116,7 +116,8 @@ expect_failure "currents of the wrong sign" "LSB is not positive" all [case swap
 # The cases hold 16 units at +0.1% copy error, 0.2% mean hold error with
 # +-0.1% alternating, 100 /s droop and 0.2%/V slope, and 8 DC sets with
 # weights 0.5, 0.25 and 0.125 (+-0.002, 0.001, 0.0005 alternating), a 0.4%/V
-# split slope and +-0.05% on the copy error, on a 10 kOhm load.
+# split slope and +-0.05% on the copy error, on a 10 kOhm load, and four
+# cells calibrated from empty at -0.3% with +-0.05% alternating.
 proc derive {name parameter_file} {
     set status 0
     if {[catch {exec $::tclsh $::bench derive [file join $::cases linearity_bench_$name] 1.8 8 $parameter_file 2>@1} output options]} {
@@ -137,6 +138,7 @@ set sample_sigma [expr {sqrt(8.0 / 7)}]
 foreach {name expected tolerance} [list load_ohm 10000 0.01 iref_ua 2.01 1e-5 read_v 1.45 1e-6 \
         copy_error_pct 0.1 1e-4 copy_sigma_pct [expr {0.05 * $sample_sigma}] 1e-4 \
         hold_error_pct 0.2 1e-4 hold_sigma_pct [expr {0.1 * sqrt(16.0 / 15)}] 1e-4 \
+        first_hold_error_pct -0.3 1e-4 first_hold_sigma_pct [expr {0.05 * sqrt(4.0 / 3)}] 1e-4 \
         droop_cycle_pct 0.33 1e-3 droop_cycle_sigma_pct 0 1e-4 \
         unit_slope_pct_per_v 0.2 1e-3 split_slope_pct_per_v 0.4 1e-4 \
         weight_b2 0.5 1e-5 weight_b1 0.25 1e-5 weight_b0 0.125 1e-5 \
@@ -160,20 +162,21 @@ foreach line [split $text \n] {
     dict set written [join [lrange $fields 0 end-1]] [lindex $fields end]
 }
 foreach {key count} {vdd_v 1 load_ohm 1 i_ref_a 1 copy_error 1 read_v 1 unit_slope_per_v 1 split_slope_per_v 1 \
-                         hold_error 33 droop_per_s 33 weight 3} {
+                         first_hold_error 1 hold_error 33 droop_per_s 33 weight 3} {
     if {![dict exists $counts $key] || [dict get $counts $key] != $count} {
         fail "parameter file: [expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}] $key lines, expected $count"
     } else {
         pass "parameter file: $count $key lines"
     }
 }
-if {[dict size $counts] == 10} {
+if {[dict size $counts] == 11} {
     pass "parameter file: no other keys"
 } else {
     fail "parameter file: keys are {[dict keys $counts]}"
 }
 foreach {key expected tolerance} {load_ohm 10000 0.01 i_ref_a 2.01e-6 1e-12 copy_error 0.001 1e-7 read_v 1.45 1e-9 \
                                       {hold_error 0} 0.002 1e-7 {hold_error 32} 0.002 1e-7 {droop_per_s 16} 100 0.1 \
+                                      first_hold_error -0.003 1e-7 \
                                       {weight 2} 0.5 1e-7 {weight 1} 0.25 1e-7 {weight 0} 0.125 1e-7 \
                                       unit_slope_per_v 0.002 2e-6 split_slope_per_v 0.004 1e-7} {
     if {![dict exists $written $key]} {
@@ -188,7 +191,8 @@ foreach {key expected tolerance} {load_ohm 10000 0.01 i_ref_a 2.01e-6 1e-12 copy
 # Block results that must be refused
 foreach {name fragment} {missing_window "has no late_5" garbled_window "is not 'name = number'"
                          repeated_window "given twice" dead_unit "not near the reference"
-                         missing_set "has no b2_out_7" no_mirror "model_mirror.txt was not written"} {
+                         missing_set "has no b2_out_7" no_mirror "model_mirror.txt was not written"
+                         no_first "model_first.txt was not written"} {
     close [file tempfile parameter_file]
     lassign [derive $name $parameter_file] status output
     file delete $parameter_file

@@ -102,6 +102,24 @@ proc cell_results {} {
     return $lines
 }
 
+# Four cells calibrated from empty hold capacitors, at -0.3% with +-0.05% alternating
+proc first_results {} {
+    set iref 2.01e-6
+    set copy 0.001
+    set droop 100.0
+    set lines [list]
+    for {set k 0} {$k < 4} {incr k} {
+        set first [expr {-0.003 + ($k % 2 ? 0.0005 : -0.0005)}]
+        set phase [expr {1e-6 + $k * 1e-6}]
+        set held [expr {$iref * (1 + $copy + $first)}]
+        set early [expr {$held * (1 - $droop * 1.275e-6)}]
+        lappend lines [format "mirror_%d = %.10e" $k [expr {($iref * (1 + $copy)) * 1e6 - 2}]]
+        lappend lines [format "iref_%d = %.10e" $k [expr {$iref * 1e6 - 2}]]
+        lappend lines [format "early_%d = %.10e" $k [expr {$early * 1e6 - 2}]]
+    }
+    return $lines
+}
+
 proc mirror_results {} {
     set total 2.0e-6
     set lines [list]
@@ -138,8 +156,19 @@ foreach {name cells mirror} [list \
     puts $f "# model bench test case $name, written by make_linearity_cases.tcl"
     puts $f [join $mirror \n]
     close $f
+    set f [open [file join $here linearity_bench_$name model_first.txt] w]
+    puts $f "# model bench test case $name, written by make_linearity_cases.tcl"
+    puts $f [join [first_results] \n]
+    close $f
     puts "wrote linearity_bench_$name"
 }
 file mkdir [file join $here linearity_bench_no_mirror]
-file copy -force [file join $here linearity_bench_known model_cells.txt] [file join $here linearity_bench_no_mirror]
+foreach name {model_cells.txt model_first.txt} {
+    file copy -force [file join $here linearity_bench_known $name] [file join $here linearity_bench_no_mirror]
+}
 puts "wrote linearity_bench_no_mirror"
+file mkdir [file join $here linearity_bench_no_first]
+foreach name {model_cells.txt model_mirror.txt} {
+    file copy -force [file join $here linearity_bench_known $name] [file join $here linearity_bench_no_first]
+}
+puts "wrote linearity_bench_no_first"
