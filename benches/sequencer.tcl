@@ -20,8 +20,11 @@ set model_build [file join $folder verilator]
 file delete -force $model_build
 set sources [list [file join $root rtl laocalidac_seq.sv] [file join $root rtl laocalidac_model.sv] \
                  [file join $root benches sequencer_tb.sv]]
+# The C++ is compiled without optimisation, which halves the time of a build
+# and its run together.
 puts "building the testbench around the model in Verilator"
 if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --top-module sequencer_tb {*}$sources \
+                -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
                 -Mdir $model_build >& [file join $folder verilator.log]} message]} {
     puts stderr "sequencer: verilator failed, see [file join $folder verilator.log]: $message"
     set status 1

@@ -81,7 +81,7 @@ Key figures
      - 195 uW
      - tt, analog 170 uW and logic 25 uW
      - CI, dac and flow
-   * - Output valid after reset
+   * - Output valid after reset or wake-up
      - 57 clock periods
      - from the reset edge
      - sequencer RTL
@@ -112,6 +112,12 @@ Pins
    * - rst_n
      - in
      - Asynchronous reset, active low, synchronised inside.
+   * - en
+     - in
+     - Enable, active high. Low is shutdown, with every cell on dump.
+   * - slew[1:0]
+     - in
+     - Slew mode, registered with code.
    * - code[7:0]
      - in
      - Registered on the rising edge of clk. Change it at the falling edge.
@@ -169,6 +175,63 @@ while cell 0 samples until 26.5 us when rst_n is released at 2.2 us. The row
 startup reads code 255 at the first valid moment after that ramp with every
 hold capacitor empty: +0.176% at worst (tt), within the specification's 2% at every
 corner (CI, dac, extracted array).
+
+Shutdown
+--------
+
+Pull en low to shut the DAC down. Every sample and select of the sequencer
+falls at once, without a clock, so every cell goes to dump and none sinks
+from iout, and the sequencer's clock gate stops every flip-flop except the
+two of the reset synchroniser. Hold en low over at least one rising edge of
+clk. You can raise it at any time after that edge.
+
+Wake-up repeats the start-up. Cell 0 samples the reference from the rise of
+en, the wait lasts WAIT_CLOCKS = 24 periods from the last rising edge with en
+or rst_n low, and the output is valid 57 periods after that edge. The hold
+capacitors drain in shutdown, so the first cycle calibrates every cell from
+empty. Both en and rst_n release the logic through the same synchroniser,
+and the registers that follow the code take their first clock at the second
+edge after the release.
+
+Slewed codes
+------------
+
+The thermometer decode and the splitter bits follow an output code that the
+sequencer keeps apart from the code input. slew sets how the output code
+follows code. A new code in the middle of a ramp reverses or extends it, and
+no code is skipped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 55 35
+
+   * - slew
+     - Output code
+     - Ramp from 0 to 255 at 1 MHz
+   * - 0
+     - takes code at the next rising edge
+     - one edge
+   * - 1
+     - moves one LSB toward code every clock period
+     - 255 us
+   * - 2
+     - moves one LSB toward code every 4 clock periods
+     - 1.02 ms
+   * - 3
+     - moves one LSB toward code every 16 clock periods
+     - 4.08 ms
+
+The steps come from a 4-bit divider that runs from the release of the
+synchroniser. A step lands on an edge whose count from the last edge with
+rst_n or en low, less 2, is a multiple of 1, 4 or 16, so after a change of
+slew the first step comes at the new mode's next step edge. A change to 0
+jumps to code at the next edge.
+
+In the slewed modes the output code is held at 0 until the output is valid,
+57 periods after reset or wake-up (soft start). Until then no unit reaches
+iout and the splitter bits stay 0, so no cell that has not yet been
+calibrated adds to the output. The ramp starts at the edge after the valid
+moment.
 
 The iref pin
 ------------

@@ -6,8 +6,9 @@ and were given only the requirements and the plan. Each finding below was
 worked through a concrete failing case. A second reading of the plan added
 cases C1 to C3. The first landed design was then read as at a design review,
 with its netlists, benches and a clean-clone sign-off report, which added
-findings L1 to L10. The last column names the test or run that now covers each
-finding, or says that nothing covers it yet.
+findings L1 to L10. The part of the plan for shutdown, slewed codes and the
+drawn core was read once more, which added S1 to S4. The last column names the
+test or run that now covers each finding, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +209,13 @@ finding, or says that nothing covers it yet.
      - Row ``model_dnl`` at tt with the planted fault ``split_b0_wide``;
        ``make model-compare`` sets the model's draws beside the seeded dac runs
        at every coarse transition (table in the datasheet).
+   * - S2
+     - Soft start ramped before the output was valid, so the empty spare and
+       unit 31 gave 8-LSB jumps in the first cycle.
+     - serious
+     - The output code is held at 0 until the output is valid, WAIT_CLOCKS +
+       33 periods after the last edge with rst_n or en low.
+     - The sequencer bench's soft-start check (no unit on iout, bits 0 and
+       no model current before the valid moment, in every slewed mode after
+       reset and after wake-up), with the bad sequencer
+       ``seq_soft_start_early.patch`` in tests/test_sequencer.tcl.

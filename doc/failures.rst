@@ -165,3 +165,15 @@ mirror, cell and splitter sets. The dip itself is not in the model. The whole
 DAC has one splitter on vsplit, and its dip was not measured apart. The dac
 bench reads each code 0.7 to 0.95 us after the edge, so its fine steps hold
 whatever the dip leaves by then.
+
+Gated sequencer skipped its first reset in Verilator
+----------------------------------------------------
+
+With the clock gate in place, the sequencer bench failed 511 checks in the
+first reset only. Verilator starts every variable at 0, so the synchroniser's
+output reset_n never fell and the flip-flops behind it missed their
+asynchronous reset. Before the gate they took the reset at the first clock
+edge, but the gated clock does not reach them until the synchroniser has
+released. Silicon flip-flops and Icarus, which starts them unknown, both
+apply the reset. The bench now sets the synchroniser at time 0 as a power-up
+state, so the first reset has a falling edge as every later one does.

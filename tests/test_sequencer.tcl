@@ -21,14 +21,24 @@ set groups {
     "sample only on refline"
     "sample clear of role changes"
     "model current within its INL"
+    "shutdown clears every output"
+    "clock gated in reset and shutdown"
+    "soft start"
+    "slewed steps"
 }
 
 # Build the testbench on the sequencer or on a faulty wrapper of it
-proc build_bench {name defines sources} {
+# The C++ is compiled without optimisation, which halves the time of a build
+# and its run together.
+proc build_bench {name defines sources {rtl ""}} {
+    if {$rtl eq ""} {
+        set rtl $::rtl
+    }
     set folder [file join $::build $name]
     set log [file join $::build $name.verilator.log]
     if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --top-module sequencer_tb {*}$defines \
-                    $::rtl {*}$sources $::model $::bench -Mdir $folder >& $log} message]} {
+                    -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+                    $rtl {*}$sources $::model $::bench -Mdir $folder >& $log} message]} {
         return -code error "verilator failed for $name, see $log"
     }
     return [file join $folder Vsequencer_tb]
@@ -116,12 +126,47 @@ if {[catch {build_bench clean {} {}} binary]} {
 
 # Run the testbench on known bad sequencers
 foreach {name what failing} {
-    naive_sample "the hazardous sample decode" {"sample only on refline" "sample clear of role changes"}
+    naive_sample "the hazardous sample decode" {"sample only on refline" "sample clear of role changes"
+                                                "shutdown clears every output"}
     swapped_bits "swapped splitter bits" {"thermometer and splitter bits" "model current within its INL"}
 } {
     puts "running: testbench on $what"
-    if {[catch {build_bench $name [list +define+DUT=seq_$name +define+DUT_WAIT=dut.core.WAIT_CLOCKS] \
+    if {[catch {build_bench $name [list +define+DUT=seq_$name +define+DUT_CORE=dut.core] \
                     [list [file join $cases seq_$name.sv]]} binary]} {
+        fail $binary
+    } else {
+        judge $name $binary $failing
+        file delete -force [file dirname $binary]
+    }
+}
+
+# Run the testbench on patched copies of the sequencer
+# Each patch in tests/cases is a deliberate test bug in rtl/laocalidac_seq.sv.
+proc patched_rtl {name} {
+    set folder [file join $::build $name.rtl]
+    file mkdir [file join $folder rtl]
+    file copy -force $::rtl [file join $folder rtl]
+    if {[catch {
+        exec git -C $folder init -q
+        exec git -C $folder apply [file join $::cases seq_$name.patch]
+    } message]} {
+        return -code error "seq_$name.patch does not apply to the sequencer: $message"
+    }
+    return [file join $folder rtl laocalidac_seq.sv]
+}
+
+foreach {name what failing} {
+    slew_two "a slew that steps by 2 LSB" {"thermometer and splitter bits" "spare stands in" "slewed steps"}
+    soft_start_early "a soft start that ramps before the valid moment" {"thermometer and splitter bits" "spare stands in" "soft start"}
+    shutdown_held "outputs not released in shutdown" {"shutdown clears every output"}
+    clock_ungated "a clock gate that is bypassed" {"clock gated in reset and shutdown"}
+    wake_no_wait "a wake-up without the start-up wait" {"start-up wait"}
+} {
+    puts "running: testbench on $what"
+    if {[catch {
+        set rtl [patched_rtl $name]
+        build_bench $name {} {} $rtl
+    } binary]} {
         fail $binary
     } else {
         judge $name $binary $failing

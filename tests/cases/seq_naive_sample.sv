@@ -5,7 +5,8 @@
 // Gate sample with the registered ref selects instead of falling-edge
 // enables. The cell that leaves refline at a rising edge then gets a short
 // extra pulse, 1 ns long in RTL and one unit delay in the gate netlist.
-// seq_tb must report it.
+// seq_tb must report it. In shutdown sample falls 1 ns after en, which the
+// sequencer bench must report too.
 module seq_naive_sample (
   input  logic        clk,
   input  logic        rst_n,

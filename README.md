@@ -30,7 +30,7 @@ the conditions of use.
                                                           [dm_cell k]     -- split -> nsplit -> [splitter] b2 b1 b0 -> iout
                                                            x33: units 0..30 thermometer,                   remainder -> dump
                                                            unit 31 feeds the splitter, cell 32 is the spare
- clk, rst_n, code[7:0] -> [laocalidac_seq] -> sample[32:0], sel_out/sel_ref/sel_split[32:0], b[2:0]
+ clk, rst_n, en, slew[1:0], code[7:0] -> [laocalidac_seq] -> sample[32:0], sel_out/sel_ref/sel_split[32:0], b[2:0]
 ```
 
 | Block | Source | Contents |
@@ -42,7 +42,7 @@ the conditions of use.
 | splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
 | unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
 | laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads outside the drawn array |
-| laocalidac_seq | rtl/laocalidac_seq.sv | Input register, thermometer decode, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, spare substitution, glitch-free sample timing |
+| laocalidac_seq | rtl/laocalidac_seq.sv | Reset synchroniser and clock gate, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, output code with slew and soft start, thermometer decode, spare substitution, glitch-free sample timing, outputs cleared by en |
 | laocalidac_model | rtl/laocalidac_model.sv | Real-number model of the analog part, driven by the sequencer's outputs: each cell's held current with its hold error, droop and output slope, the splitter's measured weights, and the load line |
 
 ## Pins
@@ -54,6 +54,8 @@ the conditions of use.
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
 | rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge once the supply is up. You can release it right after that edge |
+| en | in | Enable, active high. Low is shutdown: every cell goes to dump at once and the logic's clock stops. Hold it low over at least one rising clk edge. Its release runs the start-up path, as rst_n does |
+| slew[1:0] | in | Registered with code. 0 applies code at the next edge, and 1, 2 and 3 move the output one LSB toward code every 1, 4 or 16 clock periods |
 | code[7:0] | in | Registered on the rising edge of clk |
 
 ## Operation
@@ -106,14 +108,58 @@ vectorless estimate) and area (7088 um2), and the gate-level check of the
 sample timing is in tests/test_seq.tcl.
 
 The real-number model (rtl/laocalidac_model.sv) is driven by the sequencer's
-outputs. Each cell holds I_REF x (1 + copy error + its hold error) from the
+outputs and en. Each cell holds I_REF x (1 + copy error + its hold error) from the
 fall of its sample, loses current with the time since then (droop), and
-moves with the iout voltage. The cell on split adds the splitter's measured
+moves with the iout voltage. The first calibration of each cell after
+start-up or wake-up begins from an empty hold capacitor and takes the
+first-calibration error instead of the cell's hold error. In shutdown the
+model's output is zero and every cell loses its calibration. The cell on split adds the splitter's measured
 weights of its current, and the load line sets the iout voltage. The model
 bench takes every parameter from block runs at the same corner.
 
 A code change takes effect at the next rising edge of clk, on the same edge
 as the spare swap, and settles within 50 ns at the typical corner.
+
+### Shutdown and wake-up
+
+With en low the DAC is shut down. The sequencer clears every sample and
+select at once, without waiting for a clock, so every cell goes to dump. It
+also holds its reset synchroniser cleared, and a latch-based gate stops the
+clock of every other flip-flop. The gate opens at the second rising edge after
+a release of rst_n or en, so the roles keep their reset state (cell 0 on
+refline, unit 31 on split) for the first period of the wait.
+
+Wake-up is the start-up path. Cell 0 samples on refline from the rise of en,
+the wait counts WAIT_CLOCKS periods from the last rising edge at which rst_n
+or en was low, and the output is valid 57 periods after that edge. The hold
+capacitors drain in shutdown, so the first cycle after wake-up calibrates
+every cell from empty, as after power-up. Hold en low over at least one
+rising clk edge, as you would rst_n.
+
+### Slewed codes
+
+The sequencer keeps the output code, which the thermometer decode and the
+splitter bits follow, apart from the code input. slew is registered with
+code:
+
+| slew | Output code | 0 to 255 at 1 MHz |
+|---|---|---|
+| 0 | takes code at the next rising edge | one edge |
+| 1 | moves one LSB toward code every clock period | 255 us |
+| 2 | moves one LSB toward code every 4 clock periods | 1.02 ms |
+| 3 | moves one LSB toward code every 16 clock periods | 4.08 ms |
+
+A new code in the middle of a ramp reverses or extends it, and no code is
+skipped. The steps come from a 4-bit divider that runs from the release, so a
+step lands on an edge whose count from the last edge with rst_n or en low,
+less the two synchroniser clocks, is a multiple of 1, 4 or 16. A change of
+slew takes effect at the next edge. Between slewed modes the next step comes
+at the new divider's next step edge, and a change to 0 jumps to code.
+
+In a slewed mode the output code is held at 0 until the output is valid,
+after reset and after wake-up alike (soft start). No unit then reaches iout,
+and unit 31's splitter bits stay 0, until every cell has been calibrated
+once. The ramp starts at the edge after the valid moment.
 
 ## Layout
 
@@ -313,9 +359,9 @@ model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
 | loop | laocalidac | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Middlebrook's combination of the two), every element in place |
 | iref_loop | laocalidac | benches/iref_loop.spice | .ac of the mirror's level-shift loop, broken between the iref pin and the follower's gate, with 0, 2 and 10 pF of source capacitance; prints each margin and the worst |
 | dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
-| model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
+| model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), 4 cells calibrated in turn from hold capacitors at 0 V and read right after (the first-calibration error), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
 | noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
-| sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits, after reset and after a second reset in mid-cycle, and 612 codes of the model's output against code x LSB within the INL of its parameters. Then the reset test in Icarus. Prints failures and reset_unknowns |
+| sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits of the output code, after reset, after a second reset in mid-cycle and after every wake-up, and 612 codes of the model's output against code x LSB within the INL of its parameters. en falls in both halves of the clock: every output and the model's current must be zero at once and throughout, and the gated clock and every flip-flop but the synchroniser must hold still. Each slewed mode runs after reset and after wake-up, with soft start (no unit on iout, bits 0 and no current before the valid moment), steps of exactly one LSB toward code on the divider's edges, reversals and extensions mid-ramp, both ends of the range and all twelve changes between the four modes, with the model read against the output code after each valid moment. Then the reset test in Icarus, with en low from time 0 and falling mid-cycle. Prints failures and reset_unknowns |
 | flow | laocalidac | benches/flow.tcl | The kit's stock OpenROAD flow (ORFS, sky130hd, flow/config.mk and flow/constraint.sdc) on laocalidac_seq, lpflow cells excluded, then OpenSTA on the routed design at the slow and at the fast Liberty with a 5% derate. Prints the worst setup and hold slack, the routing violations, the cell area and the power |
 | array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
