@@ -186,11 +186,15 @@ foreach {slew divider} {1 1 2 4 3 16} {
 
 # Bad parameter files and code lists must stop the run
 puts "bad inputs"
+set fh [open [file join $cases model_ideal.txt]]; set text [read $fh]; close $fh
+set repeated_first [file join $build repeated_first.txt]
+set fh [open $repeated_first w]; puts -nonewline $fh "${text}first_hold_error 0.001\n"; close $fh
 foreach {name path} [list \
         "missing weight" [variant missing {} {{weight 1}}] \
         "missing hold error" [variant missing_hold {} {{hold_error 32}}] \
         "missing first-calibration error" [variant missing_first {} {first_hold_error}] \
         "garbled first-calibration error" [variant garbled_first {first_hold_error 0.0l}] \
+        "repeated first-calibration error" $repeated_first \
         "garbled value" [variant garbled {load_ohm 1o000}] \
         "unknown key" [file join $cases model_unknown_key.txt] \
         "repeated key" [file join $cases model_repeated_key.txt] \

@@ -128,7 +128,8 @@ if {[catch {build_bench clean {} {}} binary]} {
 foreach {name what failing} {
     naive_sample "the hazardous sample decode" {"sample only on refline" "sample clear of role changes"
                                                 "shutdown clears every output"}
-    swapped_bits "swapped splitter bits" {"thermometer and splitter bits" "model current within its INL"}
+    swapped_bits "swapped splitter bits" {"thermometer and splitter bits" "model current within its INL"
+                                          "slewed steps"}
 } {
     puts "running: testbench on $what"
     if {[catch {build_bench $name [list +define+DUT=seq_$name +define+DUT_CORE=dut.core] \
@@ -156,16 +157,21 @@ proc patched_rtl {name} {
 }
 
 foreach {name what failing} {
-    slew_two "a slew that steps by 2 LSB" {"thermometer and splitter bits" "spare stands in" "slewed steps"}
-    soft_start_early "a soft start that ramps before the valid moment" {"thermometer and splitter bits" "spare stands in" "soft start"}
+    slew_two "a slew that steps by 2 LSB" {"thermometer and splitter bits" "spare stands in"
+                                           "model current within its INL" "slewed steps"}
+    soft_start_early "a soft start that ramps before the valid moment" {"thermometer and splitter bits" "spare stands in"
+                                                                       "model current within its INL" "soft start"}
     shutdown_held "outputs not released in shutdown" {"shutdown clears every output"}
-    clock_ungated "a clock gate that is bypassed" {"clock gated in reset and shutdown"}
-    wake_no_wait "a wake-up without the start-up wait" {"start-up wait"}
+    clock_ungated "a clock gate that is bypassed" {"thermometer and splitter bits" "spare stands in"
+                                                   "clock gated in reset and shutdown"}
+    wake_no_wait "a wake-up without the start-up wait" {"cell on refline" "thermometer and splitter bits" "spare stands in"
+                                                        "start-up wait" "sample only on refline" "model current within its INL"
+                                                        "clock gated in reset and shutdown" "soft start"}
 } {
     puts "running: testbench on $what"
     if {[catch {
-        set rtl [patched_rtl $name]
-        build_bench $name {} {} $rtl
+        set patched [patched_rtl $name]
+        build_bench $name {} {} $patched
     } binary]} {
         fail $binary
     } else {
