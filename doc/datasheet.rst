@@ -230,8 +230,8 @@ jumps to code at the next edge.
 In the slewed modes the output code is held at 0 until the output is valid,
 57 periods after reset or wake-up (soft start). Until then no unit reaches
 iout and the splitter bits stay 0, so no cell that has not yet been
-calibrated adds to the output. The ramp starts at the edge after the valid
-moment.
+calibrated adds to the output. The first step comes at the divider's first
+step edge after the valid moment, which at slew 1 is the next edge.
 
 The iref pin
 ------------

@@ -159,7 +159,8 @@ at the new divider's next step edge, and a change to 0 jumps to code.
 In a slewed mode the output code is held at 0 until the output is valid,
 after reset and after wake-up alike (soft start). No unit then reaches iout,
 and unit 31's splitter bits stay 0, until every cell has been calibrated
-once. The ramp starts at the edge after the valid moment.
+once. The first step comes at the divider's first step edge after the valid
+moment, which at slew 1 is the next edge.
 
 ## Layout
 
