@@ -5,10 +5,13 @@
 // Gate sample with the registered ref selects instead of falling-edge
 // enables. The cell that leaves refline at a rising edge then gets a short
 // extra pulse, 1 ns long in RTL and one unit delay in the gate netlist.
-// seq_tb must report it.
+// seq_tb must report it. In shutdown sample falls 1 ns after en, which the
+// sequencer bench must report too.
 module seq_naive_sample (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        en,
+  input  logic [1:0]  slew,
   input  logic [7:0]  code,
   output logic [32:0] sample,
   output logic [32:0] sel_out,
@@ -21,7 +24,7 @@ module seq_naive_sample (
   logic [32:0] ref_late;
 
   laocalidac_seq core (
-    .clk(clk), .rst_n(rst_n), .code(code),
+    .clk(clk), .rst_n(rst_n), .en(en), .slew(slew), .code(code),
     .sample(sample_core), .sel_out(sel_out), .sel_ref(sel_ref),
     .sel_split(sel_split), .bits(bits)
   );
