@@ -81,7 +81,7 @@ Key figures
      - 195 uW
      - tt, analog 170 uW and logic 25 uW
      - CI, dac and flow
-   * - Output valid after reset
+   * - Output valid after reset or wake-up
      - 57 clock periods
      - from the reset edge
      - sequencer RTL
@@ -118,11 +118,11 @@ Pins
      - Asynchronous reset, active low, synchronised inside.
    * - en
      - in
-     - Shutdown, active high and level, synchronised inside like rst_n.
+     - Enable, active high. Low is shutdown, with every cell on dump, the
+       reference off and iref held at vss.
    * - slew[1:0]
      - in
-     - Registered with code. 0 takes each code at the next edge. 1, 2 and 3
-       step the output one LSB every 1, 4 or 16 clock periods.
+     - Slew mode, registered with code.
    * - code[7:0]
      - in
      - Registered on the rising edge of clk. Change it at the falling edge.
@@ -184,8 +184,13 @@ corner (CI, dac, extracted array).
 Shutdown
 --------
 
-Pull en low to shut the DAC down. The reference, the bias and every unit turn
-off, every cell goes to dump, the sequencer's clock is gated, and the supply of
+Pull en low to shut the DAC down. Every sample and select of the sequencer
+falls at once, without a clock, so every cell goes to dump and none sinks
+from iout, and the sequencer's clock gate stops every flip-flop except the
+two of the reset synchroniser. Hold en low over at least one rising edge of
+clk. You can raise it at any time after that edge.
+
+The reference, the bias and every unit turn off as well, and the supply of
 the steering cells' drivers is cut. iout then sinks nothing, and the DAC draws
 only leakage from vdd, with the clock running and with I_REF present or
 absent (shutdown bench, extracted array):
@@ -226,15 +231,56 @@ loses its current near 0 V holds the pin within 1 mV of vss, and an ideal 2 uA
 source pulls it to -52 to -72 mV (cell_wake bench). The clamp's leakage with
 en high is 6.6 pA at fast, 0.0003% of I_REF (operating point, schematic).
 
-Release en right after a rising edge of clk at which it was low, as you would
-release rst_n. A wake-up is the start-up path. Cell 0 samples the reference at
-once, the wait of WAIT_CLOCKS = 24 periods runs, and one cycle calibrates
-every cell from its drained hold capacitor. The output is valid 57 clock
-periods after the last rising edge at which en was low. Code 255 at that
-moment is within 0.16% of 31.875 x I_REF at every corner (row startup_en,
-shutdown bench), and the first calibrations of cells 0 and 1 are within
-0.28% (row first_cal_en, 2 seeds at each corner, cell_wake bench, extracted
-dm_cell).
+Wake-up repeats the start-up. Cell 0 samples the reference from the rise of
+en, the wait lasts WAIT_CLOCKS = 24 periods from the last rising edge with en
+or rst_n low, and the output is valid 57 periods after that edge. The hold
+capacitors drain in shutdown, so the first cycle calibrates every cell from
+empty. Both en and rst_n release the logic through the same synchroniser, and
+the registers that follow the code take their first clock at the second edge
+after the release. Code 255 at the valid moment is within 0.16% of 31.875 x
+I_REF at every corner (row startup_en, shutdown bench), and the first
+calibrations of cells 0 and 1 are within 0.28% (row first_cal_en, 2 seeds at
+each corner, cell_wake bench, extracted dm_cell).
+
+Slewed codes
+------------
+
+The thermometer decode and the splitter bits follow an output code that the
+sequencer keeps apart from the code input. slew sets how the output code
+follows code. A new code in the middle of a ramp reverses or extends it, and
+no code is skipped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 55 35
+
+   * - slew
+     - Output code
+     - Ramp from 0 to 255 at 1 MHz
+   * - 0
+     - takes code at the next rising edge
+     - one edge
+   * - 1
+     - moves one LSB toward code every clock period
+     - 255 us
+   * - 2
+     - moves one LSB toward code every 4 clock periods
+     - 1.02 ms
+   * - 3
+     - moves one LSB toward code every 16 clock periods
+     - 4.08 ms
+
+The steps come from a 4-bit divider that runs from the release of the
+synchroniser. A step lands on an edge whose count from the last edge with
+rst_n or en low, less 2, is a multiple of 1, 4 or 16, so after a change of
+slew the first step comes at the new mode's next step edge. A change to 0
+jumps to code at the next edge.
+
+In the slewed modes the output code is held at 0 until the output is valid,
+57 periods after reset or wake-up (soft start). Until then no unit reaches
+iout and the splitter bits stay 0, so no cell that has not yet been
+calibrated adds to the output. The first step comes at the divider's first
+step edge after the valid moment, which at slew 1 is the next edge.
 
 The iref pin
 ------------

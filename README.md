@@ -42,7 +42,7 @@ the conditions of use.
 | splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
 | unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
 | laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads outside the drawn array and the header that en opens on the steering cells' supply |
-| laocalidac_seq | rtl/laocalidac_seq.sv | Input register, shutdown and slewed codes, thermometer decode, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, spare substitution, glitch-free sample timing |
+| laocalidac_seq | rtl/laocalidac_seq.sv | Reset synchroniser and clock gate, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, output code with slew and soft start, thermometer decode, spare substitution, glitch-free sample timing, outputs cleared by en |
 | laocalidac_model | rtl/laocalidac_model.sv | Real-number model of the analog part, driven by the sequencer's outputs: each cell's held current with its hold error, droop and output slope, the splitter's measured weights, and the load line |
 
 ## Pins
@@ -54,8 +54,8 @@ the conditions of use.
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
 | rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge once the supply is up. You can release it right after that edge |
-| en | in | Shutdown, active high and level. While en is low the DAC draws leakage only, iout sinks nothing and iref is held at vss. Release it like rst_n, right after a rising clk edge at which it was low; the output is then valid 57 clock periods after that edge |
-| slew[1:0] | in | Registered with code. 0 takes each code at the next rising clk edge. With 1, 2 or 3 the output code stays at 0 after reset or wake-up until the output is valid, then moves one LSB toward code every 1, 4 or 16 clock periods (soft start) |
+| en | in | Enable, active high. Low is shutdown: every cell goes to dump at once, the logic's clock stops, the reference and the bias turn off, iref is held at vss and iout sinks nothing. Hold it low over at least one rising clk edge. Its release runs the start-up path, as rst_n does, and the output is valid 57 clock periods after the last rising clk edge at which en was low |
+| slew[1:0] | in | Registered with code. 0 applies code at the next edge, and 1, 2 and 3 move the output one LSB toward code every 1, 4 or 16 clock periods, from 0 after reset or wake-up (soft start) |
 | code[7:0] | in | Registered on the rising edge of clk |
 
 ## Operation
@@ -74,28 +74,6 @@ and 23.4 us with 10 pF on iref (cell bench, schematic), while cell 0 samples
 until 26.5 us when rst_n is released right after the clock edge at 2 us. The
 wait therefore holds 3 clock periods of margin with a 10 pF source and 9 with
 2 pF.
-
-### Shutdown
-
-While en is low, local inverters in ref_mirror and cas_bias open the
-follower's tail, pull the pair's gate and vcasp to vdd, and pull vcasn and
-vsplit to vss. With vcasn at vss every unit's cascode is off, so no cell sinks
-current whatever its hold capacitor holds. An nfet clamp (1/8) holds iref at
-vss, so your sink can't pull the pin below vss. Its leakage with en high is
-6.6 pA at fast, 0.0003% of I_REF. The sequencer holds every cell on dump with
-its clock gated, and a 20/0.5 pfet header cuts the supply of the steering
-cells' drivers, which would otherwise leak 7.5 uA at fast.
-
-With en high and no I_REF, the follower's tail would see the whole supply. The
-tail switch is therefore closed only while a copy of the pair's current, or a
-detector of a low pin at power-up, holds its gate high, and the tail opens
-once the pair current falls to a few percent. At slow this takes 50 to 100 us
-after en in the cold (block runs), which is longer than the shutdown bench
-reads (signoff/pending).
-
-A wake-up is the start-up path. After en rises, cell 0 samples on refline at
-once, the wait runs, and the output is valid WAIT_CLOCKS + 33 clock periods
-after the last rising clk edge at which en was low.
 
 ### Reference mirror
 
@@ -130,14 +108,74 @@ vectorless estimate) and area (7088 um2), and the gate-level check of the
 sample timing is in tests/test_seq.tcl.
 
 The real-number model (rtl/laocalidac_model.sv) is driven by the sequencer's
-outputs. Each cell holds I_REF x (1 + copy error + its hold error) from the
+outputs and en. Each cell holds I_REF x (1 + copy error + its hold error) from the
 fall of its sample, loses current with the time since then (droop), and
-moves with the iout voltage. The cell on split adds the splitter's measured
+moves with the iout voltage. The first calibration of each cell after
+start-up or wake-up begins from an empty hold capacitor and takes the
+first-calibration error instead of the cell's hold error. In shutdown the
+model's output is zero and every cell loses its calibration. The cell on split adds the splitter's measured
 weights of its current, and the load line sets the iout voltage. The model
 bench takes every parameter from block runs at the same corner.
 
 A code change takes effect at the next rising edge of clk, on the same edge
 as the spare swap, and settles within 50 ns at the typical corner.
+
+### Shutdown and wake-up
+
+With en low the DAC is shut down. The sequencer clears every sample and
+select at once, without waiting for a clock, so every cell goes to dump. It
+also holds its reset synchroniser cleared, and a latch-based gate stops the
+clock of every other flip-flop. The gate opens at the second rising edge after
+a release of rst_n or en, so the roles keep their reset state (cell 0 on
+refline, unit 31 on split) for the first period of the wait.
+
+While en is low, local inverters in ref_mirror and cas_bias open the
+follower's tail, pull the pair's gate and vcasp to vdd, and pull vcasn and
+vsplit to vss. With vcasn at vss every unit's cascode is off, so no cell sinks
+current whatever its hold capacitor holds. An nfet clamp (1/8) holds iref at
+vss, so your sink can't pull the pin below vss. Its leakage with en high is
+6.6 pA at fast, 0.0003% of I_REF. A 20/0.5 pfet header cuts the supply of
+the steering cells' drivers, which would otherwise leak 7.5 uA at fast.
+
+With en high and no I_REF, the follower's tail would see the whole supply. The
+tail switch is therefore closed only while a copy of the pair's current, or a
+detector of a low pin at power-up, holds its gate high, and the tail opens
+once the pair current falls to a few percent. At slow this takes 50 to 100 us
+after en in the cold (block runs), which is longer than the shutdown bench
+reads (signoff/pending).
+
+Wake-up is the start-up path. Cell 0 samples on refline from the rise of en,
+the wait counts WAIT_CLOCKS periods from the last rising edge at which rst_n
+or en was low, and the output is valid 57 periods after that edge. The hold
+capacitors drain in shutdown, so the first cycle after wake-up calibrates
+every cell from empty, as after power-up. Hold en low over at least one
+rising clk edge, as you would rst_n.
+
+### Slewed codes
+
+The sequencer keeps the output code, which the thermometer decode and the
+splitter bits follow, apart from the code input. slew is registered with
+code:
+
+| slew | Output code | 0 to 255 at 1 MHz |
+|---|---|---|
+| 0 | takes code at the next rising edge | one edge |
+| 1 | moves one LSB toward code every clock period | 255 us |
+| 2 | moves one LSB toward code every 4 clock periods | 1.02 ms |
+| 3 | moves one LSB toward code every 16 clock periods | 4.08 ms |
+
+A new code in the middle of a ramp reverses or extends it, and no code is
+skipped. The steps come from a 4-bit divider that runs from the release, so a
+step lands on an edge whose count from the last edge with rst_n or en low,
+less the two synchroniser clocks, is a multiple of 1, 4 or 16. A change of
+slew takes effect at the next edge. Between slewed modes the next step comes
+at the new divider's next step edge, and a change to 0 jumps to code.
+
+In a slewed mode the output code is held at 0 until the output is valid,
+after reset and after wake-up alike (soft start). No unit then reaches iout,
+and unit 31's splitter bits stay 0, until every cell has been calibrated
+once. The first step comes at the divider's first step edge after the valid
+moment, which at slew 1 is the next edge.
 
 ## Layout
 
@@ -369,9 +407,9 @@ model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
 | cell_wake | laocalidac | benches/cell_wake.spice | The cell fixture with a steady supply and I_REF, en low from the start and every hold capacitor empty, and en released 0.2 us after the clock edge at 3 us. Cells 0 and 1 are read after their first calibrations exactly as in the cell bench, relative to the wait; the worse of the two is first_cal_en_error_pct. Prints the iref pin's level in shutdown with the fixture's ideal 2 uA source |
 | shutdown | laocalidac | benches/shutdown.spice | The whole DAC as in the dac bench, with I_REF drawn by a kit nfet_01v8 mirror fed 2 uA, which can't pull the pin below vss, and the clock running throughout. A 2 us supply ramp with en low, then the analog supply and iout in shutdown with I_REF present and absent, 10 us with en high and I_REF absent, en low again with the sink on, and the earliest en release at 23.2 us with code 255. Reads iout at the first valid moment against 31.875 x the current out of iref, and the analog supply in the same period. The analog supply is the current from vdd into the DAC, dump included and load excluded |
 | dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
-| model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
+| model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), 4 cells calibrated in turn from hold capacitors at 0 V and read right after (the first-calibration error), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
 | noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
-| sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits, after reset and after a second reset in mid-cycle, and 612 codes of the model's output against code x LSB within the INL of its parameters. Then the reset test in Icarus. Prints failures and reset_unknowns |
+| sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits of the output code, after reset, after a second reset in mid-cycle and after every wake-up, and 612 codes of the model's output against code x LSB within the INL of its parameters. en falls in both halves of the clock: every output and the model's current must be zero at once and throughout, and the gated clock and every flip-flop but the synchroniser must hold still. Each slewed mode runs after reset and after wake-up, with soft start (no unit on iout, bits 0 and no current before the valid moment), steps of exactly one LSB toward code on the divider's edges, reversals and extensions mid-ramp, both ends of the range and all twelve changes between the four modes, with the model read against the output code after each valid moment. Then the reset test in Icarus, with en low from time 0 and falling mid-cycle. Prints failures and reset_unknowns |
 | flow | laocalidac | benches/flow.tcl | The kit's stock OpenROAD flow (ORFS, sky130hd, flow/config.mk and flow/constraint.sdc) on laocalidac_seq, lpflow cells excluded, then OpenSTA on the routed design at the slow and at the fast Liberty with a 5% derate. Prints the worst setup and hold slack, the routing violations, the cell area and the power |
 | array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
