@@ -350,6 +350,14 @@ The whole DAC at ff, 1.62 V and 105 C (res and cap low) gave a coarse DNL of
 settling in 40.3 ns. Every case meets the limits of its rows, so no circuit
 was changed for them.
 
+The shutdown and cell_wake benches were run once at the two supply and
+temperature crossings with nominal devices (`signoff sim signoff/laocalidac.toml
+shutdown --corner slow --at vdd=1.98`, and `--corner fast --at vdd=1.62`).
+At ss, 1.98 V and -40 C the shutdown supply was 0.004 uA, the supply with en
+high and no I_REF 0.92 uA against 33.8 uA in operation, startup_en 0.24% and
+first_cal_en 0.104%. At ff, 1.62 V and 105 C they were 0.21 uA, 6.1 uA against
+31.5 uA, -0.15% and 0.057%.
+
 ## Use
 
 You need the tools of this machine kind on PATH: ngspice 45 with its Icarus
