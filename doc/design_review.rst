@@ -233,3 +233,13 @@ test or run that now covers each finding, or says that nothing covers it yet.
        no model current before the valid moment, in every slewed mode after
        reset and after wake-up), with the bad sequencer
        ``seq_soft_start_early.patch`` in tests/test_sequencer.tcl.
+   * - S4
+     - A transistor ramp through all 256 codes at three corners inside CI
+       adds 41 to 46 CPU minutes and breaks the 150-minute budget.
+     - minor
+     - The ramp (benches/ramp.spice at slew 1, nominal devices) is a make
+       target run outside CI, and its figures are recorded. CI keeps the
+       model's all-code DNL and its agreement with the transistors.
+     - ``make ramp`` at tt, slow and fast (figures in the README); rows
+       ``model_dnl`` and ``model_agree`` in CI, and the CI time printed by
+       every run.
