@@ -16,9 +16,9 @@ set xi1 1.6
 set xi2 3.4
 set xa 6.0
 set xm1 9.0
-set xm2 11.3
+set xm2 11.55
 set x_sample 0.6
-set x_top [expr {$xm2 + 0.395}]
+set x_top [expr {$xm2 + 0.645}]
 set x_hold [expr {$xa + 0.735}]
 
 # Strap rows (bottom, top), um
@@ -113,7 +113,7 @@ proc draw_unit {name dummy} {
 
     # Place the memory device and the cascode
     device M1 nfet_01v8 $xm1 $yn w 1 l 2 topc 1 botc 0 viagate 0
-    device M2 nfet_01v8 $xm2 $yn w 1 l 0.5 topc 0 botc 1 viagate 0
+    device M2 nfet_01v8 $xm2 [expr {$yn - 1.5}] w 4 l 1 topc 0 botc 1 viagate 0
 
     # Place the sampling switch with each half-size dummy on its hold side
     # A dummy sits 0.075 um further out than a shared contact alone would put it, because its gate must clear the
@@ -200,11 +200,11 @@ proc draw_unit {name dummy} {
     }
 
     # Wire the cascode gate, the mid node and the output
-    mcon $xm2 13.825
-    rect m1 [expr {$xm2 - 0.115}] 8.6 [expr {$xm2 + 0.115}] 13.825
+    mcon $xm2 10.825
+    rect m1 [expr {$xm2 - 0.115}] 8.6 [expr {$xm2 + 0.115}] 10.825
     via1 $xm2 8.75
     rect m1 10.03 14.5 11.02 14.72
-    rect m1 11.58 15.1 11.81 $height
+    rect m1 [expr {$x_top - 0.115}] 15.1 [expr {$x_top + 0.115}] $height
     if {$dummy} {
         via1 $x_top 16.5
     }

@@ -17,12 +17,12 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l8 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {M1 memory, 1/2: 0.15 to 0.2 V overdrive at 2 uA, gm/I near 10/V} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l12 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {M2 cascode, 1/0.5: Vdsat near 0.1 V, leaves M1 0.25 to 0.35 V} 60 40 0 0 0.2 0.2 {}
+T {M2 cascode, 4/1: its gain keeps the read level off the held current, and its low Vgs lifts M1 out of triode at fast and cold} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=C1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 170 0 1 {name=l15 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} -200 230 0 1 {name=l16 sig_type=std_logic lab=vss}
