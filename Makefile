@@ -61,7 +61,7 @@ dac: all
 flow:
 	tclsh benches/flow.tcl
 
-# Run the cell, droop and loop benches at the corner crossings, once, outside CI
+# Run the cell, droop and loop benches at the eight corner crossings, once, outside CI
 crossings: all
 	tclsh scripts/crossings.tcl
 
@@ -83,6 +83,7 @@ test-scripts: all
 	tclsh tests/test_model.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_sequencer.tcl
+	tclsh tests/test_crossings.tcl
 
 # Sign off every configuration in signoff/, each run whole even when another fails
 signoff: all

@@ -2,149 +2,236 @@
 # Corner crossings of laocalidac
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts crossings_reduce.tcl]
 set folder [file join $root build crossings]
 set config [file join $folder laocalidac_crossings.toml]
 set samples 20
+set cores 3
 
 # Crossings: name, process, vdd, temp, res and cap
+# Every case takes res and cap low. A smaller MIM hold capacitor turns the same switch charge into a larger
+# step on the hold node, so low cap is the worse case for the hold error at every crossing, and sky130 sets
+# res and cap together.
 set crossings {
-    slow_hv     ss 1.98 -40  high  "slow and cold at 1.98 V"
-    fast_lv     ff 1.62 105  low   "fast and hot at 1.62 V"
-    slow_rc_low ss 1.62 -40  low   "ss transistors, low res and cap"
-    fast_rc_hi  ff 1.98 105  high  "ff transistors, high res and cap"
+    ss_lv_cold ss 1.62 -40 low
+    ss_lv_hot  ss 1.62 105 low
+    ss_hv_cold ss 1.98 -40 low
+    ss_hv_hot  ss 1.98 105 low
+    ff_lv_cold ff 1.62 -40 low
+    ff_lv_hot  ff 1.62 105 low
+    ff_hv_cold ff 1.98 -40 low
+    ff_hv_hot  ff 1.98 105 low
 }
 
-# Benches run at each crossing, seeded or nominal
+# Benches and the crossings that they run at
 set bench_runs {
-    cell      seeded {slow_hv fast_lv slow_rc_low fast_rc_hi}
-    droop     nominal {slow_hv fast_lv slow_rc_low fast_rc_hi}
-    loop      nominal {slow_hv fast_lv slow_rc_low fast_rc_hi}
-    iref_loop nominal {slow_hv fast_lv slow_rc_low fast_rc_hi}
-    dac       nominal {fast_lv}
+    cell      seeded  all
+    droop     nominal all
+    loop      nominal all
+    iref_loop nominal all
+    dac       nominal ff_lv_hot
 }
 
-# Figures in the table: bench, figure, how it is reduced over the seeds
-set columns {
-    cell      cal_error_pct       worst
-    cell      first_cal_error_pct worst
-    cell      mirror_error_pct    sigma
-    droop     droop_pct           value
-    loop      phase_margin_deg    value
-    iref_loop phase_margin_deg    value
-    dac       dnl_coarse_lsb      value
-    dac       fullscale_error_pct value
-    dac       startup_error_pct   value
-    dac       settle_ns           value
+# Targets at every crossing: hold error mean and cal error on every seed, in percent
+set hold_target 0.2
+set cal_target 0.5
+
+# Bounds of the other figures, from their rows
+set bounds {
+    droop.droop_pct            {max 0.5}
+    loop.phase_margin_deg      {min 45}
+    iref_loop.phase_margin_deg {min 45}
+    dac.dnl_coarse_lsb         {max 0.5}
+    dac.fullscale_error_pct    {abs 2}
+    dac.startup_error_pct      {abs 2}
+    dac.settle_ns              {max 250}
 }
 
-proc fail {message} {
+proc die {message} {
     puts stderr "crossings: $message"
     exit 1
 }
 
-# Write the configuration, kept out of signoff/ so that CI doesn't run it
+proc read_text {path} {
+    if {![file readable $path]} {
+        die "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Write the configuration, kept in build/ so that CI never runs it
 file mkdir $folder
-set fh [open $config w]
-puts $fh "# Corner crossings, written by scripts/crossings.tcl"
-puts $fh "include = \"signoff/laocalidac.toml\""
-foreach {name process vdd temp passives about} $crossings {
-    puts $fh "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp"
-    puts $fh "res = \"$passives\"\ncap = \"$passives\""
+set names {}
+set text "# Corner crossings, written by scripts/crossings.tcl\ninclude = \"signoff/laocalidac.toml\"\n"
+foreach {name process vdd temp passives} $crossings {
+    lappend names $name
+    append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
+    append text "res = \"$passives\"\ncap = \"$passives\"\n"
 }
-close $fh
+write_text $config $text
 
-# Read one bench line into a dict: nominal values, or lo, hi and sigma of the seeds
-proc parse_run {text bench corner} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp "^$bench $corner mismatch: (.*)\$" $line -> body]} {
-            foreach item [regexp -all -inline {[A-Za-z0-9_]+=[^,]+} $body] {
-                # A figure equal in every sample prints as one value
-                if {[regexp {^(\w+)=([-+0-9.eE]+)$} $item -> name low]} {
-                    set high $low
-                    set sigma 0
-                } elseif {![regexp {^(\w+)=(\S+)\.\.(\S+)\(sigma (\S+)\)$} $item -> name low high sigma]} {
-                    fail "unparsed seeded figure '$item' of $bench at $corner"
-                }
-                dict set figures $name [list $low $high $sigma]
-            }
-        } elseif {[regexp "^$bench $corner: (.*)\$" $line -> body]} {
-            foreach item [regexp -all -inline {[A-Za-z0-9_]+=[^,]+} $body] {
-                if {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
-                    fail "unparsed figure '$item' of $bench at $corner"
-                }
-                if {![dict exists $figures $name]} {
-                    dict set figures $name $value
-                }
-            }
-        }
-    }
-    return $figures
-}
-
-# Run every bench at its crossings
+# Run each bench at all its crossings in one command
 set results [dict create]
+set started [clock seconds]
 foreach {bench kind corners} $bench_runs {
+    if {$corners eq "all"} {
+        set corners $names
+    }
+    set count [expr {$kind eq "seeded" ? $samples : 0}]
+    set out [file join $folder $bench]
+    set log [file join $folder $bench.log]
+    puts "running $bench at [join $corners {, }] ($kind)"
+    flush stdout
+    set status [catch {
+        exec signoff sim $config $bench --corner [join $corners ,] --samples $count -j $cores --out $out 2>@1
+    } text]
+    write_text $log $text
+    if {$status} {
+        die "$bench did not run, see $log"
+    }
     foreach corner $corners {
-        set flags [expr {$kind eq "seeded" ? [list --samples $::samples] : [list --samples 0]}]
-        puts "running $bench at $corner ($kind)"
-        if {[catch {exec signoff sim $config $bench --corner $corner {*}$flags 2>@1} text]} {
-            set log [file join $folder $bench.$corner.log]
-            set fh [open $log w]; puts $fh $text; close $fh
-            fail "$bench at $corner did not run, see $log"
+        if {[catch {summary_figures $text $bench $corner} figures]} {
+            die "$figures, see $log"
         }
-        set fh [open [file join $folder $bench.$corner.log] w]; puts $fh $text; close $fh
-        dict set results $bench $corner [parse_run $text $bench $corner]
-    }
-}
-
-# Reduce one figure: worst is the largest magnitude, signed
-proc reduce {entry how} {
-    switch $how {
-        worst {
-            if {[llength $entry] != 3} { return -code error "no seeds" }
-            lassign $entry low high
-            return [expr {abs($low) > abs($high) ? $low : $high}]
-        }
-        sigma {
-            if {[llength $entry] != 3} { return -code error "no seeds" }
-            return [lindex $entry 2]
-        }
-        value {
-            if {[llength $entry] != 1} { return -code error "seeded where one value was expected" }
-            return $entry
-        }
-    }
-}
-
-# Print the table
-set header "| Case |"
-set rule "|---|"
-foreach {bench figure how} $columns {
-    append header " $bench.$figure ([string map {worst "worst of seeds" sigma "sigma" value "nominal"} $how]) |"
-    append rule "---|"
-}
-set lines [list $header $rule]
-foreach {name process vdd temp passives about} $crossings {
-    set row "| $about ($process, $vdd V, $temp C, res and cap $passives) |"
-    foreach {bench figure how} $columns {
-        if {![dict exists $results $bench $name]} {
-            append row " not run |"
+        dict set results $bench $corner nominal $figures
+        if {$kind ne "seeded"} {
             continue
         }
-        set figures [dict get $results $bench $name]
+        set runs [glob -nocomplain -directory [file join $out spec $bench] ${corner}_sample_*]
+        if {[llength $runs] != $samples} {
+            die "$bench at $corner left [llength $runs] seeded runs, not $samples"
+        }
+        set seeds [dict create]
+        foreach run $runs {
+            set seed [regsub {.*_sample_} [file tail $run] {}]
+            set path [file join $run run.log]
+            set names_read {hold_error_pct cal_error_pct first_cal_error_pct mirror_error_pct}
+            if {[catch {log_figures [read_text $path] $names_read $path} figures]} {
+                die $figures
+            }
+            dict set seeds $seed $figures
+        }
+        dict set results $bench $corner seeds $seeds
+    }
+}
+set minutes [expr {([clock seconds] - $started) / 60.0}]
+
+# Gather one figure over the seeds, in seed order
+proc seeded {results corner name} {
+    set values {}
+    set order {}
+    dict for {seed figures} [dict get $results cell $corner seeds] {
+        lappend order $seed
+    }
+    set order [lsort -integer $order]
+    foreach seed $order {
+        lappend values [dict get $results cell $corner seeds $seed $name]
+    }
+    return [list $values $order]
+}
+
+proc percent {value} {
+    return [format %+.3f%% $value]
+}
+
+# Build the table
+set lines {}
+lappend lines "| Case | Hold error, mean of $samples seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | Droop | Sampling loop margin | iref loop margin |"
+lappend lines "|---|---|---|---|---|---|---|---|---|"
+set missed {}
+foreach {name process vdd temp passives} $crossings {
+    set row "| $process, $vdd V, $temp C, res and cap $passives |"
+
+    # Judge the hold error's mean and the cal error's worst seed
+    lassign [seeded $results $name hold_error_pct] values order
+    set average [mean $values]
+    lassign [worst $values] value index
+    set mark [judge $average $hold_target]
+    append row " [percent $average][expr {$mark eq "met" ? "" : ", missed"}] | [percent $value] (seed [lindex $order $index]) |"
+    if {$mark ne "met"} {
+        lappend missed "$name: hold error mean [percent $average]"
+    }
+    lassign [seeded $results $name cal_error_pct] values order
+    lassign [worst $values] value index
+    set mark [judge $value $cal_target]
+    append row " [percent $value] (seed [lindex $order $index])[expr {$mark eq "met" ? "" : ", missed"}] |"
+    if {$mark ne "met"} {
+        lappend missed "$name: cal error [percent $value] at seed [lindex $order $index]"
+    }
+    lassign [seeded $results $name first_cal_error_pct] values order
+    lassign [worst $values] value index
+    append row " [percent $value] (seed [lindex $order $index]) |"
+    lassign [seeded $results $name mirror_error_pct] values order
+    append row " [format %.3f%% [sigma $values]] |"
+
+    # Print the nominal benches against their rows
+    foreach {bench figure unit} {droop droop_pct % loop phase_margin_deg " deg" iref_loop phase_margin_deg " deg"} {
+        set figures [dict get $results $bench $name nominal]
         if {![dict exists $figures $figure]} {
-            fail "$bench at $name printed no $figure"
+            die "$bench at $name printed no $figure"
         }
-        if {[catch {reduce [dict get $figures $figure] $how} value]} {
-            fail "$bench.$figure at $name: $value"
+        set value [dict get $figures $figure]
+        lassign [dict get $bounds $bench.$figure] sense bound
+        set ok [expr {$sense eq "max" ? $value <= $bound : $value >= $bound}]
+        append row " [format %.3f $value]$unit[expr {$ok ? "" : ", missed"}] |"
+        if {!$ok} {
+            lappend missed "$name: $bench.$figure $value"
         }
-        append row " [format %.4g $value] |"
     }
     lappend lines $row
 }
-set fh [open [file join $folder crossings.md] w]
-puts $fh [join $lines \n]
-close $fh
-puts [join $lines \n]
+
+# Add the whole DAC at its crossing
+set dac_lines {}
+dict for {corner run} [dict get $results dac] {
+    set figures [dict get $run nominal]
+    set parts {}
+    dict for {figure limit} $bounds {
+        if {![string match dac.* $figure]} {
+            continue
+        }
+        lassign $limit sense bound
+        set name [string range $figure 4 end]
+        if {![dict exists $figures $name]} {
+            die "dac at $corner printed no $name"
+        }
+        set value [dict get $figures $name]
+        switch $sense {
+            max { set ok [expr {$value <= $bound}] }
+            abs { set ok [expr {abs($value) <= $bound}] }
+        }
+        lappend parts "$name [format %.4g $value][expr {$ok ? "" : " (missed)"}]"
+        if {!$ok} {
+            lappend missed "$corner: dac.$name $value"
+        }
+    }
+    lappend dac_lines "Whole DAC at $corner, nominal devices: [join $parts {, }]."
+}
+
+set text "# Corner crossings\n\n"
+append text "Written by scripts/crossings.tcl (make crossings) on [clock format $started -format %Y-%m-%d -gmt 1], "
+append text "[format %.1f $minutes] minutes wall. The cell bench ran with $samples seeds at each case, "
+append text "the other benches with nominal devices. Targets: hold error mean within $hold_target%, "
+append text "cal error within $cal_target% on every seed.\n\n"
+append text "[join $lines \n]\n\n[join $dac_lines \n]\n\n"
+if {[llength $missed]} {
+    append text "Missed:\n\n"
+    foreach item $missed {
+        append text "- $item\n"
+    }
+} else {
+    append text "Every case meets its targets.\n"
+}
+write_text [file join $folder crossings.md] $text
+puts $text
 puts "wrote [file join $folder crossings.md]"
+exit [expr {[llength $missed] ? 2 : 0}]
