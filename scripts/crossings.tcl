@@ -145,8 +145,8 @@ proc percent {value} {
 
 # Build the table
 set lines {}
-lappend lines "| Case | Hold error, mean of $samples seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | Droop | Sampling loop margin | iref loop margin |"
-lappend lines "|---|---|---|---|---|---|---|---|---|"
+lappend lines "| Case | Hold error, mean of $samples seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | Droop | Sampling loop margin | iref loop margin |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|"
 set missed {}
 foreach {name process vdd temp passives} $crossings {
     set row "| $process, $vdd V, $temp C, res and cap $passives |"
@@ -156,14 +156,14 @@ foreach {name process vdd temp passives} $crossings {
     set average [mean $values]
     lassign [worst $values] value index
     set mark [judge $average $hold_target]
-    append row " [percent $average][expr {$mark eq "met" ? "" : ", missed"}] | [percent $value] (seed [lindex $order $index]) |"
+    append row " [percent $average][expr {$mark eq "met" ? "" : ", **missed**"}] | [percent $value] (seed [lindex $order $index]) |"
     if {$mark ne "met"} {
         lappend missed "$name: hold error mean [percent $average]"
     }
     lassign [seeded $results $name cal_error_pct] values order
     lassign [worst $values] value index
     set mark [judge $value $cal_target]
-    append row " [percent $value] (seed [lindex $order $index])[expr {$mark eq "met" ? "" : ", missed"}] |"
+    append row " [percent $value] (seed [lindex $order $index])[expr {$mark eq "met" ? "" : ", **missed**"}] |"
     if {$mark ne "met"} {
         lappend missed "$name: cal error [percent $value] at seed [lindex $order $index]"
     }
@@ -172,9 +172,14 @@ foreach {name process vdd temp passives} $crossings {
     append row " [percent $value] (seed [lindex $order $index]) |"
     lassign [seeded $results $name mirror_error_pct] values order
     append row " [format %.3f%% [sigma $values]] |"
+    set figures [dict get $results cell $name nominal]
+    if {![dict exists $figures iref_pin_v]} {
+        die "cell at $name printed no iref_pin_v"
+    }
+    append row " [format %.3f [dict get $figures iref_pin_v]] V |"
 
     # Print the nominal benches against their rows
-    foreach {bench figure unit} {droop droop_pct % loop phase_margin_deg " deg" iref_loop phase_margin_deg " deg"} {
+    foreach {bench figure form} {droop droop_pct %.3f%% loop phase_margin_deg "%.1f deg" iref_loop phase_margin_deg "%.1f deg"} {
         set figures [dict get $results $bench $name nominal]
         if {![dict exists $figures $figure]} {
             die "$bench at $name printed no $figure"
@@ -182,7 +187,7 @@ foreach {name process vdd temp passives} $crossings {
         set value [dict get $figures $figure]
         lassign [dict get $bounds $bench.$figure] sense bound
         set ok [expr {$sense eq "max" ? $value <= $bound : $value >= $bound}]
-        append row " [format %.3f $value]$unit[expr {$ok ? "" : ", missed"}] |"
+        append row " [format $form $value][expr {$ok ? "" : ", **missed**"}] |"
         if {!$ok} {
             lappend missed "$name: $bench.$figure $value"
         }
@@ -209,18 +214,20 @@ dict for {corner run} [dict get $results dac] {
             max { set ok [expr {$value <= $bound}] }
             abs { set ok [expr {abs($value) <= $bound}] }
         }
-        lappend parts "$name [format %.4g $value][expr {$ok ? "" : " (missed)"}]"
+        lappend parts "$name [format %.4g $value][expr {$ok ? "" : " (**missed**)"}]"
         if {!$ok} {
             lappend missed "$corner: dac.$name $value"
         }
     }
-    lappend dac_lines "Whole DAC at $corner, nominal devices: [join $parts {, }]."
+    set index [lsearch -exact $crossings $corner]
+    lassign [lrange $crossings $index+1 $index+4] process vdd temp passives
+    lappend dac_lines "Whole DAC at $process, $vdd V, $temp C, res and cap $passives, nominal devices: [join $parts {, }]."
 }
 
 set text "# Corner crossings\n\n"
 append text "Written by scripts/crossings.tcl (make crossings) on [clock format $started -format %Y-%m-%d -gmt 1], "
 append text "[format %.1f $minutes] minutes wall. The cell bench ran with $samples seeds at each case, "
-append text "the other benches with nominal devices. Targets: hold error mean within $hold_target%, "
+append text "the other benches and the iref pin level with nominal devices. Targets: hold error mean within $hold_target%, "
 append text "cal error within $cal_target% on every seed.\n\n"
 append text "[join $lines \n]\n\n[join $dac_lines \n]\n\n"
 if {[llength $missed]} {
