@@ -6,7 +6,8 @@ and were given only the requirements and the plan. Each finding below was
 worked through a concrete failing case. A second reading of the plan added
 cases C1 to C3. The first landed design was then read as at a design review,
 with its netlists, benches and a clean-clone sign-off report, which added
-findings L1 to L10. The last column names the test or run that now covers each
+findings L1 to L10. A review of the plan's shutdown, slew and drawn-core part
+added finding S3. The last column names the test or run that now covers each
 finding, or says that nothing covers it yet.
 
 .. list-table::
@@ -208,3 +209,16 @@ finding, or says that nothing covers it yet.
      - Row ``model_dnl`` at tt with the planted fault ``split_b0_wide``;
        ``make model-compare`` sets the model's draws beside the seeded dac runs
        at every coarse transition (table in the datasheet).
+   * - S3
+     - At ff, 1.98 V and -40 C, a crossing that the crossings run left out,
+       the held error read +0.27% with nominal devices against the 0.2%
+       common offset that the budget holds for injection and droop. Most of
+       it was the cell's output impedance, not injection, because M1 had 0.167 V of
+       Vds there and sat at the edge of its linear region.
+     - serious
+     - The cascode M2 is 4/1, which lifts M1's drain and raises the
+       cascode's gain. ``make crossings`` runs all eight crossings of
+       process, supply and temperature.
+     - ``make crossings`` (mean hold error of 20 seeds within 0.2% and
+       cal_error within 0.5% on every seed at each crossing; table in the
+       README); tests/test_crossings.tcl checks its reduction.

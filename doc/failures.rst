@@ -165,3 +165,31 @@ mirror, cell and splitter sets. The dip itself is not in the model. The whole
 DAC has one splitter on vsplit, and its dip was not measured apart. The dac
 bench reads each code 0.7 to 0.95 us after the edge, so its fine steps hold
 whatever the dip leaves by then.
+
+Held current moved with the read level at fast and cold
+-------------------------------------------------------
+
+At ff, 1.98 V and -40 C (res and cap low) the cell bench read a hold error of
++0.267% with nominal devices, above the 0.2% common offset that the error
+budget holds for injection and droop, and seeded runs reached a cal_error of
+0.669%. A run at that corner split the offset (nominal devices, extracted
+dm_cell). The hold node moved by only +0.008 mV when S1 opened, and a read
+with the load at the calibration level of the top node gave +0.010%, so
+charge injection after the dummies and droop during the read add about
+0.01%. The rest came from the cell's output impedance. The top node sits at
+0.758 V while the cell calibrates on refline and at 1.068 V while it is read,
+and the memory device then had only 0.167 V of Vds, because cas_bias sets
+vcasn from a triode resistor that is lowest at fast, cold and high supply.
+M1 sat at the edge of its linear region, so the 2.2 mV that its drain moved
+through the 1/0.5 cascode changed its current by 0.26%. Over the crossings
+the memory device's Vds at calibration ranged from 0.167 V to 0.556 V.
+
+The cascode M2 is now 4/1. Its lower Vgs lifts M1's drain by 59 mV at that
+corner and its gain is about four times higher. The hold error there is
++0.098% with nominal devices and +0.083% as the mean of 20 seeds, with a
+worst cal_error of 0.435%. The array bench's array_injection at fast moved
+from -0.091% to -0.130%, inside its 0.2% limit. A longer out switch in
+steer_cell, which would lower the read level instead, was tried with L = 1,
+2 and 4 um and was not kept. The top node moved down by at most 0.1 V, and at
+ss, 1.62 V and 105 C, where M1 already has 0.556 V of Vds, the lower top node
+left M2 so little Vds that a read at the calibration level moved by -0.51%.

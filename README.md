@@ -37,7 +37,7 @@ the conditions of use.
 |---|---|---|
 | ref_mirror | xschem/ref_mirror.sch | pfet_01v8 pair of four 40/20 devices in series a side (3200 um2), its gate driven from iref by a low-Vt NMOS follower with a 20 kOhm tail to vss, low-Vt cascodes, 11 pF of MIM on iref, and a bias copy for cas_bias |
 | cas_bias | xschem/cas_bias.sch | vcasp from a low-Vt replica of the mirror's cascodes, vcasn from a replica of the unit stack, vsplit from a replica of the splitter |
-| dm_cell | xschem/dm_cell.sch | Memory nfet_01v8 1/2, cascode 1/0.5, 0.51 pF MIM hold capacitor, complementary low-Vt S1 with half-size dummies, local drivers |
+| dm_cell | xschem/dm_cell.sch | Memory nfet_01v8 1/2, cascode 4/1, 0.51 pF MIM hold capacitor, complementary low-Vt S1 with half-size dummies, local drivers |
 | steer_cell | xschem/steer_cell.sch | Switches to refline, iout, dump and nsplit; dump is the NOR of the other roles; every role change is make-before-break |
 | splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
 | unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
@@ -292,7 +292,8 @@ model bench's parameter derivation (tests/test_linearity.tcl), the sequencer
 d_cosim subcircuit in ngspice), the model on known answers
 (tests/test_model.tcl), the flow's report reading (tests/test_flow.tcl) and
 the sequencer testbench against known bad sequencers
-(tests/test_sequencer.tcl). Then it runs `signoff run` on
+(tests/test_sequencer.tcl) and the reduction of the corner crossings
+(tests/test_crossings.tcl). Then it runs `signoff run` on
 signoff/unit_array.toml and signoff/laocalidac.toml.
 
 Run the stock flow on the sequencer alone with `make flow`, and set the
