@@ -9,9 +9,8 @@ set samples 20
 set cores 3
 
 # Crossings: name, process, vdd, temp, res and cap
-# Every case takes res and cap low. A smaller MIM hold capacitor turns the same switch charge into a larger
-# step on the hold node, so low cap is the worse case for the hold error at every crossing, and sky130 sets
-# res and cap together.
+# Every case takes res and cap low, because a smaller MIM hold capacitor turns the same switch charge into a
+# larger step on the hold node and droops faster. sky130 sets res and cap together.
 set crossings {
     ss_lv_cold ss 1.62 -40 low
     ss_lv_hot  ss 1.62 105 low
