@@ -22,13 +22,13 @@ set crossings {
     ff_hv_hot  ff 1.98 105 low
 }
 
-# Benches and the crossings that they run at
+# Benches, the crossings that they run at and the nominal figures read
 set bench_runs {
-    cell      seeded  all
-    droop     nominal all
-    loop      nominal all
-    iref_loop nominal all
-    dac       nominal ff_lv_hot
+    cell      seeded  all       {iref_pin_v}
+    droop     nominal all       {droop_pct}
+    loop      nominal all       {phase_margin_deg}
+    iref_loop nominal all       {phase_margin_deg}
+    dac       nominal ff_lv_hot {dnl_coarse_lsb fullscale_error_pct startup_error_pct settle_ns}
 }
 
 # Targets at every crossing: hold error mean and cal error on every seed, in percent
@@ -81,7 +81,7 @@ write_text $config $text
 # Run each bench at all its crossings in one command
 set results [dict create]
 set started [clock seconds]
-foreach {bench kind corners} $bench_runs {
+foreach {bench kind corners wanted} $bench_runs {
     if {$corners eq "all"} {
         set corners $names
     }
@@ -98,7 +98,7 @@ foreach {bench kind corners} $bench_runs {
         die "$bench did not run, see $log"
     }
     foreach corner $corners {
-        if {[catch {summary_figures $text $bench $corner} figures]} {
+        if {[catch {summary_figures $text $bench $corner $wanted} figures]} {
             die "$figures, see $log"
         }
         dict set results $bench $corner nominal $figures

@@ -11,9 +11,10 @@ proc is_number {value} {
     return $finite
 }
 
-# Read the figures of one nominal run from the summary line that signoff sim prints
+# Read named figures of one nominal run from the summary line that signoff sim prints
+# A figure that a deck measures more than once prints as a range, so only the names asked for must be numbers.
 # A seeded run prints a second line with "mismatch:", which is read from the run logs instead.
-proc summary_figures {text bench corner} {
+proc summary_figures {text bench corner names} {
     set found 0
     set figures [dict create]
     foreach line [split $text \n] {
@@ -21,14 +22,19 @@ proc summary_figures {text bench corner} {
         if {[string first $prefix $line] != 0} {
             continue
         }
-        set body [string range $line [string length $prefix] end]
         if {$found} {
             return -code error "$bench at $corner printed two summary lines"
         }
         set found 1
-        foreach item [split $body ,] {
+        foreach item [split [string range $line [string length $prefix] end] ,] {
             set item [string trim $item]
-            if {![regexp {^(\w+)=(\S+)$} $item -> name value] || ![is_number $value]} {
+            if {![regexp {^(\w+)=(.*)$} $item -> name value]} {
+                return -code error "$bench at $corner: unparsed figure '$item'"
+            }
+            if {$name ni $names} {
+                continue
+            }
+            if {![is_number $value]} {
                 return -code error "$bench at $corner: unparsed figure '$item'"
             }
             dict set figures $name $value
@@ -36,6 +42,11 @@ proc summary_figures {text bench corner} {
     }
     if {!$found} {
         return -code error "$bench at $corner printed no summary line"
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            return -code error "$bench at $corner printed no $name"
+        }
     }
     return $figures
 }

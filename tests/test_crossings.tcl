@@ -80,16 +80,20 @@ expect_error "judging a word" "judge" {judge nan 0.2}
 
 # Summary lines, the seeded line beside the nominal one
 set summary [case crossings_summary.txt]
-set figures [summary_figures $summary cell ff_hv_cold]
+set figures [summary_figures $summary cell ff_hv_cold {hold_error_pct cal_error_pct}]
 expect_value "nominal hold error, not the seeded range" [dict get $figures hold_error_pct] 0.0976
 expect_value "nominal cal error" [dict get $figures cal_error_pct] 0.10178
-set figures [summary_figures $summary droop ss_lv_hot]
+set droop {droop_pct droop_signed_pct}
+set figures [summary_figures $summary droop ss_lv_hot $droop]
 expect_value "signed droop" [dict get $figures droop_signed_pct] -0.0123
-expect_error "bench not run" "no summary line" {summary_figures $summary loop ss_lv_hot}
-expect_error "corner not run" "no summary line" {summary_figures $summary droop ff_hv_cold}
-expect_error "missing droop line" "no summary line" {summary_figures [case crossings_summary_missing.txt] droop ss_lv_hot}
-expect_error "garbled droop line" "unparsed" {summary_figures [case crossings_summary_garbled.txt] droop ss_lv_hot}
-expect_error "repeated droop line" "two summary lines" {summary_figures [case crossings_summary_twice.txt] droop ss_lv_hot}
+expect_value "droop beside a repeated measure" [dict get $figures droop_pct] 0.0123
+expect_error "repeated measure asked for" "unparsed figure 'unit_start" {summary_figures $summary droop ss_lv_hot {unit_start}}
+expect_error "figure not printed" "no phase_margin_deg" {summary_figures $summary droop ss_lv_hot {phase_margin_deg}}
+expect_error "bench not run" "no summary line" {summary_figures $summary loop ss_lv_hot $droop}
+expect_error "corner not run" "no summary line" {summary_figures $summary droop ff_hv_cold $droop}
+expect_error "missing droop line" "no summary line" {summary_figures [case crossings_summary_missing.txt] droop ss_lv_hot $droop}
+expect_error "garbled droop line" "unparsed" {summary_figures [case crossings_summary_garbled.txt] droop ss_lv_hot $droop}
+expect_error "repeated droop line" "two summary lines" {summary_figures [case crossings_summary_twice.txt] droop ss_lv_hot $droop}
 
 # Run logs of single seeds
 set names {hold_error_pct cal_error_pct first_cal_error_pct mirror_error_pct}
