@@ -190,10 +190,10 @@ CI).
    * - fast
      - 1.193 V
 
-At the corner crossings (``make crossings``) the pin stayed between 0.68 V and
-1.18 V. The pin is also the dominant pole of the follower's loop, and the
-phase margin stays at 61.6 deg or more with 0 to 10 pF from your source
-(iref_loop bench, schematic).
+At the eight corner crossings (``make crossings``) the pin stayed between
+0.67 V (ff, 1.62 V, -40 C) and 1.22 V (ss, 1.98 V, 105 C). The pin is also the
+dominant pole of the follower's loop, and the phase margin stays at 60.2 deg
+or more with 0 to 10 pF from your source (iref_loop bench, schematic).
 
 Transfer
 --------

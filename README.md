@@ -50,7 +50,7 @@ the conditions of use.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground; one supply for analog and logic |
-| iref | in | Reference current, 2 uA drawn out of the pin by your sink. The pin sits at 0.68 V (slow), 0.93 V (typical) and 1.19 V (fast), and between 0.68 V and 1.18 V at the corner crossings (iref_pin_v of the cell bench, nominal, schematic), so the sink must keep its current with its terminal at 0.6 V or above. Your source may add 0 to 10 pF to the pin |
+| iref | in | Reference current, 2 uA drawn out of the pin by your sink. The pin sits at 0.68 V (slow), 0.93 V (typical) and 1.19 V (fast), and between 0.67 V and 1.22 V at the eight corner crossings (iref_pin_v of the cell bench, nominal devices, schematic mirror), so the sink must keep its current with its terminal at 0.6 V or above. Your source may add 0 to 10 pF to the pin |
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
 | rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge once the supply is up. You can release it right after that edge |
@@ -242,23 +242,37 @@ run above (`make plots` draws them from the last `make dac`).
 
 ### Corner crossings
 
-The benches were run once, outside CI, at the crossings that the supply and
-temperature ranges allow, with `make crossings` (scripts/crossings.tcl, which
-writes build/crossings/crossings.md). The cell bench ran with the 20 seeds
-of the cal_error row and the others with nominal devices. dm_cell and the
-unit array are extracted, the other blocks are schematics.
+The benches were run once, outside CI, at the eight crossings of ss and ff,
+1.62 and 1.98 V, and -40 and 105 C, with `make crossings` (scripts/crossings.tcl,
+which writes build/crossings/crossings.md) on 2026-12-24. Every case takes res
+and cap low, because a smaller hold capacitor turns the same switch charge
+into a larger step on the hold node. The cell bench ran with the 20 seeds of
+the cal_error row, and the droop, loop and iref_loop benches with nominal
+devices. dm_cell is extracted, and the other blocks are schematics. At every
+crossing the mean hold error of the 20 seeds must stay within 0.2%, the
+common offset that the error budget holds for charge injection and droop, and
+the calibrated error within 0.5% on every seed.
 
-| Case | cal_error, worst seed | first_cal, worst seed | Mirror sigma | Droop | Sampling loop margin | iref loop margin |
-|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C, res and cap high | 0.376% | 0.384% | 0.103% | 0.004% | 88.7 deg | 65.7 deg |
-| ff, 1.62 V, 105 C, res and cap low | 0.334% | 0.348% | 0.081% | 0.374% | 88.5 deg | 63.5 deg |
-| ss, 1.62 V, -40 C, res and cap low | -0.264% | -0.265% | 0.103% | 0.001% | 81.5 deg | 61.6 deg |
-| ff, 1.98 V, 105 C, res and cap high | 0.399% | 0.406% | 0.081% | 0.295% | 89.1 deg | 67.6 deg |
+| Case | Hold error, mean of 20 seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | Droop | Sampling loop margin | iref loop margin |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap low | -0.047% | -0.141% (seed 11) | -0.276% (seed 1) | -0.277% (seed 1) | 0.103% | 0.685 V | 0.002% | 80.7 deg | 61.6 deg |
+| ss, 1.62 V, 105 C, res and cap low | +0.065% | +0.269% (seed 5) | +0.382% (seed 5) | +0.374% (seed 5) | 0.080% | 0.765 V | 0.354% | 86.7 deg | 63.8 deg |
+| ss, 1.98 V, -40 C, res and cap low | +0.005% | +0.079% (seed 15) | +0.277% (seed 18) | +0.285% (seed 18) | 0.103% | 1.143 V | 0.003% | 87.9 deg | 60.4 deg |
+| ss, 1.98 V, 105 C, res and cap low | +0.011% | +0.121% (seed 15) | +0.252% (seed 14) | +0.255% (seed 14) | 0.080% | 1.218 V | 0.354% | 88.0 deg | 62.7 deg |
+| ff, 1.62 V, -40 C, res and cap low | +0.006% | +0.208% (seed 15) | +0.333% (seed 14) | +0.344% (seed 14) | 0.104% | 0.665 V | 0.006% | 87.1 deg | 61.2 deg |
+| ff, 1.62 V, 105 C, res and cap low | +0.037% | +0.172% (seed 15) | +0.300% (seed 14) | +0.297% (seed 14) | 0.081% | 0.742 V | 0.376% | 87.8 deg | 63.5 deg |
+| ff, 1.98 V, -40 C, res and cap low | +0.083% | +0.282% (seed 15) | +0.435% (seed 14) | +0.441% (seed 14) | 0.104% | 1.118 V | 0.007% | 88.1 deg | 60.2 deg |
+| ff, 1.98 V, 105 C, res and cap low | +0.079% | +0.230% (seed 15) | +0.356% (seed 14) | +0.340% (seed 14) | 0.081% | 1.193 V | 0.375% | 88.2 deg | 62.6 deg |
 
-The whole DAC at ff, 1.62 V and 105 C (res and cap low) gave a coarse DNL of
-0.013 LSB, a full-scale error of -0.20%, a start-up error of -0.15% and
-settling in 40.3 ns. Every case meets the limits of its rows, so no circuit
-was changed for them.
+The whole DAC at ff, 1.62 V and 105 C (res and cap low, nominal devices)
+gave a coarse DNL of 0.012 LSB, a full-scale error of -0.21%, a start-up
+error of -0.12% and settling in 40.8 ns (extracted array).
+
+With the first cascode (1/0.5) the hold error at ff, 1.98 V and -40 C was
++0.267% with nominal devices, and the seeded calibrated error reached 0.669%.
+The memory device had only 0.167 V of Vds there, so the step of the top node
+from its calibration level to its read level moved the held current. The
+cascode is now 4/1 (doc/failures.rst gives the split of that offset).
 
 ## Use
 
@@ -360,7 +374,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 93 CPU minutes; the summary is in the datasheet |
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
-| Corner crossings (`make crossings`) | 13 minutes wall; the table is under Results |
+| Corner crossings (`make crossings`, eight cases, 3 cores, 168 seeded cell runs) | 30.9 minutes wall and 80 CPU minutes on the commit with the 4/1 cascode; the table is under Results |
 
 ## Known limits
 
