@@ -15,7 +15,8 @@ vmirror_meter refline_mirror refline 0
 xbias vdd 0 bias vcasp vcasn vsplit en cas_bias
 
 * Gate loads of the cells and the splitter that this fixture leaves out
-cload_vcasn vcasn 0 130f
+* The 31 cascode gates left out are 4/1, about 25 fF each
+cload_vcasn vcasn 0 0.8p
 cload_vsplit vsplit 0 40f
 
 * Refline wire and the junctions of the 31 cells left out

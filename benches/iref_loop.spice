@@ -13,7 +13,8 @@ vref_meter iref iref_ext 0
 * Reference mirror with the loop opened between the pin and the follower's gate
 xmirror vdd 0 iref iref_sense refline bias vcasp vdd ref_mirror
 xbias vdd 0 bias vcasp vcasn vsplit vdd cas_bias
-cload_vcasn vcasn 0 130f
+* The 31 cascode gates left out are 4/1, about 25 fF each
+cload_vcasn vcasn 0 0.8p
 cload_vsplit vsplit 0 40f
 cwire_refline refline 0 160f
 

@@ -233,6 +233,19 @@ test or run that now covers each finding, or says that nothing covers it yet.
        no model current before the valid moment, in every slewed mode after
        reset and after wake-up), with the bad sequencer
        ``seq_soft_start_early.patch`` in tests/test_sequencer.tcl.
+   * - S3
+     - At ff, 1.98 V and -40 C, a crossing that the crossings run left out,
+       the held error read +0.27% with nominal devices against the 0.2%
+       common offset that the budget holds for injection and droop. Most of
+       it was the cell's output impedance, not injection, because M1 had 0.167 V of
+       Vds there and sat at the edge of its linear region.
+     - serious
+     - The cascode M2 is 4/1, which lifts M1's drain and raises the
+       cascode's gain. ``make crossings`` runs all eight crossings of
+       process, supply and temperature.
+     - ``make crossings`` (mean hold error of 20 seeds within 0.2% and
+       cal_error within 0.5% on every seed at each crossing; table in the
+       README); tests/test_crossings.tcl checks its reduction.
    * - S4
      - A transistor ramp through all 256 codes at three corners inside CI
        adds 41 to 46 CPU minutes and breaks the 150-minute budget.
