@@ -66,9 +66,11 @@ crossings: all
 	tclsh scripts/crossings.tcl
 
 # Ramp the whole DAC through every code at three corners, once, outside CI
-# Each corner takes about 18 CPU minutes; the figures are in build/ramp/spec.
+# Each corner takes about 15 CPU minutes. The figures are in build/ramp/spec,
+# and doc/ramp_dnl.png is redrawn from them.
 ramp: all
 	signoff sim benches/ramp.toml ramp --corner tt,slow,fast --samples 0 -j 3 --out $(BUILD)/ramp
+	tclsh scripts/ramp_plots.tcl $(BUILD)/ramp/spec/ramp doc
 
 # Set the model's mismatch draws beside the seeded whole-DAC runs, once, outside CI
 # The table is written even when a row of either bench is unmet.

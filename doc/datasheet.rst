@@ -372,6 +372,35 @@ of the all-code sweep.
 The step plot shows every measured step of the dac bench at tt with nominal
 devices (CI, extracted array, drawn by scripts/plots.tcl).
 
+The whole DAC was also ramped through every code on transistors, once,
+outside CI (``make ramp``, 2026-12-24, nominal devices, extracted array,
+other blocks schematic). With slew 1 and code 255 from power-up, the output
+code is held at 0 until the valid moment and then steps once a clock period,
+so each of the 256 codes is read 0.7 to 0.95 us after its own edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL, worst step
+     - INL
+   * - tt
+     - 0.016 LSB (31 to 32)
+     - 0.023 LSB (code 31)
+   * - slow
+     - 0.020 LSB (31 to 32)
+     - 0.021 LSB (code 31)
+   * - fast
+     - 0.022 LSB (226 to 227)
+     - 0.091 LSB (code 112)
+
+.. image:: ramp_dnl.png
+   :alt: All-code DNL and INL of the transistors on a slew-1 ramp
+
+At the fast corner the transistors show the same 33-code INL triangle as the
+model, 0.091 LSB against the model's 0.082 LSB (drawn by
+scripts/ramp_plots.tcl).
+
 Mismatch
 --------
 

@@ -358,11 +358,38 @@ The whole DAC at ff, 1.62 V and 105 C (res and cap low, nominal devices)
 gave a coarse DNL of 0.012 LSB, a full-scale error of -0.21%, a start-up
 error of -0.12% and settling in 40.8 ns (extracted array).
 
+These crossings ran before the cell fixture's load on vcasn was raised from
+130 fF to 0.8 pF, the gate load of the 31 left-out 4/1 cascodes. The CI run
+in the results above has the new load at tt, slow and fast, and the
+crossings were not run again with it.
+
 With the first cascode (1/0.5) the hold error at ff, 1.98 V and -40 C was
 +0.267% with nominal devices, and the seeded calibrated error reached 0.669%.
 The memory device had only 0.167 V of Vds there, so the step of the top node
 from its calibration level to its read level moved the held current. The
 cascode is now 4/1 (doc/failures.rst gives the split of that offset).
+
+### All-code ramp
+
+The whole DAC was ramped through every code on transistors, once, outside
+CI, with `make ramp` (benches/ramp.spice, 2026-12-24, nominal devices,
+extracted array, other blocks schematic). With slew 1 and code 255 from
+power-up, the output code is held at 0 until the valid moment at 59 us and
+then steps once a clock period, and each code is read 0.7 to 0.95 us after
+its edge. The deck reads back the splitter bits of every code and stops on a
+step out of place. benches/linearity.tcl gives the endpoint INL and DNL.
+
+| Corner | DNL, worst step | INL |
+|---|---|---|
+| tt | 0.016 LSB (31 to 32) | 0.023 LSB (code 31) |
+| slow | 0.020 LSB (31 to 32) | 0.021 LSB (code 31) |
+| fast | 0.022 LSB (226 to 227) | 0.091 LSB (code 112) |
+
+Every step is within 0.5 LSB of one LSB at every corner (row ramp_dnl of
+benches/ramp.toml, a configuration that CI does not run). At the fast corner
+the INL follows the 33-code triangle that droop gives the model.
+
+![All-code ramp on transistors](doc/ramp_dnl.png)
 
 The shutdown and cell_wake benches were run once at the two supply and
 temperature crossings with nominal devices (`signoff sim signoff/laocalidac.toml
@@ -414,6 +441,13 @@ Run the stock flow on the sequencer alone with `make flow`, and set the
 model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
 (outside CI, about an hour on two cores).
 
+Two longer runs are make targets outside CI. `make ramp` ramps the whole DAC
+through every code at tt, slow and fast (about 20 minutes on three cores) and
+redraws doc/ramp_dnl.png, which needs gnuplot. `make crossings` runs the cell,
+droop, loop, iref_loop and dac benches at the eight corner crossings (about
+30 minutes on three cores) and exits non-zero on any case that misses its
+target.
+
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/unit_array.toml | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS of dm_cell and unit_array, the array bench on the extracted array at tt, slow and fast, and the fault hold_cap_open |
@@ -434,6 +468,7 @@ model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
 | noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
 | sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits of the output code, after reset, after a second reset in mid-cycle and after every wake-up, and 612 codes of the model's output against code x LSB within the INL of its parameters. en falls in both halves of the clock: every output and the model's current must be zero at once and throughout, and the gated clock and every flip-flop but the synchroniser must hold still. Each slewed mode runs after reset and after wake-up, with soft start (no unit on iout, bits 0 and no current before the valid moment), steps of exactly one LSB toward code on the divider's edges, reversals and extensions mid-ramp, both ends of the range and all twelve changes between the four modes, with the model read against the output code after each valid moment. Then the reset test in Icarus, with en low from time 0 and falling mid-cycle. Prints failures and reset_unknowns |
 | flow | laocalidac | benches/flow.tcl | The kit's stock OpenROAD flow (ORFS, sky130hd, flow/config.mk and flow/constraint.sdc) on laocalidac_seq, lpflow cells excluded, then OpenSTA on the routed design at the slow and at the fast Liberty with a 5% derate. Prints the worst setup and hold slack, the routing violations, the cell area and the power |
+| ramp | benches/ramp.toml, outside CI | benches/ramp.spice | The whole DAC as in the dac bench, with en high, slew 1 and code 255 from power-up. The output code is held at 0 until the valid moment, then steps once a clock period, and each of the 256 codes is read 0.7 to 0.95 us after its edge, with its splitter bits read back. benches/linearity.tcl prints dnl_lsb and inl_lsb |
 | array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
 LVS drops the S1 dummies as shorted devices, so the array bench is the check
@@ -478,6 +513,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 93 CPU minutes; the summary is in the datasheet |
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
+| All-code ramp (`make ramp`, 316 us of whole-DAC transient a corner) | about 14 CPU minutes at tt run alone; the three corners took 20 minutes wall on three cores |
 | Corner crossings (`make crossings`, eight cases, 3 cores, 168 seeded cell runs) | 30.9 minutes wall and 80 CPU minutes on the commit with the 4/1 cascode; the table is under Results |
 
 ## Known limits
