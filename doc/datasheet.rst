@@ -38,15 +38,15 @@ Key figures
      - 63.75 uA at 2 uA
      -
    * - Coarse-transition DNL
-     - 0.016 LSB
+     - 0.012 LSB
      - tt, nominal devices
      - CI, dac, extracted array
    * - Coarse-transition DNL
-     - 0.043 LSB
+     - 0.061 LSB
      - worst of 2 seeds at each corner
      - CI, dac, extracted array
    * - DNL of the steps from code 0 to 8
-     - 0.030 LSB
+     - 0.048 LSB
      - worst of 2 seeds at each corner
      - CI, dac, extracted array
    * - All-code INL
@@ -58,28 +58,28 @@ Key figures
      - worst corner (fast)
      - CI, model
    * - All-code DNL under mismatch
-     - 0.186 LSB
+     - 0.206 LSB
      - worst of 400 draws, slow
      - CI, model
    * - Full-scale error
-     - -0.098% to +0.022%
+     - -0.136% to +0.007%
      - nominal devices, three corners
      - CI, dac, extracted array
    * - Full-scale error
-     - -0.26% to -0.007%
+     - -0.27% to -0.026%
      - 2 seeds at each corner
      - CI, dac, extracted array
    * - Calibrated unit error
-     - within 0.42%
+     - within 0.36%
      - 20 seeds at each corner
      - CI, cell, extracted dm_cell
    * - Settling, code 127 to 128, to 0.5 LSB
-     - 66.2 ns
+     - 64.1 ns
      - worst corner (fast)
      - CI, dac, extracted array
    * - Power at code 255, load included
-     - 195 uW
-     - tt, analog 170 uW and logic 25 uW
+     - 196 uW
+     - tt, analog 169 uW and logic 27 uW
      - CI, dac and flow
    * - Output valid after reset or wake-up
      - 57 clock periods
@@ -178,7 +178,7 @@ The reference settles 16.8 us after the start of a 2 us supply ramp at the
 slow corner, and 23.4 us with 10 pF on iref (cell bench, schematic mirror),
 while cell 0 samples until 26.5 us when rst_n is released at 2.2 us. The row
 startup reads code 255 at the first valid moment after that ramp with every
-hold capacitor empty: +0.176% at worst (tt), within the specification's 2% at every
+hold capacitor empty: +0.144% at worst (tt), within the specification's 2% at every
 corner (CI, dac, extracted array).
 
 Shutdown
@@ -193,7 +193,7 @@ clk. You can raise it at any time after that edge.
 The reference, the bias and every unit turn off as well, and the supply of
 the steering cells' drivers is cut. iout then sinks nothing, and the DAC draws
 only leakage from vdd, with the clock running and with I_REF present or
-absent (shutdown bench, extracted array):
+absent (CI, shutdown bench, nominal devices, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -211,18 +211,19 @@ absent (shutdown bench, extracted array):
    * - slow
      - 0.004 uA
      - 0.06 nA
-     - 20.3 uA
+     - 20.1 uA
      - 16.0 uA
    * - fast
      - 0.28 uA
-     - 0.63 nA
+     - 0.73 nA
      - 9.6 uA
      - 56.3 uA
 
 The supply currents exclude the load. With en high and no I_REF, the reference
 opens its follower's tail once the pair current has fallen to a few percent,
 within about 10 us at tt and fast (block runs). At slow this takes 50 to 100
-us, and the table gives the reading 8 to 10 us after en.
+us, and the table gives the reading 8 to 10 us after en, which is above the
+supply in operation (row noiref_supply, open).
 
 While en is low, an nfet clamp holds iref at vss. Your sink's current then
 flows from vss through the clamp, not from vdd, so the sink must tolerate its
@@ -237,10 +238,10 @@ or rst_n low, and the output is valid 57 periods after that edge. The hold
 capacitors drain in shutdown, so the first cycle calibrates every cell from
 empty. Both en and rst_n release the logic through the same synchroniser, and
 the registers that follow the code take their first clock at the second edge
-after the release. Code 255 at the valid moment is within 0.16% of 31.875 x
-I_REF at every corner (row startup_en, shutdown bench), and the first
-calibrations of cells 0 and 1 are within 0.28% (row first_cal_en, 2 seeds at
-each corner, cell_wake bench, extracted dm_cell).
+after the release. Code 255 at the valid moment is within 0.12% of 31.875 x
+I_REF at every corner (row startup_en, CI, shutdown bench), and the first
+calibrations of cells 0 and 1 are within 0.27% (row first_cal_en, 2 seeds at
+each corner, CI, cell_wake bench, extracted dm_cell).
 
 Slewed codes
 ------------
@@ -326,23 +327,23 @@ in ngspice through d_cosim. INL and DNL are endpoint figures in LSB.
      - Model against transistors
      - Transistors, steps 0 to 8
    * - tt
-     - 0.018 LSB
+     - 0.019 LSB
      - 0.007 LSB
-     - 0.016 LSB
-     - 0.016 LSB
+     - 0.012 LSB
+     - 0.012 LSB
      - 0.002 LSB
    * - slow
      - 0.005 LSB
      - 0.004 LSB
-     - 0.009 LSB
-     - 0.009 LSB
-     - 0.003 LSB
+     - 0.006 LSB
+     - 0.005 LSB
+     - 0.004 LSB
    * - fast
      - 0.082 LSB
      - 0.020 LSB
-     - 0.018 LSB
-     - 0.016 LSB
-     - 0.010 LSB
+     - 0.014 LSB
+     - 0.012 LSB
+     - 0.006 LSB
 
 Every entry is the worst magnitude, with nominal devices, from CI. The model
 columns are the model bench's all-code sweep (model). The transistors'
@@ -417,32 +418,36 @@ and draws 200 sets of cell and splitter errors from them.
      - Seed 1
      - Seed 2
    * - Hold error of a cell (16 cells)
-     - 0.042%
-     - 0.033%
+     - 0.039%
+     - 0.046%
+   * - First-calibration error of a cell (4 cells)
+     - 0.031%
+     - 0.083%
    * - Mirror's copy error (8 mirrors)
-     - 0.096%
-     - 0.086%
+     - 0.140%
+     - 0.111%
    * - Splitter weight of b2 (8 splitters)
-     - 0.55% of a unit
-     - 0.32% of a unit
+     - 0.26% of a unit
+     - 0.29% of a unit
    * - Splitter weight of b1
-     - 0.38% of a unit
-     - 0.30% of a unit
+     - 0.35% of a unit
+     - 0.41% of a unit
    * - Splitter weight of b0
-     - 0.25% of a unit
-     - 0.23% of a unit
+     - 0.20% of a unit
+     - 0.29% of a unit
    * - Worst all-code DNL of 200 draws (model)
-     - 0.151 LSB (step 103 to 104)
-     - 0.186 LSB (step 223 to 224)
+     - 0.092 LSB
+     - 0.206 LSB
 
 The spreads come from the block runs of the model bench in CI (extracted
 dm_cell, schematic mirror and splitter). The worst draws meet the
 specification's 0.5 LSB (row model_mismatch). The seeded whole-DAC runs of
-the same CI run gave at most 0.043 LSB at the coarse transitions and 0.030
+the same CI run gave at most 0.061 LSB at the coarse transitions and 0.048
 LSB on the steps from code 0 to 8 (dac, extracted array).
 
 The model's draws were set beside seeded whole-DAC runs once, outside CI,
-with ``make model-compare`` on the design of the CI run. At each corner the
+with ``make model-compare`` on the design of the previous CI run, before
+the cascode became 4/1, and not again since. At each corner the
 model bench drew 200 sets from each of two seeds, and the dac bench ran the
 same two seeds. For every coarse transition the table gives the model's mean
 and sigma over the 400 draws and the distance of each seeded transistor run
@@ -496,12 +501,12 @@ extracted dm_cell) unless the source says otherwise.
      - Effect
      - Source
    * - Charge-injection mismatch
-     - 0.033 to 0.042% sigma at slow, about 0.003 LSB, on a common
-       offset of -0.03% (slow) to +0.09% (fast)
+     - 0.039 to 0.046% sigma at slow, about 0.004 LSB, on a common
+       offset of -0.03% (slow) to +0.04% (fast)
      - DNL of a few thousandths of an LSB. The common part is a gain error.
      - model bench, seeds 1 and 2
    * - Droop over one 33-phase cycle
-     - -0.006% (slow), -0.058% (tt), +0.26% (fast)
+     - -0.008% (slow), -0.061% (tt), +0.27% (fast)
      - INL up to 0.082 LSB at fast, in the phase pattern described under
        Transfer
      - model bench, nominal
@@ -511,11 +516,11 @@ extracted dm_cell) unless the source says otherwise.
        with its dummy about 1.7 times
      - CI, droop, extracted dm_cell, gmin 1e-15
    * - Output impedance
-     - 0.003% per volt (units), 0.009 to 0.010% per volt (splitter)
+     - 0.002% per volt (units), 0.009 to 0.010% per volt (splitter)
      - under 0.01 LSB over the output swing at code 255
      - model bench, nominal
    * - Fine-splitter mismatch
-     - 0.23 to 0.55% of a unit sigma per branch at slow (0.02 to 0.04 LSB)
+     - 0.20 to 0.41% of a unit sigma per branch at slow (0.02 to 0.03 LSB)
      - sets the fine steps and most of the coarse-transition spread under
        mismatch
      - model bench, seeds 1 and 2
@@ -524,7 +529,7 @@ extracted dm_cell) unless the source says otherwise.
      - common to every unit, so a gain error only
      - CI, cell, 20 seeds
    * - Sampled noise
-     - 0.166 to 0.178% rms, about 0.014 LSB
+     - 0.171 to 0.183% rms, about 0.014 LSB
      - random from one calibration to the next
      - CI, noise, estimate
 
@@ -534,7 +539,7 @@ out that share of the hold node's leakage.
 Output settling
 ---------------
 
-Code 127 to 128 settles to 0.5 LSB at the output within 66.2 ns (row settle,
+Code 127 to 128 settles to 0.5 LSB at the output within 64.1 ns (row settle,
 dac bench with the extracted array, worst corner of CI). The step includes the
 spare swap, which shares the clock edge with the code change.
 
@@ -544,12 +549,12 @@ spare swap, which shares the clock edge with the code change.
 Power
 -----
 
-At code 255 and the typical corner the analog blocks draw 169.9 uW from
+At code 255 and the typical corner the analog blocks draw 169.3 uW from
 vdd, the load current included (row power, CI, dac bench, extracted array).
 The sequencer runs in d_cosim without a supply there, so its power comes from
-the flow bench: 25.2 uW at the typical Liberty (1.8 V, 25 C) and 1 MHz, a
+the flow bench: 27.1 uW at the typical Liberty (1.8 V, 25 C) and 1 MHz, a
 vectorless estimate with every code bit toggling at an activity of 0.5 and
-0.15 pF on every output (CI, flow, routed). The total is 195 uW, against the
+0.15 pF on every output (CI, flow, routed). The total is 196 uW, against the
 specification's 300 uW.
 
 .. list-table::
@@ -558,14 +563,14 @@ specification's 300 uW.
    * - Corner
      - Analog at code 255, load included
    * - slow
-     - 129.6 uW
+     - 129.4 uW
    * - tt
-     - 169.9 uW
+     - 169.3 uW
    * - fast
-     - 239.6 uW
+     - 238.6 uW
 
-The logic's cell area is 7088 um2 after the stock flow on sky130hd (117
-flip-flops), with a setup slack of 14.1 ns at the slow Liberty and a hold
+The logic's cell area is 9059 um2 after the stock flow on sky130hd (127
+flip-flops and the clock gate's latch), with a setup slack of 13.4 ns at the slow Liberty and a hold
 slack of 0.21 ns at the fast Liberty, both with a 5% derate, and no routing
 violation (CI, flow).
 
@@ -587,17 +592,17 @@ converts it to the unit current through the memory device's gm.
      - M1 gm
      - Unit current, rms
    * - tt
-     - 172 uV
-     - 19.4 uS
-     - 0.166% (0.013 LSB)
-   * - slow
-     - 159 uV
-     - 22.5 uS
-     - 0.178% (0.014 LSB)
-   * - fast
-     - 195 uV
-     - 17.7 uS
+     - 174 uV
+     - 19.8 uS
      - 0.171% (0.014 LSB)
+   * - slow
+     - 161 uV
+     - 22.8 uS
+     - 0.183% (0.015 LSB)
+   * - fast
+     - 197 uV
+     - 17.9 uS
+     - 0.175% (0.014 LSB)
 
 The figures are from CI (noise bench, extracted dm_cell, schematic mirror).
 They exceed the 0.14% that the DNL budget holds for sampled noise, which the

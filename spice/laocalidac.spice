@@ -24,6 +24,10 @@ xarray vdd vss refline vcasn
 xen_inv_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_inv_n en_n en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteer_header vdd_steer en_n vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Decouple the switched rail
+* Every select edge draws its driver's current through the header, so 1 pF
+* of MIM holds vdd_steer, which sets the on-switches' gate level.
+xsteer_decap vdd_steer vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * Steering, units 0 to 30
 * Their split switch is never used, so its gate is tied low and its drain sits on dump.

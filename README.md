@@ -229,78 +229,73 @@ splitter are not drawn yet, which is why sign-off prints "on the schematic"
 for the laocalidac rows.
 
 Each figure is the worst over the corners and seeds that the row names, from
-the clean-clone CI run of 2026-12-24 on the commit that added the model,
-the flow and the sequencer's testbench (`bash .ci/run`, which runs
-`signoff run` on signoff/unit_array.toml and signoff/laocalidac.toml). The
-corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and
-fast (ff, 1.98 V, 105 C, res and cap low).
+the clean-clone CI run of 2026-12-24 on the commit that merged the shutdown
+pin, the slewed codes, the 4/1 cascode and the eight corner crossings
+(`bash .ci/run`, which runs `signoff run` on signoff/unit_array.toml and
+signoff/laocalidac.toml). The corners are tt (1.8 V, 27 C), slow (ss,
+1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap
+low).
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.016 LSB | tt | dac, extracted array |
-| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.043 LSB | slow, seed 1 | dac, extracted array |
-| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.030 LSB | slow, seed 1 | dac, extracted array |
-| fullscale: code 255 against 31.875 I_REF | within 2% | -0.098% | fast | dac, extracted array |
-| startup: code 255 at the first valid moment | within 2% | 0.176% | tt | dac, extracted array |
-| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 66.2 ns | fast | dac, extracted array |
-| power: code 255, load included | at most 300 uW | 170 uW analog, 195 uW with the logic | tt | dac, extracted array; the logic's 25.2 uW from the flow bench |
-| cal_error: calibrated unit, 20 seeds | within 1% | 0.421% | fast, seed 20 | cell, extracted dm_cell |
-| first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.424% | fast, seed 18 | cell, extracted dm_cell |
-| uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.9% | slow | cell, schematic copy |
-| droop: over one 33-phase cycle | at most 0.5% | 0.370% | fast | droop, extracted dm_cell, gmin 1e-15 |
-| loop_stability: sampling loop phase margin | at least 45 deg | 82.5 deg | slow | loop, extracted dm_cell |
+| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.012 LSB | tt | dac, extracted array |
+| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.061 LSB | fast, seed 2 | dac, extracted array |
+| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.048 LSB | slow, seed 1 | dac, extracted array |
+| fullscale: code 255 against 31.875 I_REF | within 2% | -0.136% | fast | dac, extracted array |
+| startup: code 255 at the first valid moment | within 2% | 0.144% | tt | dac, extracted array |
+| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 64.1 ns | fast | dac, extracted array |
+| power: code 255, load included | at most 300 uW | 169 uW analog, 196 uW with the logic | tt | dac, extracted array; the logic's 27.1 uW from the flow bench |
+| cal_error: calibrated unit, 20 seeds | within 1% | 0.355% | fast, seed 14 | cell, extracted dm_cell |
+| first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.336% | fast, seed 14 | cell, extracted dm_cell |
+| uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.8% | slow | cell, schematic copy |
+| droop: over one 33-phase cycle | at most 0.5% | 0.375% | fast | droop, extracted dm_cell, gmin 1e-15 |
+| loop_stability: sampling loop phase margin | at least 45 deg | 81.8 deg | slow | loop, extracted dm_cell |
 | iref_loop_stability: level-shift loop, 0 to 10 pF on iref | at least 45 deg | 62.6 deg | fast | iref_loop, schematic |
-| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.016 LSB | fast | model, extracted array beside the model |
+| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.012 LSB | fast | model, extracted array beside the model |
 | model_inl: all-code INL (stretch) | at most 0.25 LSB | 0.082 LSB | fast | model |
-| model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.186 LSB | slow, seed 2 | model |
+| model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.206 LSB | slow, seed 2 | model |
 | model_dnl: all-code DNL, nominal devices | at most 0.5 LSB | 0.007 LSB | tt | model |
 | sequencer_bench: failed checks around the model | 0 | 0 | | Verilator |
-| sequencer_reset: unknown outputs after reset | 0 | 0 | | Icarus |
-| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 | 14.1 ns | slow Liberty | flow, routed |
-| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | 0.206 ns | fast Liberty | flow, routed |
+| sequencer_reset: unknown outputs after reset and in shutdown | 0 | 0 | | Icarus |
+| flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 | 13.4 ns | slow Liberty | flow, routed |
+| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | 0.211 ns | fast Liberty | flow, routed |
 | flow_violations: routing violations | 0 | 0 | | flow, routed |
-| sampled_noise: sampled noise of a unit, rms (stretch, estimate) | at most 0.14% | 0.178%, missed | slow | noise, extracted dm_cell |
+| sampled_noise: sampled noise of a unit, rms (stretch, estimate) | at most 0.14% | 0.183%, missed | slow | noise, extracted dm_cell |
 | dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, extracted dm_cell |
 | refline_held: refline shift during hold | within 100 mV | -4.3 mV | fast | cell, extracted dm_cell |
-| array_cal_error: one cell of the array, nominal devices | within 1% | -0.086% | fast | array, extracted array |
-| array_injection: held cell against the mirror's current | within 0.2% | -0.091% | fast | array, extracted array |
-
-The shutdown rows came after that run. Their figures are from `signoff sim`
-runs of the shutdown and cell_wake benches at each corner, on the extracted
-array (shutdown) and the extracted dm_cell (cell_wake), the other blocks as
-schematics.
-
-| Row | Limit | Result | Where | Run |
-|---|---|---|---|---|
 | shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.0048 uA | tt | shutdown, extracted array |
 | shutdown_supply_fast: the same at fast | at most 5 uA | 0.284 uA | fast | shutdown, extracted array |
-| shutdown_iout: iout with en low | at most 0.1 uA | 0.63 nA | fast | shutdown, extracted array |
-| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | -28.9 uA at tt, -46.8 uA at fast, +4.3 uA at slow, missed | slow | shutdown, extracted array |
-| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | 0.157% | tt | shutdown, extracted array |
-| first_cal_en: cells 0 and 1 after the earliest en release, 2 seeds | within 1% | 0.278% | fast, seed 2 | cell_wake, extracted dm_cell |
+| shutdown_iout: iout with en low | at most 0.1 uA | 0.73 nA | fast | shutdown, extracted array |
+| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | +4.08 uA, missed | slow | shutdown, extracted array |
+| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | 0.113% | tt | shutdown, extracted array |
+| first_cal_en: cells 0 and 1 after the earliest en release, 2 seeds | within 1% | -0.262% | slow, seed 1 | cell_wake, extracted dm_cell |
+| array_cal_error: one cell of the array, nominal devices | within 1% | -0.124% | fast | array, extracted array |
+| array_injection: held cell against the mirror's current | within 0.2% | -0.129% | fast | array, extracted array |
+
+The shutdown bench's figures at each corner, nominal devices:
 
 | Corner | Shutdown supply, I_REF present / absent | iout in shutdown | iref pin, lowest in shutdown | Supply, en high and no I_REF | Supply in operation, code 255 | Start-up from en |
 |---|---|---|---|---|---|---|
-| tt | 4.8 / 3.1 nA | 0.13 nA | -0.5 mV | 1.2 uA | 30.0 uA | 0.157% |
-| slow | 3.7 / 2.3 nA | 0.06 nA | -0.4 mV | 20.3 uA | 16.0 uA | 0.075% |
-| fast | 284 / 281 nA | 0.63 nA | -0.6 mV | 9.6 uA | 56.3 uA | -0.074% |
+| tt | 4.8 / 3.1 nA | 0.13 nA | -0.5 mV | 1.2 uA | 30.0 uA | 0.113% |
+| slow | 3.7 / 2.3 nA | 0.06 nA | -0.4 mV | 20.1 uA | 16.0 uA | 0.047% |
+| fast | 284 / 282 nA | 0.73 nA | -0.6 mV | 9.6 uA | 56.3 uA | -0.110% |
 
 With en high and no I_REF, the supply is read 8 to 10 us after en. At tt and
 fast the tail has opened by then, and block runs of mirror, bias and one cell
 fall to 0.19 uA (tt) and 0.45 uA (fast) 20 us after en. At slow it opens 50 to
-100 us after en, so the bench reads the closed tail. The cell_wake bench with
-nominal devices gave first_cal_en_error_pct of 0.072% (tt), -0.031% (slow) and
-0.131% (fast), with the fixture's ideal sink holding the clamped pin at -52 to
--72 mV in shutdown.
+100 us after en, so the bench reads the closed tail, and row noiref_supply
+is missed there (signoff/pending). The cell_wake bench's ideal sink holds the
+clamped pin at -52 to -72 mV in shutdown.
 
 DRC of dm_cell and unit_array is clean in the kit's KLayout deck and in
 Magic's full rules, and LVS matches (signoff/unit_array.toml). Antenna and
-density rules are not run. Both configurations end SIGNOFF PASS, and every
-planted fault is caught: wide_s1 by droop (1.04%), split_b0_wide by
-model_dnl (1.22 LSB), spare_late by sequencer_bench (172 failed checks) and
-hold_cap_open by LVS. The only row missed is the stretch row sampled_noise,
-which gates nothing. The datasheet (doc/datasheet.rst) gives the transfer,
-the error budget and the model's comparison with seeded runs.
+density rules are not run. signoff/unit_array.toml ends SIGNOFF PASS.
+signoff/laocalidac.toml ends SIGNOFF OPEN, because noiref_supply misses at
+slow and stands in signoff/pending. Every planted fault is caught: wide_s1 by
+droop (1.06%), split_b0_wide by model_dnl (1.22 LSB), spare_late by
+sequencer_bench (825 failed checks) and hold_cap_open by LVS. The stretch row sampled_noise is missed and gates
+nothing. The datasheet (doc/datasheet.rst) gives the transfer, the error
+budget and the model's comparison with seeded runs.
 
 The mirror's copy sigma over the 20 seeds of the cal_error row is 0.091% at
 tt, 0.103% at slow and 0.081% at fast (mirror_error_pct of the same run). The
@@ -311,12 +306,15 @@ The whole-DAC figures of the same run, nominal and with each seed:
 
 | Corner | Devices | Coarse DNL | Fine DNL | Full scale | Start-up | Settle |
 |---|---|---|---|---|---|---|
-| tt | nominal | 0.016 LSB | 0.002 LSB | 0.022% | 0.176% | 52.9 ns |
-| tt | seed 1 / 2 | 0.043 / 0.035 LSB | 0.024 / 0.022 LSB | -0.152% / -0.007% | -0.019% / 0.122% | 52.8 / 50.4 ns |
-| slow | nominal | 0.009 LSB | 0.003 LSB | -0.037% | 0.071% | 27.6 ns |
-| slow | seed 1 / 2 | 0.043 / 0.026 LSB | 0.030 / 0.025 LSB | -0.227% / -0.061% | -0.136% / 0.003% | 28.4 / 26.1 ns |
-| fast | nominal | 0.018 LSB | 0.010 LSB | -0.098% | -0.096% | 66.2 ns |
-| fast | seed 1 / 2 | 0.041 / 0.038 LSB | 0.014 / 0.019 LSB | -0.259% / -0.129% | -0.267% / -0.131% | 62.3 / 62.9 ns |
+| tt | nominal | 0.012 LSB | 0.002 LSB | 0.007% | 0.144% | 53.1 ns |
+| tt | seed 1 / 2 | 0.054 / 0.056 LSB | 0.044 / 0.041 LSB | -0.156% / -0.026% | -0.039% / 0.097% | 51.8 / 51.1 ns |
+| slow | nominal | 0.006 LSB | 0.004 LSB | -0.036% | 0.039% | 28.0 ns |
+| slow | seed 1 / 2 | 0.053 / 0.052 LSB | 0.048 / 0.047 LSB | -0.234% / -0.076% | -0.165% / 0.010% | 26.9 / 33.5 ns |
+| fast | nominal | 0.014 LSB | 0.006 LSB | -0.136% | -0.143% | 64.1 ns |
+| fast | seed 1 / 2 | 0.058 / 0.061 LSB | 0.039 / 0.037 LSB | -0.272% / -0.164% | -0.286% / -0.180% | 64.4 / 64.9 ns |
+
+With the 1/0.5 cascode the seeded coarse DNL was 0.026 to 0.043 LSB in the
+previous CI run.
 
 The seeded runs of the previous design (schematic array, 2000 um2 mirror on
 the iref pin) reached a fine DNL of 0.123 LSB at slow, seed 2, with step 3 to
@@ -492,7 +490,7 @@ project, and must fail the item that it names.
 
 | Fault | Configuration | Patch | Must fail |
 |---|---|---|---|
-| wide_s1 | laocalidac | tests/faults/wide_s1.patch widens the NMOS half of S1 to 4 um in the schematic and in the layout, where it moves under the hold capacitor | row droop (1.04% at fast in a trial run on the extracted cell) |
+| wide_s1 | laocalidac | tests/faults/wide_s1.patch widens the NMOS half of S1 to 4 um in the schematic and in the layout, where it moves under the hold capacitor | row droop (1.06% at fast in the CI run, extracted cell) |
 | split_b0_wide | laocalidac | tests/faults/split_b0_wide.patch draws the splitter's b0 unit 2 um wide instead of 1 um | row model_dnl, on the model's all-code DNL with the splitter's measured weights |
 | spare_late | laocalidac | tests/faults/spare_late.patch makes the spare copy the role of the present phase instead of the coming one | row sequencer_bench |
 | hold_cap_open | unit_array | tests/faults/hold_cap_open.patch leaves out the via from the hold node to the hold capacitor's top plate | LVS of dm_cell |
