@@ -385,6 +385,22 @@ proc mirror_deck {} {
     write_file model_mirror.spice $deck
 }
 
+# Average the reference and the mirror's copy error over a run's cells
+proc mirror_copy {table path cells label} {
+    set irefs {}
+    set copies {}
+    for {set k 0} {$k < $cells} {incr k} {
+        set mirror_a [current $table mirror_$k $path]
+        set iref_a [current $table iref_$k $path]
+        if {$iref_a <= 0 || abs($mirror_a / $iref_a - 1) > 0.1} {
+            die "$label $k: mirror $mirror_a A against reference $iref_a A is not a working copy"
+        }
+        lappend irefs $iref_a
+        lappend copies [expr {$mirror_a / $iref_a - 1}]
+    }
+    return [list [mean $irefs] [mean $copies]]
+}
+
 # Derive the unit parameters from the cell results
 proc cell_parameters {} {
     global unit_cells period swing read_v vdd cycle_cells first_phase
@@ -392,19 +408,7 @@ proc cell_parameters {} {
     set table [results $path]
 
     # Average the reference and the copy error
-    set irefs {}
-    set copies {}
-    for {set k 0} {$k < $unit_cells} {incr k} {
-        set mirror_a [current $table mirror_$k $path]
-        set iref_a [current $table iref_$k $path]
-        if {$iref_a <= 0 || abs($mirror_a / $iref_a - 1) > 0.1} {
-            die "cell $k: mirror $mirror_a A against reference $iref_a A is not a working copy"
-        }
-        lappend irefs $iref_a
-        lappend copies [expr {$mirror_a / $iref_a - 1}]
-    }
-    set iref [mean $irefs]
-    set copy [mean $copies]
+    lassign [mirror_copy $table $path $unit_cells cell] iref copy
 
     # Take droop between the early and late windows, the hold error at the sample's fall, and the slope
     set late_mid [expr {[dict get [windows] late] + 0.39 * $period}]
@@ -447,19 +451,7 @@ proc first_parameters {parameters} {
     global first_cells period first_phase
     set path model_first.txt
     set table [results $path]
-    set irefs {}
-    set copies {}
-    for {set k 0} {$k < $first_cells} {incr k} {
-        set mirror_a [current $table mirror_$k $path]
-        set iref_a [current $table iref_$k $path]
-        if {$iref_a <= 0 || abs($mirror_a / $iref_a - 1) > 0.1} {
-            die "first calibration of cell $k: mirror $mirror_a A against reference $iref_a A is not a working copy"
-        }
-        lappend irefs $iref_a
-        lappend copies [expr {$mirror_a / $iref_a - 1}]
-    }
-    set iref [mean $irefs]
-    set copy [mean $copies]
+    lassign [mirror_copy $table $path $first_cells "first calibration of cell"] iref copy
 
     set droop [dict get $parameters droop_mean]
     set errors {}

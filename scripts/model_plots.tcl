@@ -6,6 +6,7 @@ set out [expr {$argc > 1 ? [lindex $argv 1] : "doc"}]
 set work [file join build plots]
 file mkdir $work $out
 source [file join [file dirname [info script]] .. benches linearity.tcl]
+source [file join [file dirname [info script]] plot_table.tcl]
 
 # Write each corner's DNL and INL, and the transistors' coarse DNL beside them
 set plots {}
@@ -19,14 +20,7 @@ foreach corner {tt slow fast} {
         puts stderr "model_plots: $corner: $message"
         exit 1
     }
-    set fh [open [file join $work model_$corner.txt] w]
-    set code 0
-    foreach inl [dict get $result inl] {
-        set dnl [expr {$code > 0 ? [lindex [dict get $result dnl] [expr {$code - 1}]] : 0.0}]
-        puts $fh "$code $dnl $inl"
-        incr code
-    }
-    close $fh
+    write_dnl_inl $result [file join $work model_$corner.txt]
     set fh [open [file join $work coarse_$corner.txt] w]
     dict for {high dnl} $coarse { puts $fh "$high $dnl" }
     close $fh

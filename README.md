@@ -535,4 +535,8 @@ sampled_noise). The splitter's weights in the model come from operating
 points, so the dip of vsplit after a bit change is not in the model. With en
 high and no I_REF, the reference at slow keeps its tail closed for 50 to
 100 us before it finds its low-current state, and in that time it draws more
-than in operation (row noiref_supply, in signoff/pending).
+than in operation (row noiref_supply, in signoff/pending). The tail detector
+in the reference (a copy of the pair current against a low-Vt device on the
+pair's gate) has about 1.9 times margin at fast in operation, from an
+operating point, and has not been run with mismatch or at the passive
+crossings. The all-code ramp on transistors runs with nominal devices only.
