@@ -42,11 +42,11 @@ Key figures
      - tt, nominal devices
      - CI, dac, extracted array
    * - Coarse-transition DNL
-     - 0.061 LSB
+     - 0.039 LSB
      - worst of 2 seeds at each corner
      - CI, dac, extracted array
    * - DNL of the steps from code 0 to 8
-     - 0.048 LSB
+     - 0.060 LSB
      - worst of 2 seeds at each corner
      - CI, dac, extracted array
    * - All-code INL
@@ -66,7 +66,7 @@ Key figures
      - nominal devices, three corners
      - CI, dac, extracted array
    * - Full-scale error
-     - -0.27% to -0.026%
+     - -0.27% to -0.013%
      - 2 seeds at each corner
      - CI, dac, extracted array
    * - Calibrated unit error
@@ -74,7 +74,7 @@ Key figures
      - 20 seeds at each corner
      - CI, cell, extracted dm_cell
    * - Settling, code 127 to 128, to 0.5 LSB
-     - 64.1 ns
+     - 65.1 ns
      - worst corner (fast)
      - CI, dac, extracted array
    * - Power at code 255, load included
@@ -343,7 +343,7 @@ in ngspice through d_cosim. INL and DNL are endpoint figures in LSB.
      - 0.020 LSB
      - 0.014 LSB
      - 0.012 LSB
-     - 0.006 LSB
+     - 0.005 LSB
 
 Every entry is the worst magnitude, with nominal devices, from CI. The model
 columns are the model bench's all-code sweep (model). The transistors'
@@ -442,7 +442,7 @@ and draws 200 sets of cell and splitter errors from them.
 The spreads come from the block runs of the model bench in CI (extracted
 dm_cell, schematic mirror and splitter). The worst draws meet the
 specification's 0.5 LSB (row model_mismatch). The seeded whole-DAC runs of
-the same CI run gave at most 0.061 LSB at the coarse transitions and 0.048
+the same CI run gave at most 0.039 LSB at the coarse transitions and 0.060
 LSB on the steps from code 0 to 8 (dac, extracted array).
 
 The model's draws were set beside seeded whole-DAC runs once, outside CI,
@@ -539,7 +539,7 @@ out that share of the hold node's leakage.
 Output settling
 ---------------
 
-Code 127 to 128 settles to 0.5 LSB at the output within 64.1 ns (row settle,
+Code 127 to 128 settles to 0.5 LSB at the output within 65.1 ns (row settle,
 dac bench with the extracted array, worst corner of CI). The step includes the
 spare swap, which shares the clock edge with the code change.
 

@@ -229,8 +229,9 @@ splitter are not drawn yet, which is why sign-off prints "on the schematic"
 for the laocalidac rows.
 
 Each figure is the worst over the corners and seeds that the row names, from
-the clean-clone CI run of 2026-12-24 on the commit that merged the shutdown
-pin, the slewed codes, the 4/1 cascode and the eight corner crossings
+the clean-clone CI run of 2026-12-24 on the commit that decoupled the steering
+rail, after the shutdown pin, the slewed codes, the 4/1 cascode and the eight
+corner crossings were merged
 (`bash .ci/run`, which runs `signoff run` on signoff/unit_array.toml and
 signoff/laocalidac.toml). The corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap
@@ -239,11 +240,11 @@ low).
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.012 LSB | tt | dac, extracted array |
-| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.061 LSB | fast, seed 2 | dac, extracted array |
-| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.048 LSB | slow, seed 1 | dac, extracted array |
+| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.039 LSB | fast, seed 1 | dac, extracted array |
+| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.060 LSB | slow, seed 1 | dac, extracted array |
 | fullscale: code 255 against 31.875 I_REF | within 2% | -0.136% | fast | dac, extracted array |
 | startup: code 255 at the first valid moment | within 2% | 0.144% | tt | dac, extracted array |
-| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 64.1 ns | fast | dac, extracted array |
+| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 65.1 ns | fast | dac, extracted array |
 | power: code 255, load included | at most 300 uW | 169 uW analog, 196 uW with the logic | tt | dac, extracted array; the logic's 27.1 uW from the flow bench |
 | cal_error: calibrated unit, 20 seeds | within 1% | 0.355% | fast, seed 14 | cell, extracted dm_cell |
 | first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.336% | fast, seed 14 | cell, extracted dm_cell |
@@ -306,15 +307,16 @@ The whole-DAC figures of the same run, nominal and with each seed:
 
 | Corner | Devices | Coarse DNL | Fine DNL | Full scale | Start-up | Settle |
 |---|---|---|---|---|---|---|
-| tt | nominal | 0.012 LSB | 0.002 LSB | 0.007% | 0.144% | 53.1 ns |
-| tt | seed 1 / 2 | 0.054 / 0.056 LSB | 0.044 / 0.041 LSB | -0.156% / -0.026% | -0.039% / 0.097% | 51.8 / 51.1 ns |
-| slow | nominal | 0.006 LSB | 0.004 LSB | -0.036% | 0.039% | 28.0 ns |
-| slow | seed 1 / 2 | 0.053 / 0.052 LSB | 0.048 / 0.047 LSB | -0.234% / -0.076% | -0.165% / 0.010% | 26.9 / 33.5 ns |
-| fast | nominal | 0.014 LSB | 0.006 LSB | -0.136% | -0.143% | 64.1 ns |
-| fast | seed 1 / 2 | 0.058 / 0.061 LSB | 0.039 / 0.037 LSB | -0.272% / -0.164% | -0.286% / -0.180% | 64.4 / 64.9 ns |
+| tt | nominal | 0.012 LSB | 0.002 LSB | 0.007% | 0.144% | 52.4 ns |
+| tt | seed 1 / 2 | 0.033 / 0.035 LSB | 0.054 / 0.048 LSB | -0.147% / -0.013% | -0.027% / 0.111% | 50.6 / 54.3 ns |
+| slow | nominal | 0.006 LSB | 0.004 LSB | -0.036% | 0.040% | 27.8 ns |
+| slow | seed 1 / 2 | 0.029 / 0.027 LSB | 0.060 / 0.053 LSB | -0.225% / -0.061% | -0.156% / 0.024% | 32.1 / 30.0 ns |
+| fast | nominal | 0.014 LSB | 0.005 LSB | -0.136% | -0.143% | 65.1 ns |
+| fast | seed 1 / 2 | 0.039 / 0.035 LSB | 0.049 / 0.043 LSB | -0.265% / -0.152% | -0.277% / -0.169% | 65.3 / 63.0 ns |
 
-With the 1/0.5 cascode the seeded coarse DNL was 0.026 to 0.043 LSB in the
-previous CI run.
+Before the steering rail had its decoupling capacitor, the seeded coarse DNL
+of the same design read 0.052 to 0.061 LSB and the seeded fine DNL 0.037 to
+0.048 LSB (CI run of the same day).
 
 The seeded runs of the previous design (schematic array, 2000 um2 mirror on
 the iref pin) reached a fine DNL of 0.123 LSB at slow, seed 2, with step 3 to
@@ -501,11 +503,11 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 
 | What | Result |
 |---|---|
-| One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.6 CPU minutes for the whole command, extraction and model loading included, against a budget of 8 |
+| One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.8 CPU minutes for the whole command, extraction and model loading included, against a budget of 8; 8.3 before the steering rail's decoupling capacitor, 7.7 with the 1/0.5 cascode and no decoupling, 6.6 without the header |
 | The shutdown bench at one corner (`signoff sim signoff/laocalidac.toml shutdown --corner tt --samples 0`, and the same at slow and fast) | 2.5 CPU minutes at tt, 3.2 at slow and 3.3 at fast, extraction included, against a budget of 5 |
 | The cell_wake bench (`signoff sim signoff/laocalidac.toml cell_wake -j 3`, 2 seeds at tt, slow and fast) | 2.4 CPU minutes for the six runs, 0.4 a run; 20 seeds would take about 24 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
-| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and all four planted faults | 23.1 minutes wall and 107 CPU minutes on the last commit, of which sign-off of laocalidac.toml took 14.7 minutes for its rows and 5.9 for its faults; two earlier runs of the same circuits and benches took 24.4 and 27.2 minutes (113 and 127 CPU minutes), with the same figures. Before the model, the sequencer's testbench and the flow were added, it took 15.9 minutes and 95 CPU minutes |
+| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and all four planted faults | 38.3 minutes wall and 155 CPU minutes on the commit with the decoupled steering rail, against the 150 CPU minutes allowed (signoff/pending); sign-off of laocalidac.toml took 18.3 minutes for its rows and 7.6 for its faults. The run before the decoupling took 45.4 minutes and 190 CPU minutes. Before the shutdown pin and slewed codes, 23.1 minutes and 107 CPU minutes |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 93 CPU minutes; the summary is in the datasheet |
@@ -528,7 +530,9 @@ the fast corner's 1.98 V and 105 C, with one set of parasitics extracted at
 typical. The models of the low-Vt devices carry no GIDL, so
 droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
 the sequencer in tests/test_seq.tcl and in the flow excludes the kit's lpflow
-cells, which Yosys would otherwise pick. The sampled noise of a unit is an
+cells, which Yosys would otherwise pick. CI takes 155 CPU minutes, above the
+150 allowed (signoff/pending), mostly in its 16 whole-DAC runs and 69
+cell-level runs. The sampled noise of a unit is an
 estimate from .noise, because ngspice has no periodic noise analysis, and it
 reads above the 0.14% that the DNL budget holds for it (stretch row
 sampled_noise). The splitter's weights in the model come from operating
