@@ -233,3 +233,16 @@ steer_cell, which would lower the read level instead, was tried with L = 1,
 2 and 4 um and was not kept. The top node moved down by at most 0.1 V, and at
 ss, 1.62 V and 105 C, where M1 already has 0.556 V of Vds, the lower top node
 left M2 so little Vds that a read at the calibration level moved by -0.51%.
+
+Whole-DAC runs slowed behind the steering header
+------------------------------------------------
+
+With the steering cells' drivers fed through the shutdown header alone, one
+whole-DAC run at tt took 8.3 CPU minutes against 6.6 without the header, and
+a clean-clone CI run took 190 CPU minutes. Every select edge drew its
+driver's current through the header, so the undecoupled rail, which also
+sets the on-switches' gate level, moved at every edge and ngspice cut its time
+steps. A 1 pF MIM capacitor on the rail brings the run to 6.8 CPU minutes
+with the same figures at tt (dnl_coarse_lsb 0.01163 LSB both ways), and the
+seeded coarse DNL in CI fell from 0.052 to 0.061 LSB to 0.027 to 0.039 LSB.
+CI still takes 155 CPU minutes against 150 (signoff/pending).
