@@ -2,6 +2,7 @@
 
 set out [lindex $argv end]
 file mkdir $out
+source [file join [file dirname [info script]] draw.tcl]
 
 # Cell pitch and heights, um
 set pitch 18.2
@@ -28,75 +29,6 @@ array set strap {
     vdd     {10.0 10.4}
     vss     {16.3 16.7}
     refline {17.9 18.1}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc centred {x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    box values [expr {$x - $dx}]um [expr {$y - $dy}]um [expr {$x + $dx}]um [expr {$y + $dy}]um
-}
-
-# Place one device of the kit's generator, gate centred at x y, and flatten it
-# The generator centres the bounding box, so the gate of a transistor with one gate contact, or a MIM capacitor
-# with its bottom plate contact, lies off the origin.
-proc device {name type x y args} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args guard 0]
-    if {[string match *fet* $type]} {
-        set centre [expr {[string match p* $type] ? "pdiff" : "ndiff"}]
-    } else {
-        set centre mimcap
-    }
-    pushstack $cell
-    select top cell
-    box values -20um -20um 20um 20um
-    select clear
-    select area $centre
-    lassign [select bbox] left bottom right top
-    select clear
-    popstack
-    set origin [list [expr {round($x * 200) - ($left + $right) / 2}] [expr {round($y * 200) - ($bottom + $top) / 2}]]
-    getcell $cell child 0 0 parent {*}$origin
-    identify $name
-    flatten -doinplace $name
-}
-
-# Contacts from li to m1, m1 to m2 and m2 to m3, with metal pads large enough for the area rules
-proc mcon {x y} {
-    centred $x $y 0.17 0.17
-    paint mcon
-    centred $x $y 0.33 0.33
-    paint li
-    centred $x $y 0.29 0.31
-    paint m1
-}
-
-proc via1 {x y} {
-    centred $x $y 0.26 0.26
-    sky130::via1_draw
-    centred $x $y 0.32 0.32
-    paint m1
-    paint m2
-}
-
-proc via2 {x y} {
-    centred $x $y 0.28 0.28
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    centred $x $y 0.32 0.32
-    sky130::via3_draw
-}
-
-proc pin {name layer x y} {
-    centred $x $y 0.1 0.1
-    label $name c $layer
-    port make
 }
 
 # Draw the unit cell; a dummy ties refline and top to vss and sample to vdd
