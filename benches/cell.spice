@@ -90,6 +90,9 @@ meas tran mirror_settled avg i(vmirror_meter) from=$&t_from to=$&t_to
 let settle_error = abs(i(vmirror_meter) / mirror_settled - 1)
 meas tran startup_time when settle_error=1e-3 cross=last from=0 to=$&t_to
 
+* Reference kept running: lowest pin voltage from the end of the wait on
+meas tran iref_pin_low min v(iref) from=$&phase0 to=$&run_end
+
 let first_cal_cell0_pct = 100 * (unit_cell0 / iref_cell0 - 1)
 let first_cal_cell1_pct = 100 * (unit_cell1 / iref_cell1 - 1)
 let first_cal_error_pct = first_cal_cell0_pct
@@ -105,9 +108,10 @@ let dump_mean_na = dump_mean * 1e9
 let refline_shift_mv = 1000 * (refline_hold - refline_cal)
 let startup_us = startup_time * 1e6
 let wait_end_us = phase0 * 1e6 + 0.5
+let iref_pin_min_v = iref_pin_low
 print cal_error_pct mirror_error_pct hold_error_pct uncal_error_pct
 print first_cal_error_pct first_cal_cell0_pct first_cal_cell1_pct
 print dump_sampling_na dump_mean_na refline_shift_mv
-print startup_us wait_end_us
+print startup_us wait_end_us iref_pin_min_v
 .endc
 .end

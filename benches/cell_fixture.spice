@@ -50,5 +50,5 @@ rsel_ref_b sel_ref_b_drive sel_ref_b 1k
 iuncal vdd uncal_diode 2u
 xuncal_diode uncal_diode uncal_diode 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xuncal_copy uncal_mid uncal_diode 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xuncal_cascode uncal_drain vcasn uncal_mid 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuncal_cascode uncal_drain vcasn uncal_mid 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vuncal_meter load uncal_drain 0

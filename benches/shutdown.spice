@@ -20,8 +20,10 @@
 .param t_wake_edge=23u
 .param t_wake={t_wake_edge + 0.2u}
 .param t_valid={t_wake_edge + (wait_clocks + 33) * 1u}
+.param t_stop={t_valid + 1u}
 .csparam valid_edge={t_valid}
-.csparam run_end={t_valid + 1u}
+.csparam stop_edge={t_stop}
+.csparam run_end={t_stop + 12u}
 
 * Supply ramp
 vsupply supply 0 pwl(0 0 2u {vdd})
@@ -48,8 +50,9 @@ rclock clock_drive clk 1k
 cclock clk 0 20f
 
 * Enable: low through the ramp and the shutdown windows, high without I_REF, low again, then the wake-up
+* and a shutdown from operation one period after the valid moment
 ven en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + tr} {vdd} {t_disable} {vdd} {t_disable + tr} 0
-+ {t_wake} 0 {t_wake + tr} {vdd})
++ {t_wake} 0 {t_wake + tr} {vdd} {t_stop} {vdd} {t_stop + tr} 0)
 ren en_drive en 1k
 cen en 0 20f
 
@@ -120,6 +123,10 @@ meas tran sunk avg i(vload_meter) from=$&t_from to=$&t_to
 meas tran iref_wake avg i(vref_meter) from=$&valid_edge to=$&t_end
 meas tran op_supply avg analog_supply from=$&valid_edge to=$&t_end
 
+* Shutdown from operation: time until the supply comes within 0.1 uA of its level in shutdown from power-up
+let off_threshold = off_ref_supply + 0.1u
+meas tran off_edge when analog_supply=$&off_threshold fall=last from=$&stop_edge to=$&run_end
+
 let off_supply_ua = 1e6 * off_ref_supply
 let off_supply_noiref_ua = 1e6 * off_noref_supply
 if off_noref_supply > off_ref_supply
@@ -139,8 +146,9 @@ let op_supply_ua = 1e6 * op_supply
 let noiref_excess_ua = noiref_supply_ua - op_supply_ua
 let startup_en_error_pct = 100 * (sunk / (31.875 * iref_wake) - 1)
 let iref_wake_ua = 1e6 * iref_wake
+let stop_time_us = 1e6 * (off_edge - stop_edge)
 print off_supply_ua off_supply_ref_ua off_supply_noiref_ua off_iout_ua iref_pin_min_v
 print noiref_supply_ua op_supply_ua noiref_excess_ua
-print startup_en_error_pct iref_wake_ua
+print startup_en_error_pct iref_wake_ua stop_time_us
 .endc
 .end

@@ -71,7 +71,7 @@ C {devices/opin.sym} -200 90 0 0 {name=p4 lab=vcasp}
 C {devices/opin.sym} -200 120 0 0 {name=p5 lab=vcasn}
 C {devices/opin.sym} -200 150 0 0 {name=p6 lab=vsplit}
 C {devices/ipin.sym} -200 180 0 0 {name=p7 lab=en}
-T {MCASN copies the unit cascode at its own 2 uA, so tap_casn is the memory device's Vds.} 600 180 0 0 0.2 0.2 {}
+T {MCASN, 1/0.5 at 2 uA, needs more Vgs than the unit's 4/1 cascode, so the memory device sits above tap_casn (row bias_headroom).} 600 180 0 0 0.2 0.2 {}
 T {MRCASN and MRSPLIT are triode resistors with the gate on vdd. Mobility and supply
 move together across the corners, so tap_casn stays near 0.3 V and tap_split near 0.48 V.} 600 400 0 0 0.2 0.2 {}
 T {MSPLIT runs at twice the splitter's current density.
@@ -120,3 +120,10 @@ C {devices/lab_pin.sym} 1120 670 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 640 0 1 {name=l127 sig_type=std_logic lab=vss}
 T {Shutdown pulls 0.42/1: vcasp to vdd, vcasn and vsplit to vss, so every unit cascode and splitter device is off.} 1160 400 0 0 0.2 0.2 {}
 T {Small and long, because their leakage loads the bias lines while en is high.} 1160 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MOFFMIR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l129 sig_type=std_logic lab=en_on}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l130 sig_type=std_logic lab=pmir}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=l131 sig_type=std_logic lab=vdd}
+T {MOFFMIR pulls pmir to vdd in shutdown. Left to its own diode, pmir rises in weak inversion and its sixteen copies
+draw a current that falls only as 1/t, about 1 uA 2 us after en falls.} 1160 800 0 0 0.2 0.2 {}

@@ -74,12 +74,6 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l43 sig_type=std_logic lab=iref_sense}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {Follower 80/0.5 low-Vt: the pair's gate sits about 0.52 V below the pin.} 760 40 0 0 0.2 0.2 {}
 T {iref_sense is the follower's gate, tied to iref at the top level. It is a port of its own so that a bench can break the loop there.} 760 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 200 0 0 {name=RTAIL L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 170 0 1 {name=l45 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 700 230 0 1 {name=l46 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {Tail 20 kOhm, never from the mirror, so the all-off state cannot hold:} 760 180 0 0 0.2 0.2 {}
-T {with the follower off the gate falls and the pair turns on. 7.5 uA at slow, 39 uA at fast.} 760 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=CPIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 370 0 1 {name=l48 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1100 430 0 1 {name=l49 sig_type=std_logic lab=vss}
@@ -127,12 +121,11 @@ C {devices/lab_pin.sym} 1280 -100 0 0 {name=l77 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {Local inverters from en, 1/0.5 to keep their leakage low at 105 C.} 1060 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MTAIL L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 270 0 1 {name=l80 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MTAIL L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l80 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l81 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {Tail switch 8/0.5, closed by det. It drops about 12 mV at fast.} 760 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MPGATE L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l85 sig_type=std_logic lab=en_on}
@@ -151,27 +144,35 @@ C {devices/lab_pin.sym} 1520 -230 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l93 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l94 sig_type=std_logic lab=det_source}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MDET L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -100 0 0 {name=MDET L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l96 sig_type=std_logic lab=det_source}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l97 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l97 sig_type=std_logic lab=iref_sense}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l98 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l99 sig_type=std_logic lab=det_source}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MDETPULL L=13.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l100 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l101 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MDETOFF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l104 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l105 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MSENSE L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MSENSE L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -130 0 1 {name=l108 sig_type=std_logic lab=det_source}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=l109 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1720 -70 0 1 {name=l110 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l111 sig_type=std_logic lab=det_source}
-T {det closes the tail switch only while the pair carries current or your sink holds iref low, so without I_REF the follower cannot draw (vdd - Vgs) / 20 kOhm.} 1560 -300 0 0 0.2 0.2 {}
-T {MSENSE, 2/20 on the pair gate, copies about 0.5 uA of the pair current onto det in operation, twice what MDETPULL draws at fast.} 1560 -280 0 0 0.2 0.2 {}
-T {MDET, 1/0.5 on the pin, turns on only with iref more than about 1 V below vdd, which starts the reference at power-up and wake-up.} 1560 -260 0 0 0.2 0.2 {}
-T {MDETPULL, low-Vt 0.42/13.5 on the pair gate, wins once the pair current falls to a few percent, and the open tail lets pgate rise, which latches det low.} 1560 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MTD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l100 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l101 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=MCAP L=20 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l46 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 600 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {MCAP, 80/20 pfet with its gate on iref under the MIM, adds 3.8 pF (slow) to 6.8 pF (fast). The tail raises the loop gain about 1.3 times, and MCAP brings the crossover back to 98 to 122 kHz.} 1160 600 0 0 0.2 0.2 {}
+T {Tail 20/1, a 1:10 copy of MTD, so it carries ten times what MSENSE senses of the pair current, 9.2 to 9.7 uA at the three corners.} 760 300 0 0 0.2 0.2 {}
+T {Without I_REF the pin rises to vdd, the follower pulls the pair gate up and the tail falls with the pair current, so nothing is drawn.} 760 320 0 0 0.2 0.2 {}
+T {The follower gm outweighs the tail feedback about five times, because both run in weak inversion.} 760 340 0 0 0.2 0.2 {}
+T {MSENSE, 4/20 on the pair gate, senses 0.85 to 0.89 uA of the pair current into the diode MTD, 2/1.} 1560 -280 0 0 0.2 0.2 {}
+T {MDET, 0.42/8 on the pin, adds start-up current into MTD while the pin sits low, as at power-up and wake-up, and 2 to 21 nA in operation.} 1560 -260 0 0 0.2 0.2 {}
+T {MDETOFF empties det in shutdown.} 1560 -240 0 0 0.2 0.2 {}
