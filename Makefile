@@ -6,7 +6,8 @@ BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
-CONFIGS  := signoff/unit_array.toml signoff/laocalidac.toml
+CONFIGS  := signoff/unit_array.toml signoff/ref_mirror.toml signoff/cas_bias.toml signoff/laocalidac.toml
+BLOCKS   := ref_mirror cas_bias
 
 .PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings ramp model-compare signoff clean
 all: netlists rtl generated layout
@@ -22,19 +23,29 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
-# Draw the unit cell and the unit array in Magic
-layout: $(BUILD)/layout/unit_array.gds
+# Draw the unit cell, the unit array and each block in Magic
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-$(BUILD)/layout/unit_array.gds: layout/unit_array.tcl
+layout: $(BUILD)/layout/unit_array.gds $(BLOCKS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/unit_array.gds: layout/unit_array.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout $(BUILD)/home
 	@rm -f $(BUILD)/layout/dm_cell.gds $@
-	HOME=$(abspath $(BUILD)/home) magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< $(BUILD)/layout </dev/null
+	HOME=$(abspath $(BUILD)/home) $(MAGIC) $< $(BUILD)/layout </dev/null
 	@test -s $(BUILD)/layout/dm_cell.gds && test -s $@ || { echo "error: Magic did not write both layouts"; rm -f $@; exit 1; }
 
-# Redraw the picture of the array
-layout-png: $(BUILD)/layout/unit_array.gds
-	klayout -zz -r layout/unit_array_png.py -rd gds=$< -rd png=doc/unit_array.png
+$(BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(BUILD)/layout $(BUILD)/home
+	@rm -f $@
+	HOME=$(abspath $(BUILD)/home) $(MAGIC) $< $(BUILD)/layout </dev/null
+	@test -s $@ || { echo "error: Magic did not write $@"; exit 1; }
+
+# Redraw the pictures of the array and the blocks
+layout-png: layout
+	klayout -zz -r layout/unit_array_png.py -rd gds=$(BUILD)/layout/unit_array.gds -rd png=doc/unit_array.png
+	for block in $(BLOCKS); do \
+	  klayout -zz -r layout/block_png.py -rd gds=$(BUILD)/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done
 
 # Compile the sequencer for d_cosim
 rtl: $(BUILD)/rtl/laocalidac_seq.vvp
@@ -83,15 +94,21 @@ plots:
 	tclsh scripts/plots.tcl build/signoff/laocalidac.sim.dac/spec/dac/tt doc
 	tclsh scripts/model_plots.tcl build/signoff/laocalidac/spec/model doc
 
+# Run the script tests side by side, each with its own log, then print every log
+# Each test writes only under its own build folder.
+TESTS := $(basename $(notdir $(wildcard tests/test_*.tcl)))
+
 test-scripts: all
-	tclsh tests/test_dac_post.tcl
-	tclsh tests/test_linearity.tcl
-	tclsh tests/test_seq.tcl
-	tclsh tests/test_bench_wait.tcl
-	tclsh tests/test_model.tcl
-	tclsh tests/test_flow.tcl
-	tclsh tests/test_sequencer.tcl
-	tclsh tests/test_crossings.tcl
+	@mkdir -p $(BUILD)/tests && rm -f $(BUILD)/tests/*.status
+	@for test in $(TESTS); do \
+	  echo "starting $$test"; \
+	  ( tclsh tests/$$test.tcl > $(BUILD)/tests/$$test.log 2>&1; echo $$? > $(BUILD)/tests/$$test.status ) & \
+	done; wait
+	@status=0; for test in $(TESTS); do \
+	  echo "== $$test"; cat $(BUILD)/tests/$$test.log; \
+	  code=$$(cat $(BUILD)/tests/$$test.status 2>/dev/null || echo missing); \
+	  if [ "$$code" != 0 ]; then echo "error: $$test exited with $$code"; status=1; fi; \
+	done; exit $$status
 
 # Sign off every configuration in signoff/, each run whole even when another fails
 signoff: all

@@ -68,3 +68,22 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+# Draw a wire by its centre line, um
+proc hwire {layer x0 x1 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# Draw an n-tap strip, the contact over the box with tap diffusion 0.12 um and li 0.08 um around it
+proc ntap {x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint nsc
+    rect nsd [expr {$x0 - 0.12}] [expr {$y0 - 0.12}] [expr {$x1 + 0.12}] [expr {$y1 + 0.12}]
+    rect li [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
+}
