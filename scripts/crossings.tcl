@@ -7,6 +7,9 @@ set folder [file join $root build crossings]
 set config [file join $folder laocalidac_crossings.toml]
 set samples 20
 set cores 3
+if {[info exists env(CROSSINGS_CORES)]} {
+    set cores $env(CROSSINGS_CORES)
+}
 
 # Crossings: name, process, vdd, temp, res and cap
 # Every case takes res and cap low, because a smaller MIM hold capacitor turns the same switch charge into a
@@ -29,11 +32,15 @@ set bench_runs {
     loop      nominal all       {phase_margin_deg}
     iref_loop nominal all       {phase_margin_deg}
     dac       nominal ff_lv_hot {dnl_coarse_lsb fullscale_error_pct startup_error_pct settle_ns}
+    shutdown  nominal all       {noiref_supply_ua op_supply_ua noiref_excess_ua stop_time_us off_supply_ua startup_en_error_pct}
 }
 
 # Targets at every crossing: hold error mean and cal error on every seed, in percent
 set hold_target 0.2
 set cal_target 0.5
+
+# Lowest iref pin voltage on any seed, V: a stopped reference lets your sink pull the pin to its floor
+set pin_floor 0.5
 
 # Bounds of the other figures, from their rows
 set bounds {
@@ -44,6 +51,8 @@ set bounds {
     dac.fullscale_error_pct    {abs 2}
     dac.startup_error_pct      {abs 2}
     dac.settle_ns              {max 250}
+    shutdown.noiref_excess_ua  {max 0}
+    shutdown.startup_en_error_pct {abs 2}
 }
 
 proc die {message} {
@@ -67,6 +76,9 @@ proc write_text {path text} {
     close $channel
 }
 
+# With the argument reduce, read the logs and runs of the last run instead of simulating again
+set reduce_only [expr {[lindex $argv 0] eq "reduce"}]
+
 # Write the configuration, kept in build/ so that CI never runs it
 file mkdir $folder
 set names {}
@@ -88,14 +100,19 @@ foreach {bench kind corners wanted} $bench_runs {
     set count [expr {$kind eq "seeded" ? $samples : 0}]
     set out [file join $folder $bench]
     set log [file join $folder $bench.log]
-    puts "running $bench at [join $corners {, }] ($kind)"
-    flush stdout
-    set status [catch {
-        exec signoff sim $config $bench --corner [join $corners ,] --samples $count -j $cores --out $out 2>@1
-    } text]
-    write_text $log $text
-    if {$status} {
-        die "$bench did not run, see $log"
+    if {$reduce_only} {
+        puts "reading $bench from $log"
+        set text [read_text $log]
+    } else {
+        puts "running $bench at [join $corners {, }] ($kind)"
+        flush stdout
+
+        # A missed row of the main configuration exits non-zero and is judged here; a run that gave no
+        # figures leaves no summary line, which the reading below refuses.
+        catch {
+            exec signoff sim $config $bench --corner [join $corners ,] --samples $count -j $cores --out $out 2>@1
+        } text
+        write_text $log $text
     }
     foreach corner $corners {
         if {[catch {summary_figures $text $bench $corner $wanted} figures]} {
@@ -113,7 +130,7 @@ foreach {bench kind corners wanted} $bench_runs {
         foreach run $runs {
             set seed [regsub {.*_sample_} [file tail $run] {}]
             set path [file join $run run.log]
-            set names_read {hold_error_pct cal_error_pct first_cal_error_pct mirror_error_pct}
+            set names_read {hold_error_pct cal_error_pct first_cal_error_pct mirror_error_pct iref_pin_min_v}
             if {[catch {log_figures [read_text $path] $names_read $path} figures]} {
                 die $figures
             }
@@ -144,8 +161,8 @@ proc percent {value} {
 
 # Build the table
 set lines {}
-lappend lines "| Case | Hold error, mean of $samples seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | Droop | Sampling loop margin | iref loop margin |"
-lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+lappend lines "| Case | Hold error, mean of $samples seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | iref pin, lowest seed | Droop | Sampling loop margin | iref loop margin |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
 set missed {}
 foreach {name process vdd temp passives} $crossings {
     set row "| $process, $vdd V, $temp C, res and cap $passives |"
@@ -176,6 +193,13 @@ foreach {name process vdd temp passives} $crossings {
         die "cell at $name printed no iref_pin_v"
     }
     append row " [format %.3f [dict get $figures iref_pin_v]] V |"
+    lassign [seeded $results $name iref_pin_min_v] values order
+    set lowest [lindex [lsort -real $values] 0]
+    set ok [expr {$lowest >= $pin_floor}]
+    append row " [format %.3f $lowest] V[expr {$ok ? "" : ", **missed**"}] |"
+    if {!$ok} {
+        lappend missed "$name: iref pin fell to $lowest V"
+    }
 
     # Print the nominal benches against their rows
     foreach {bench figure form} {droop droop_pct %.3f%% loop phase_margin_deg "%.1f deg" iref_loop phase_margin_deg "%.1f deg"} {
@@ -192,6 +216,33 @@ foreach {name process vdd temp passives} $crossings {
         }
     }
     lappend lines $row
+}
+
+# Add the shutdown bench at every crossing
+set shutdown_lines {}
+lappend shutdown_lines "| Case | Supply, en high without I_REF | Supply in operation | Excess | Supply in shutdown | Time to shutdown current | Code 255 after en |"
+lappend shutdown_lines "|---|---|---|---|---|---|---|"
+foreach {name process vdd temp passives} $crossings {
+    set figures [dict get $results shutdown $name nominal]
+    foreach figure {noiref_supply_ua op_supply_ua noiref_excess_ua stop_time_us off_supply_ua startup_en_error_pct} {
+        if {![dict exists $figures $figure]} {
+            die "shutdown at $name printed no $figure"
+        }
+    }
+    set excess [dict get $figures noiref_excess_ua]
+    set start [dict get $figures startup_en_error_pct]
+    set excess_ok [expr {$excess <= 0}]
+    set start_ok [expr {abs($start) <= 2}]
+    if {!$excess_ok} {
+        lappend missed "$name: shutdown.noiref_excess_ua $excess"
+    }
+    if {!$start_ok} {
+        lappend missed "$name: shutdown.startup_en_error_pct $start"
+    }
+    lappend shutdown_lines [format "| %s, %s V, %s C, res and cap %s | %.2f uA | %.2f uA | %+.2f uA%s | %.3f uA | %.2f us | %+.3f%%%s |" \
+        $process $vdd $temp $passives [dict get $figures noiref_supply_ua] [dict get $figures op_supply_ua] \
+        $excess [expr {$excess_ok ? "" : ", **missed**"}] [dict get $figures off_supply_ua] \
+        [dict get $figures stop_time_us] $start [expr {$start_ok ? "" : ", **missed**"}]]
 }
 
 # Add the whole DAC at its crossing
@@ -225,10 +276,17 @@ dict for {corner run} [dict get $results dac] {
 
 set text "# Corner crossings\n\n"
 append text "Written by scripts/crossings.tcl (make crossings) on [clock format $started -format %Y-%m-%d -gmt 1], "
-append text "[format %.1f $minutes] minutes wall. The cell bench ran with $samples seeds at each case, "
+if {$reduce_only} {
+    append text "read from the logs and runs of the last run. "
+} else {
+    append text "[format %.1f $minutes] minutes wall. "
+}
+append text "The cell bench ran with $samples seeds at each case, "
 append text "the other benches and the iref pin level with nominal devices. Targets: hold error mean within $hold_target%, "
 append text "cal error within $cal_target% on every seed.\n\n"
 append text "[join $lines \n]\n\n[join $dac_lines \n]\n\n"
+append text "Shutdown bench, nominal devices (time to shutdown current: from en falling one period after the valid moment "
+append text "until the analog supply is within 0.1 uA of its shutdown level):\n\n[join $shutdown_lines \n]\n\n"
 if {[llength $missed]} {
     append text "Missed:\n\n"
     foreach item $missed {
