@@ -42,9 +42,9 @@ $(BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.tcl layout/dr
 
 # Redraw the pictures of the array and the blocks
 layout-png: layout
-	klayout -zz -r layout/unit_array_png.py -rd gds=$(BUILD)/layout/unit_array.gds -rd png=doc/unit_array.png
+	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/unit_array.gds -rd png=doc/unit_array.png -rd end=1
 	for block in $(BLOCKS); do \
-	  klayout -zz -r layout/block_png.py -rd gds=$(BUILD)/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	  klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
 	done
 
 # Compile the sequencer for d_cosim

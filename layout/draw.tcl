@@ -87,3 +87,12 @@ proc ntap {x0 y0 x1 y1} {
     rect nsd [expr {$x0 - 0.12}] [expr {$y0 - 0.12}] [expr {$x1 + 0.12}] [expr {$y1 + 0.12}]
     rect li [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
 }
+
+# Draw a tap bar along y with metal 1 over it and a contact every 3 um
+proc tap_bar {x0 x1 y} {
+    ntap $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    hwire m1 $x0 $x1 $y 0.31
+    for {set x [expr {$x0 + 0.5}]} {$x < $x1} {set x [expr {$x + 3.0}]} {
+        mcon $x $y
+    }
+}

@@ -259,11 +259,7 @@ place_upper MSENSE pfet_01v8 275.0 4 20 det_source det pgate
 place_upper MDET pfet_01v8 292.0 0.42 8 det_source det iref_sense
 set y_det_tap 36.2
 rect nwell 262.6 30.6 297.0 36.7
-ntap 263.0 [expr {$y_det_tap - 0.085}] 296.5 [expr {$y_det_tap + 0.085}]
-hwire m1 263.0 296.5 $y_det_tap 0.31
-for {set x 263.2} {$x < 296.5} {set x [expr {$x + 3.0}]} {
-    mcon $x $y_det_tap
-}
+tap_bar 263.0 296.5 $y_det_tap
 drop 263.2 $y_det_tap det_source
 
 # Place the switches, the inverters' pfets and the bias copy in a well on vdd
@@ -274,11 +270,7 @@ place_upper MENP2 pfet_01v8 314.0 1 0.5 vdd en_on en_n
 place_upper MBIAS pfet_01v8 327.0 0.71 20 vdd bias pgate
 set y_vdd_tap 33.685
 rect nwell 300.0 30.6 346.5 34.2
-ntap 300.5 [expr {$y_vdd_tap - 0.085}] 346.0 [expr {$y_vdd_tap + 0.085}]
-hwire m1 300.5 346.0 $y_vdd_tap 0.31
-for {set x 301.0} {$x < 346.0} {set x [expr {$x + 3.0}]} {
-    mcon $x $y_vdd_tap
-}
+tap_bar 300.5 346.0 $y_vdd_tap
 
 # Feed the well and the channel's vdd from the array
 set x_vdd 345.0
