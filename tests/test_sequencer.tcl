@@ -27,21 +27,58 @@ set groups {
     "slewed steps"
 }
 
-# Build the testbench on the sequencer or on a faulty wrapper of it
+# Start a command in the background, its output in log and its exit status in log.status
+proc start_job {log args} {
+    file delete -force $log.status
+    set words {}
+    foreach word $args {
+        lappend words "'[string map {' '\\''} $word]'"
+    }
+    set quoted "'[string map {' '\\''} $log]'"
+    exec sh -c "[join $words] > $quoted 2>&1; echo \$? > $quoted.status" &
+}
+
+# Wait for background commands and return their exit statuses
+proc wait_jobs {logs} {
+    set statuses {}
+    foreach log $logs {
+        while {![file exists $log.status]} {
+            after 500
+        }
+        set fh [open $log.status]
+        set status [string trim [read $fh]]
+        close $fh
+        while {$status eq ""} {
+            after 200
+            set fh [open $log.status]
+            set status [string trim [read $fh]]
+            close $fh
+        }
+        lappend statuses $status
+    }
+    return $statuses
+}
+
+# Start the build of the testbench on the sequencer or on a faulty wrapper of it
 # The C++ is compiled without optimisation, which halves the time of a build
 # and its run together.
-proc build_bench {name defines sources {rtl ""}} {
+proc start_build {name defines sources {rtl ""}} {
     if {$rtl eq ""} {
         set rtl $::rtl
     }
     set folder [file join $::build $name]
     set log [file join $::build $name.verilator.log]
-    if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --top-module sequencer_tb {*}$defines \
-                    -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
-                    $rtl {*}$sources $::model $::bench -Mdir $folder >& $log} message]} {
-        return -code error "verilator failed for $name, see $log"
-    }
-    return [file join $folder Vsequencer_tb]
+    start_job $log verilator --binary --timing -j 1 -Wno-fatal --top-module sequencer_tb {*}$defines \
+        -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+        $rtl {*}$sources $::model $::bench -Mdir $folder
+    return $log
+}
+
+proc read_text {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
 }
 
 # Read the group verdicts and the failure count
@@ -67,11 +104,8 @@ proc read_verdicts {text} {
     return $verdicts
 }
 
-# Run a bench and compare every group with the groups that must fail
-proc judge {name binary failing} {
-    set params [file join $::build $name.params]
-    catch {exec $binary +params=$params 2>@1} output
-    set fh [open [file join $::build $name.log] w]; puts $fh $output; close $fh
+# Compare every group of a bench's output with the groups that must fail
+proc judge {name output failing} {
     if {[catch {read_verdicts $output} verdicts]} {
         fail "$name: $verdicts"
         return ""
@@ -102,46 +136,7 @@ foreach tool {verilator iverilog vvp} {
     }
 }
 
-# Correct sequencer: no failure, and the model matches the bench's own sum
-puts "running: testbench on the sequencer"
-if {[catch {build_bench clean {} {}} binary]} {
-    fail $binary
-} else {
-    set output [judge clean $binary {}]
-    if {[regexp -line {^model: largest difference from the expected current (\S+) LSB$} $output -> difference]
-        && [string is double -strict $difference] && $difference < 0.01} {
-        pass "clean: model within 0.01 LSB of the expected current ($difference LSB)"
-    } else {
-        fail "clean: no model difference below 0.01 LSB"
-    }
-
-    # A missing parameter path must stop the bench
-    if {[catch {exec $binary 2>@1} output] && ![regexp -line {^failures = } $output]} {
-        pass "clean: stops without +params"
-    } else {
-        fail "clean: ran without +params"
-    }
-    file delete -force [file dirname $binary]
-}
-
-# Run the testbench on known bad sequencers
-foreach {name what failing} {
-    naive_sample "the hazardous sample decode" {"sample only on refline" "sample clear of role changes"
-                                                "shutdown clears every output"}
-    swapped_bits "swapped splitter bits" {"thermometer and splitter bits" "model current within its INL"
-                                          "slewed steps"}
-} {
-    puts "running: testbench on $what"
-    if {[catch {build_bench $name [list +define+DUT=seq_$name +define+DUT_CORE=dut.core] \
-                    [list [file join $cases seq_$name.sv]]} binary]} {
-        fail $binary
-    } else {
-        judge $name $binary $failing
-        file delete -force [file dirname $binary]
-    }
-}
-
-# Run the testbench on patched copies of the sequencer
+# Copy the sequencer with each patch applied
 # Each patch in tests/cases is a deliberate test bug in rtl/laocalidac_seq.sv.
 proc patched_rtl {name} {
     set folder [file join $::build $name.rtl]
@@ -156,28 +151,98 @@ proc patched_rtl {name} {
     return [file join $folder rtl laocalidac_seq.sv]
 }
 
-foreach {name what failing} {
+# Benches: the sequencer, known bad sequencers, and patched copies of the sequencer
+set cases_run {
+    clean "the sequencer" {} wrapper
+    naive_sample "the hazardous sample decode" {"sample only on refline" "sample clear of role changes"
+                                                "shutdown clears every output"} wrapper
+    swapped_bits "swapped splitter bits" {"thermometer and splitter bits" "model current within its INL"
+                                          "slewed steps"} wrapper
     slew_two "a slew that steps by 2 LSB" {"thermometer and splitter bits" "spare stands in"
-                                           "model current within its INL" "slewed steps"}
+                                           "model current within its INL" "slewed steps"} patch
     soft_start_early "a soft start that ramps before the valid moment" {"thermometer and splitter bits" "spare stands in"
-                                                                       "model current within its INL" "soft start"}
-    shutdown_held "outputs not released in shutdown" {"shutdown clears every output"}
+                                                                       "model current within its INL" "soft start"} patch
+    shutdown_held "outputs not released in shutdown" {"shutdown clears every output"} patch
     clock_ungated "a clock gate that is bypassed" {"thermometer and splitter bits" "spare stands in"
-                                                   "clock gated in reset and shutdown"}
+                                                   "clock gated in reset and shutdown"} patch
     wake_no_wait "a wake-up without the start-up wait" {"cell on refline" "thermometer and splitter bits" "spare stands in"
                                                         "start-up wait" "sample only on refline" "model current within its INL"
-                                                        "clock gated in reset and shutdown" "soft start"}
-} {
-    puts "running: testbench on $what"
-    if {[catch {
-        set patched [patched_rtl $name]
-        build_bench $name {} {} $patched
-    } binary]} {
-        fail $binary
+                                                        "clock gated in reset and shutdown" "soft start"} patch
+}
+
+# Build every bench side by side
+set builds {}
+set build_logs {}
+foreach {name what failing kind} $cases_run {
+    if {$name eq "clean"} {
+        set log [start_build clean {} {}]
+    } elseif {$kind eq "wrapper"} {
+        set log [start_build $name [list +define+DUT=seq_$name +define+DUT_CORE=dut.core] \
+                     [list [file join $cases seq_$name.sv]]]
+    } elseif {[catch {patched_rtl $name} patched]} {
+        fail $patched
+        continue
     } else {
-        judge $name $binary $failing
-        file delete -force [file dirname $binary]
+        set log [start_build $name {} {} $patched]
     }
+    lappend builds $name
+    lappend build_logs $log
+}
+puts "building [llength $builds] benches"
+flush stdout
+set built {}
+foreach name $builds status [wait_jobs $build_logs] {
+    if {$status != 0} {
+        fail "verilator failed for $name, see [file join $build $name.verilator.log]"
+    } else {
+        lappend built $name
+    }
+}
+
+# Run every built bench side by side, and the clean one once more without its parameter path
+set run_logs {}
+foreach name $built {
+    set log [file join $build $name.log]
+    start_job $log [file join $build $name Vsequencer_tb] +params=[file join $build $name.params]
+    lappend run_logs $log
+}
+if {"clean" in $built} {
+    set bare_log [file join $build clean_bare.log]
+    start_job $bare_log [file join $build clean Vsequencer_tb]
+    lappend run_logs $bare_log
+}
+puts "running [llength $run_logs] benches"
+flush stdout
+wait_jobs $run_logs
+
+# Judge each bench against the groups that must fail
+foreach {name what failing kind} $cases_run {
+    if {$name ni $built} {
+        continue
+    }
+    puts "running: testbench on $what"
+    set output [read_text [file join $build $name.log]]
+    judge $name $output $failing
+    if {$name eq "clean"} {
+
+        # The model must match the bench's own sum
+        if {[regexp -line {^model: largest difference from the expected current (\S+) LSB$} $output -> difference]
+            && [string is double -strict $difference] && $difference < 0.01} {
+            pass "clean: model within 0.01 LSB of the expected current ($difference LSB)"
+        } else {
+            fail "clean: no model difference below 0.01 LSB"
+        }
+
+        # A missing parameter path must stop the bench
+        set bare [read_text $bare_log]
+        set bare_status [string trim [read_text $bare_log.status]]
+        if {$bare_status != 0 && ![regexp -line {^failures = } $bare]} {
+            pass "clean: stops without +params"
+        } else {
+            fail "clean: ran without +params"
+        }
+    }
+    file delete -force [file join $build $name]
 }
 
 # The command bench must fail when the model is missing
