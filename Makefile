@@ -111,11 +111,16 @@ test-scripts: all
 	done; exit $$status
 
 # Sign off every configuration in signoff/, each run whole even when another fails
+# Whole-DAC runs slow each other down through memory, 8.5 CPU minutes each at
+# eight side by side against 7.9 at four, so sign-off takes at most four cores
+# unless JOBS is set.
+JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
+
 signoff: all
 	@listed="$(sort $(CONFIGS))"; found="$(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))"; \
 	  [ "$$listed" = "$$found" ] || { echo "error: CONFIGS ($$listed) differs from signoff/ ($$found)"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	  echo "== signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: test-scripts signoff

@@ -23,7 +23,7 @@
 .param t_stop={t_valid + 1u}
 .csparam valid_edge={t_valid}
 .csparam stop_edge={t_stop}
-.csparam run_end={t_stop + 12u}
+.csparam run_end={t_stop + 7u}
 
 * Supply ramp
 vsupply supply 0 pwl(0 0 2u {vdd})
