@@ -23,7 +23,8 @@ proc device {name type x y args} {
     }
     pushstack $cell
     select top cell
-    box values -20um -20um 20um 20um
+    lassign [select bbox] left bottom right top
+    box values [expr {$left / 200.0}]um [expr {$bottom / 200.0}]um [expr {$right / 200.0}]um [expr {$top / 200.0}]um
     select clear
     select area $centre
     lassign [select bbox] left bottom right top

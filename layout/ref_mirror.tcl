@@ -27,35 +27,33 @@ cellname create ref_mirror
 load ref_mirror
 box values 0 0 0 0
 
-# Set out the pair array: six columns of 40/20 devices in two rows, dummies in the outer columns
-set pitch 82.5
-set x_first 41.25
-set y_bottom 49.2
-set y_top 61.7
+# Set out the pair array: six columns of single 40/20 devices in two rows, dummies in the outer columns
+# The centre falls in the gap between the second and third MIM squares, where pgate comes down.
+set pitch 22.0
+set x_first 11.0
+set y_bottom 55.0
+set y_top 97.5
 set x_centre [expr {$x_first + 2.5 * $pitch}]
 proc column {index} {
     global pitch x_first
     return [expr {$x_first + $index * $pitch}]
 }
+set strips {-10.145 10.145}
 
-# Name the strips of a 4-finger device: three outer ones (a) and two inner ones (b)
-set a_strips {-40.58 0 40.58}
-set b_strips {-20.29 20.29}
-
-# Assign each row's devices: name, column, net of the a strips, net of the b strips
+# Assign each row's devices: name, column, net of the left strip, net of the right strip
 # The rows read MIN1 MOUT1 MOUT2 MIN2 over MOUT3 MIN3 MIN4 MOUT4, so both sides share one centroid and each
-# stack position has its input and output devices side by side.
+# stack position has its input and output devices side by side. Sources face outwards, so the two halves mirror.
 set row_devices(top) {
     MIN1 1 vdd in1
     MOUT1 2 vdd out1
-    MOUT2 3 out1 out2
-    MIN2 4 in1 in2
+    MOUT2 3 out2 out1
+    MIN2 4 in2 in1
 }
 set row_devices(bottom) {
     MOUT3 1 out2 out3
     MIN3 2 in2 in3
-    MIN4 3 in3 src_in
-    MOUT4 4 out3 src_out
+    MIN4 3 src_in in3
+    MOUT4 4 src_out out3
 }
 set row_y(top) $y_top
 set row_y(bottom) $y_bottom
@@ -72,29 +70,27 @@ puts "placing the pair"
 set dummy 0
 foreach row {top bottom} {
     set y $row_y($row)
-    foreach {name index a_net b_net} $row_devices($row) {
-        device $name pfet_01v8 [column $index] $y w 10 l 20 nf 4 topc 1 botc 0
+    foreach {name index left_net right_net} $row_devices($row) {
+        device $name pfet_01v8 [column $index] $y w 40 l 20 topc 1 botc 0
     }
     foreach index {0 5} {
-        device MDUMMY[incr dummy] pfet_01v8 [column $index] $y w 10 l 20 nf 4 topc 1 botc 0
+        device MDUMMY[incr dummy] pfet_01v8 [column $index] $y w 40 l 20 topc 1 botc 0
     }
 }
 
 # Connect each strip to its net's track, and record how far each track must reach
 foreach row {top bottom} {
     set y $row_y($row)
-    foreach {name index a_net b_net} $row_devices($row) {
+    foreach {name index left_net right_net} $row_devices($row) {
         set x [column $index]
-        foreach strips [list $a_strips $b_strips] net [list $a_net $b_net] {
-            foreach offset $strips {
-                via1 [expr {$x + $offset}] [expr {$y + $track($row,$net)}]
-                lappend reach($row,$net) [expr {$x + $offset}]
-            }
+        foreach offset $strips net [list $left_net $right_net] {
+            via1 [expr {$x + $offset}] [expr {$y + $track($row,$net)}]
+            lappend reach($row,$net) [expr {$x + $offset}]
         }
     }
     foreach index {0 5} {
         set x [column $index]
-        foreach offset [concat $a_strips $b_strips] {
+        foreach offset $strips {
             via1 [expr {$x + $offset}] [expr {$y + $track($row,vdd)}]
         }
     }
@@ -102,15 +98,15 @@ foreach row {top bottom} {
 
 # Draw the gate bars, on pgate across the pair in each row and on vdd over each dummy
 foreach row {top bottom} {
-    set y [expr {$row_y($row) + 5.32}]
-    hwire m1 [expr {[column 1] - 40.415}] [expr {[column 4] + 40.415}] $y 0.23
+    set y [expr {$row_y($row) + 20.32}]
+    hwire m1 [expr {[column 1] - 9.9}] [expr {[column 4] + 9.9}] $y 0.23
     foreach index {0 5} {
-        hwire m1 [expr {[column $index] - 40.415}] [expr {[column $index] + 40.415}] $y 0.23
+        hwire m1 [expr {[column $index] - 9.9}] [expr {[column $index] + 9.9}] $y 0.23
     }
 }
 
 # Tie the two pgate bars through the gap at the centre, and run down to the channel
-vwire m1 $x_centre [expr {$channel(pgate) - 0.2}] [expr {$y_top + 5.435}] 0.3
+vwire m1 $x_centre [expr {$channel(pgate) - 0.2}] [expr {$y_top + 20.435}] 0.3
 via1 $x_centre $channel(pgate)
 
 # Join out2 and in2 between the rows on metal 3
@@ -125,17 +121,27 @@ foreach {net index} {out2 2 in2 3} {
     lappend reach(bottom,$net) $x
 }
 
-# Take src_in and src_out down to the cascodes
-set x_cascode_in 240.0
-set x_cascode_out 255.0
-set y_cascode 36.0
-set y_source_bar 38.0
-foreach {net x} [list src_in [expr {$x_cascode_in + 1.3}] src_out [expr {$x_cascode_out + 1.3}]] {
-    set y [expr {$y_bottom + $track(bottom,$net)}]
-    via2 $x $y
-    via2 $x $y_source_bar
-    vwire m3 $x $y_source_bar $y 0.4
-    lappend reach(bottom,$net) $x
+# Place the cascodes right of the array, each in its own well with its tap on the inner side
+# Each gate is taken out on the outer side. Each source faces its tap and meets the pair's source track, which runs
+# on from the array.
+puts "placing the cascodes"
+set y_cascode 51.0
+foreach {name x side d_net s_net} {MCIN 240.0 1 iref src_in MCOUT 255.0 -1 refline src_out} {
+    device $name pfet_01v8_lvt $x $y_cascode w 40 l 2 topc 1 botc 0
+    set y_gate [expr {$y_cascode + 20.32}]
+    set x_gate [expr {$x - $side * 2.2}]
+    hwire m1 [expr {min($x_gate, $x - 0.9) - 0.115}] [expr {max($x_gate, $x + 0.9) + 0.115}] $y_gate 0.23
+    drop $x_gate [expr {$y_gate + 0.115}] vcasp
+    drop [expr {$x - $side * 1.145}] [expr {$y_cascode - 20.0}] $d_net
+    set y_source [expr {$y_bottom + $track(bottom,$s_net)}]
+    set x_source [expr {$x + $side * 1.145}]
+    set x_tap [expr {$x + $side * 2.3}]
+    via1 $x_source $y_source
+    ntap [expr {$x_tap - 0.085}] [expr {$y_cascode - 19.0}] [expr {$x_tap + 0.085}] [expr {$y_cascode + 19.0}]
+    mcon $x_tap $y_source
+    via1 $x_tap $y_source
+    lappend reach(bottom,$s_net) $x_source $x_tap
+    rect nwell [expr {min($x_tap - 0.4, $x - 1.8)}] [expr {$y_cascode - 20.5}] [expr {max($x_tap + 0.4, $x + 1.8)}] [expr {$y_cascode + 20.5}]
 }
 
 # Draw the tracks over the rows, vdd from end to end
@@ -144,7 +150,7 @@ foreach row {top bottom} {
         set net [lindex [split $name ,] 1]
         set y [expr {$row_y($row) + $track($name)}]
         if {$net eq "vdd"} {
-            hwire m2 0.3 494.7 $y 0.4
+            hwire m2 0.0 132.0 $y 0.4
         } else {
             set xs [lsort -real $reach($name)]
             hwire m2 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $y 0.4
@@ -152,21 +158,29 @@ foreach row {top bottom} {
     }
 }
 
-# Draw the array's well with taps along its top and bottom
-# The bottom tap is split at the centre, where pgate comes down.
-rect nwell 0.3 [expr {$y_bottom - 6.2}] 494.7 [expr {$y_top + 6.7}]
-set y_array_tap [expr {$y_top + 6.185}]
-set y_lower_tap [expr {$y_bottom - 5.8}]
-ntap 1.0 [expr {$y_array_tap - 0.085}] 494.0 [expr {$y_array_tap + 0.085}]
-hwire m1 1.0 494.0 $y_array_tap 0.31
-for {set x 2.0} {$x < 494.0} {set x [expr {$x + 4.0}]} {
+# Draw the array's well with taps around it and between the columns
+# Every point of a 40 um diffusion must lie within 15 um of an n-tap (LU.3), which the taps along the top and
+# bottom alone miss. The column taps carry no metal, so the gate bars and pgate cross them in metal 1.
+rect nwell -0.4 [expr {$y_bottom - 21.2}] 132.4 [expr {$y_top + 21.7}]
+set y_array_tap [expr {$y_top + 21.185}]
+set y_lower_tap [expr {$y_bottom - 20.8}]
+for {set index 0} {$index < 7} {incr index} {
+    set x [expr {[column $index] - $pitch / 2.0}]
+    ntap [expr {$x - 0.085}] [expr {$y_lower_tap - 0.085}] [expr {$x + 0.085}] [expr {$y_array_tap + 0.085}]
+}
+
+# Run metal 1 over the top and bottom taps
+# The bottom one is split at the centre, where pgate comes down.
+ntap -0.085 [expr {$y_array_tap - 0.085}] 132.085 [expr {$y_array_tap + 0.085}]
+hwire m1 0.0 132.0 $y_array_tap 0.31
+for {set x 2.0} {$x < 132.0} {set x [expr {$x + 4.0}]} {
     mcon $x $y_array_tap
 }
-foreach {x0 x1} [list 1.0 [expr {$x_centre - 1.0}] [expr {$x_centre + 1.0}] 494.0] {
+foreach {x0 x1} [list -0.085 [expr {$x_centre - 1.0}] [expr {$x_centre + 1.0}] 132.085] {
     ntap $x0 [expr {$y_lower_tap - 0.085}] $x1 [expr {$y_lower_tap + 0.085}]
-    hwire m1 $x0 $x1 $y_lower_tap 0.31
+    hwire m1 [expr {max($x0, 0.0)}] [expr {min($x1, 132.0)}] $y_lower_tap 0.31
 }
-for {set x 2.0} {$x < 494.0} {set x [expr {$x + 4.0}]} {
+for {set x 2.0} {$x < 132.0} {set x [expr {$x + 4.0}]} {
     if {abs($x - $x_centre) > 1.5} {
         mcon $x $y_lower_tap
     }
@@ -176,20 +190,19 @@ for {set x 2.0} {$x < 494.0} {set x [expr {$x + 4.0}]} {
 set y_top_vdd [expr {$y_top + $track(top,vdd)}]
 set y_bottom_vdd [expr {$y_bottom + $track(bottom,vdd)}]
 for {set index 0} {$index < 6} {incr index} {
-    set x [expr {[column $index] + 10.0}]
+    set x [column $index]
     via1 $x $y_array_tap
     vwire m2 $x [expr {$y_top_vdd - 0.2}] [expr {$y_array_tap + 0.16}] 0.4
 }
 foreach index {0 5} {
     set x [column $index]
-    vwire m1 $x [expr {$y_top + 5.3}] $y_array_tap 1.0
-    set x [expr {$x + 10.0}]
-    via1 $x [expr {$y_bottom + 5.32}]
-    vwire m2 $x [expr {$y_bottom_vdd - 0.2}] [expr {$y_bottom + 5.48}] 0.4
+    vwire m1 $x [expr {$y_top + 20.3}] $y_array_tap 1.0
+    via1 $x [expr {$y_bottom + 20.32}]
+    vwire m2 $x [expr {$y_bottom_vdd - 0.2}] [expr {$y_bottom + 20.48}] 0.4
 }
 
 # Join the rows' vdd tracks and the lower tap at both ends
-foreach x [list [expr {[column 0] + 10.0}] [expr {[column 5] - 10.0}]] {
+foreach x [list [expr {[column 0] - 4.0}] [expr {[column 5] + 4.0}]] {
     via2 $x $y_top_vdd
     via2 $x $y_bottom_vdd
     via1 $x $y_lower_tap
@@ -197,32 +210,13 @@ foreach x [list [expr {[column 0] + 10.0}] [expr {[column 5] - 10.0}]] {
     vwire m3 $x $y_lower_tap $y_top_vdd 0.4
 }
 
+# Feed the channel's vdd from the lower tap, between the third and fourth MIM squares
+drop 99.0 $y_lower_tap vdd
+
 # Run the channel tracks
 foreach {net y} [array get channel] {
-    set start [expr {$net in {vdd iref} ? 35.0 : $net eq "vss" ? 30.0 : 200.0}]
-    hwire m2 $start 494.7 $y 0.3
-}
-
-# Place the cascodes, each in its own well with its tap on the inner side and its gate taken out on the outer side
-puts "placing the cascodes"
-foreach {name x side d_net} [list MCIN $x_cascode_in 1 iref MCOUT $x_cascode_out -1 refline] {
-    device $name pfet_01v8_lvt $x $y_cascode w 10 l 2 nf 4 topc 1 botc 0
-    set y_gate [expr {$y_cascode + 5.32}]
-    set x_gate [expr {$x - $side * 5.4}]
-    hwire m1 [expr {min($x_gate, $x - 4.415) - 0.115}] [expr {max($x_gate, $x + 4.415) + 0.115}] $y_gate 0.23
-    drop $x_gate [expr {$y_gate + 0.115}] vcasp
-    foreach offset {-2.29 2.29} {
-        drop [expr {$x + $offset}] [expr {$y_cascode - 5.0}] $d_net
-    }
-    foreach offset {-4.58 0 4.58} {
-        via1 [expr {$x + $offset}] $y_source_bar
-    }
-    set x_tap [expr {$x + $side * 5.6}]
-    ntap [expr {$x_tap - 0.085}] [expr {$y_cascode - 4.5}] [expr {$x_tap + 0.085}] [expr {$y_cascode + 4.5}]
-    mcon $x_tap $y_source_bar
-    via1 $x_tap $y_source_bar
-    hwire m2 [expr {min($x_tap, $x - 4.58) - 0.2}] [expr {max($x_tap, $x + 4.58) + 0.2}] $y_source_bar 0.4
-    rect nwell [expr {min($x_tap - 0.4, $x - 4.9)}] [expr {$y_cascode - 5.5}] [expr {max($x_tap + 0.4, $x + 4.9)}] [expr {$y_cascode + 5.5}]
+    set start [expr {$net in {vdd iref} ? 35.0 : $net eq "vss" ? 30.0 : $net eq "pgate" ? $x_centre - 0.3 : 200.0}]
+    hwire m2 $start 405.7 $y 0.3
 }
 
 # Place a device in the row above the channel, gate contact on top, and wire it down
@@ -272,32 +266,39 @@ set y_vdd_tap 33.685
 rect nwell 300.0 30.6 346.5 34.2
 tap_bar 300.5 346.0 $y_vdd_tap
 
-# Feed the well and the channel's vdd from the array
+# Tie the well's tap to the channel's vdd
 set x_vdd 345.0
 via1 $x_vdd $y_vdd_tap
 via2 $x_vdd $y_vdd_tap
 via2 $x_vdd $channel(vdd)
-via2 $x_vdd $y_bottom_vdd
-vwire m3 $x_vdd $channel(vdd) $y_bottom_vdd 0.4
+vwire m3 $x_vdd $channel(vdd) $y_vdd_tap 0.4
 
-# Place the follower, sources on pgate and drains on vdd, with its gate bar underneath
-set x_follower 360.0
-set x_tail 369.0
-set y_lower_gate 8.725
-device MFOL nfet_01v8_lvt $x_follower 14.0 w 10 l 0.5 nf 8 topc 0 botc 1
-for {set strip 0} {$strip < 9} {incr strip} {
-    drop [expr {$x_follower + ($strip - 4) * 0.79}] 19.0 [expr {$strip % 2 ? "vdd" : "pgate"}]
+# Place the follower above the channel, sources on pgate and drain on vdd, with its gate taken out on the right
+# Its 40 um fingers and the tail's 20 um one are too tall for the row below the channel, so both sit above it,
+# right of the well on vdd.
+set x_follower 352.0
+set x_tail 357.0
+device MFOL nfet_01v8_lvt $x_follower 51.0 w 40 l 0.5 nf 2 topc 1 botc 0
+foreach offset {-0.79 0 0.79} net {pgate vdd pgate} {
+    drop [expr {$x_follower + $offset}] 31.0 $net
 }
-hwire m1 [expr {$x_follower - 2.995}] [expr {$x_follower + 4.315}] $y_lower_gate 0.23
-drop [expr {$x_follower + 4.2}] [expr {$y_lower_gate - 0.115}] iref_sense
+set y_gate 71.275
+set x_gate [expr {$x_follower + 1.845}]
+hwire m1 [expr {$x_follower - 0.5}] [expr {$x_gate + 0.115}] $y_gate 0.23
+drop $x_gate [expr {$y_gate + 0.115}] iref_sense
 
-# Place the tail, sources on vss
-device MTAIL nfet_01v8 $x_tail 14.0 w 10 l 1 nf 2 topc 0 botc 1
-foreach offset {-1.29 0 1.29} net {vss pgate vss} {
-    drop [expr {$x_tail + $offset}] 19.0 $net
+# Place the tail, source on vss
+place_upper MTAIL nfet_01v8 $x_tail 20 1 vss pgate det
+
+# Tap the substrate beside the two and tie it to vss
+set x_substrate 361.0
+box values [expr {$x_substrate - 0.085}]um 32.0um [expr {$x_substrate + 0.085}]um 70.0um
+sky130::subconn_draw
+vwire m1 $x_substrate 32.0 70.0 0.29
+for {set y 33.0} {$y < 70.0} {set y [expr {$y + 3.0}]} {
+    mcon $x_substrate $y
 }
-hwire m1 [expr {$x_tail - 1.125}] [expr {$x_tail + 2.415}] $y_lower_gate 0.23
-drop [expr {$x_tail + 2.3}] [expr {$y_lower_gate - 0.115}] det
+drop $x_substrate 32.0 vss
 
 # Place the diode, the shutdown switches and the inverters' nfets
 place_lower MTD nfet_01v8 375.0 2 1 vss det det
@@ -361,7 +362,7 @@ for {set index 1} {$index < 5} {incr index} {
 
 # Label the ports on the channel tracks at the right edge, in the netlist's order
 foreach net {vdd vss iref iref_sense refline bias vcasp en} {
-    pin $net m2 494.4 $channel($net)
+    pin $net m2 405.4 $channel($net)
 }
 
 # Write the layout

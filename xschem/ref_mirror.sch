@@ -13,52 +13,52 @@ C {devices/opin.sym} -180 -120 0 0 {name=p5 lab=refline}
 C {devices/opin.sym} -180 -100 0 0 {name=p6 lab=bias}
 C {devices/ipin.sym} -180 -80 0 0 {name=p7 lab=vcasp}
 C {devices/ipin.sym} -180 -60 0 0 {name=p8 lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MIN1 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MIN1 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l2 sig_type=std_logic lab=in1}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MIN2 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MIN2 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l5 sig_type=std_logic lab=in1}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l6 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l7 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MIN3 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MIN3 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 370 0 1 {name=l9 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l10 sig_type=std_logic lab=in3}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l11 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MIN4 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MIN4 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 570 0 1 {name=l13 sig_type=std_logic lab=in3}
 C {devices/lab_pin.sym} 120 630 0 1 {name=l14 sig_type=std_logic lab=src_in}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l15 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 120 600 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 800 0 0 {name=MCIN L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 800 0 0 {name=MCIN L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 770 0 1 {name=l17 sig_type=std_logic lab=src_in}
 C {devices/lab_pin.sym} 120 830 0 1 {name=l18 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 80 800 0 0 {name=l19 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 120 800 0 1 {name=l20 sig_type=std_logic lab=src_in}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MOUT1 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MOUT1 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l22 sig_type=std_logic lab=out1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MOUT2 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MOUT2 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l25 sig_type=std_logic lab=out1}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l26 sig_type=std_logic lab=out2}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l27 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MOUT3 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MOUT3 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l29 sig_type=std_logic lab=out2}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l30 sig_type=std_logic lab=out3}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l31 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MOUT4 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MOUT4 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l33 sig_type=std_logic lab=out3}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l34 sig_type=std_logic lab=src_out}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l35 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MCOUT L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 800 0 0 {name=MCOUT L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l37 sig_type=std_logic lab=src_out}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l38 sig_type=std_logic lab=refline}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l39 sig_type=std_logic lab=vcasp}
@@ -67,7 +67,7 @@ T {MIN and MOUT: four 40/20 in series, 3200 um2 a side, because the models stop 
 T {W/L = 0.5 puts them 0.30 V over threshold at slow (gm/I 6.3/V), so the copy sigma is near 0.1%.} 60 -100 0 0 0.2 0.2 {}
 T {Low-Vt cascodes 40/2, each in its own well: weak inversion lets refline reach 1.1 V at slow,} 560 780 0 0 0.2 0.2 {}
 T {and 80 um2 keeps the offset that moves the pair's Vsd near 1.2 mV.} 560 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MFOL L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MFOL L=0.5 W=80 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l42 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l43 sig_type=std_logic lab=iref_sense}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 1280 -100 0 0 {name=l77 sig_type=std_logic lab=en_n}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {Local inverters from en, 1/0.5 to keep their leakage low at 105 C.} 1060 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MTAIL L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MTAIL L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l80 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l81 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l82 sig_type=std_logic lab=vss}
