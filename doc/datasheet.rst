@@ -12,9 +12,11 @@ unit in a binary splitter.
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout. "CI" is the clean-clone run
 of ``bash .ci/run`` recorded in the README, which runs ``signoff run`` on
-signoff/laocalidac.toml and signoff/unit_array.toml. In that run the unit array
-and dm_cell are extracted from the layout (capacitance only) and the other
-blocks are schematics with estimated wire loads. The corners are tt (1.8 V,
+signoff/laocalidac.toml, signoff/unit_array.toml, signoff/ref_mirror.toml and
+signoff/cas_bias.toml. In that run the unit array, dm_cell, the reference
+mirror and the bias are extracted from the layout (capacitance only), and the
+steering cells and the splitter are schematics. The wiring between the blocks
+keeps estimated loads. The corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff,
 1.98 V, 105 C, resistors and capacitors low).
 
@@ -38,57 +40,61 @@ Key figures
      - 63.75 uA at 2 uA
      -
    * - Coarse-transition DNL
-     - 0.012 LSB
+     - 0.011 LSB
      - tt, nominal devices
-     - CI, dac, extracted array
+     - CI, dac, extracted array, mirror and bias
    * - Coarse-transition DNL
-     - 0.039 LSB
+     - 0.037 LSB
      - worst of 2 seeds at each corner
-     - CI, dac, extracted array
+     - CI, dac, extracted array, mirror and bias
    * - DNL of the steps from code 0 to 8
-     - 0.060 LSB
+     - 0.074 LSB
      - worst of 2 seeds at each corner
-     - CI, dac, extracted array
+     - CI, dac, extracted array, mirror and bias
    * - All-code INL
-     - 0.082 LSB
+     - 0.084 LSB
      - worst corner (fast)
      - CI, model
    * - All-code DNL
-     - 0.020 LSB
+     - 0.021 LSB
      - worst corner (fast)
      - CI, model
    * - All-code DNL under mismatch
-     - 0.206 LSB
+     - 0.199 LSB
      - worst of 400 draws, slow
      - CI, model
    * - Full-scale error
-     - -0.136% to +0.007%
+     - -0.174% to -0.009%
      - nominal devices, three corners
-     - CI, dac, extracted array
+     - CI, dac, extracted array, mirror and bias
    * - Full-scale error
-     - -0.27% to -0.013%
+     - -0.23% to +0.032%
      - 2 seeds at each corner
-     - CI, dac, extracted array
+     - CI, dac, extracted array, mirror and bias
    * - Calibrated unit error
-     - within 0.36%
+     - within 0.29%
      - 20 seeds at each corner
-     - CI, cell, extracted dm_cell
+     - CI, cell, extracted dm_cell, mirror and bias
    * - Settling, code 127 to 128, to 0.5 LSB
-     - 65.1 ns
+     - 65.2 ns
      - worst corner (fast)
-     - CI, dac, extracted array
+     - CI, dac, extracted array, mirror and bias
    * - Power at code 255, load included
-     - 196 uW
-     - tt, analog 169 uW and logic 27 uW
+     - 177 uW
+     - tt, analog 150 uW and logic 27 uW
      - CI, dac and flow
    * - Output valid after reset or wake-up
      - 57 clock periods
      - from the reset edge
      - sequencer RTL
    * - Supply current in shutdown
-     - 0.005 uA
-     - tt, I_REF present or absent; 0.28 uA at fast
-     - shutdown bench, extracted array
+     - 0.015 uA
+     - tt, I_REF present or absent; 0.30 uA at fast
+     - CI, shutdown, extracted array, mirror and bias
+   * - Time to shutdown current after en falls
+     - 3.9 us
+     - worst corner (fast), within 0.1 uA of the level in shutdown
+     - CI, shutdown, extracted array, mirror and bias
 
 Pins
 ----
@@ -153,7 +159,7 @@ Operating conditions
    * - Capacitance of your source on iref
      - 0 pF
      - 10 pF
-     - The chip adds 11 pF.
+     - The chip adds 11 pF of MIM and 3.8 to 6.8 pF of MOS capacitance.
    * - Load on iout
      -
      - 11 kOhm to vdd
@@ -174,11 +180,11 @@ rst_n was low, two of which synchronise the release. Then one full cycle of
 33 phases calibrates every cell, and the output is valid 57 clock periods
 after that edge.
 
-The reference settles 16.8 us after the start of a 2 us supply ramp at the
-slow corner, and 23.4 us with 10 pF on iref (cell bench, schematic mirror),
+The reference settles 21.0 us after the start of a 2 us supply ramp at the
+slow corner, and 24.4 us with 10 pF on iref (cell bench, extracted mirror),
 while cell 0 samples until 26.5 us when rst_n is released at 2.2 us. The row
 startup reads code 255 at the first valid moment after that ramp with every
-hold capacitor empty: +0.144% at worst (tt), within the specification's 2% at every
+hold capacitor empty: +0.151% at worst (tt), within the specification's 2% at every
 corner (CI, dac, extracted array).
 
 Shutdown
@@ -193,7 +199,8 @@ clk. You can raise it at any time after that edge.
 The reference, the bias and every unit turn off as well, and the supply of
 the steering cells' drivers is cut. iout then sinks nothing, and the DAC draws
 only leakage from vdd, with the clock running and with I_REF present or
-absent (CI, shutdown bench, nominal devices, extracted array):
+absent (CI, shutdown bench, nominal devices, extracted array, mirror and
+bias):
 
 .. list-table::
    :header-rows: 1
@@ -203,27 +210,37 @@ absent (CI, shutdown bench, nominal devices, extracted array):
      - iout, en low
      - Supply, en high, no I_REF
      - Supply in operation, code 255
+     - Time to shutdown current
    * - tt
-     - 0.005 uA
+     - 0.015 uA
      - 0.13 nA
-     - 1.2 uA
-     - 30.0 uA
+     - 3.8 uA
+     - 19.5 uA
+     - 3.5 us
    * - slow
-     - 0.004 uA
+     - 0.012 uA
      - 0.06 nA
-     - 20.1 uA
-     - 16.0 uA
+     - 11.3 uA
+     - 19.5 uA
+     - 3.5 us
    * - fast
-     - 0.28 uA
-     - 0.73 nA
-     - 9.6 uA
-     - 56.3 uA
+     - 0.30 uA
+     - 0.62 nA
+     - 12.2 uA
+     - 28.9 uA
+     - 3.9 us
 
-The supply currents exclude the load. With en high and no I_REF, the reference
-opens its follower's tail once the pair current has fallen to a few percent,
-within about 10 us at tt and fast (block runs). At slow this takes 50 to 100
-us, and the table gives the reading 8 to 10 us after en, which is above the
-supply in operation (row noiref_supply, open).
+The supply currents exclude the load. With en high and no I_REF, the pin
+rises to vdd and the reference's tail, a copy of the pair's own current,
+falls with the pair current, so the supply stays below its value in
+operation. The table gives the reading 8 to 10 us after en (row
+noiref_supply). The time to shutdown current runs from en falling one clock
+period after the valid moment until the supply is within 0.1 uA of its level
+in shutdown. Most of it goes into discharging the on-chip capacitance on iref
+through the clamp. At the eight corner crossings of process, supply and
+temperature the supply without I_REF stays 11.5 uA or more below its value
+in operation, and the time to shutdown current is at most 4.3 us
+(``make crossings``, nominal devices).
 
 While en is low, an nfet clamp holds iref at vss. Your sink's current then
 flows from vss through the clamp, not from vdd, so the sink must tolerate its
@@ -238,10 +255,10 @@ or rst_n low, and the output is valid 57 periods after that edge. The hold
 capacitors drain in shutdown, so the first cycle calibrates every cell from
 empty. Both en and rst_n release the logic through the same synchroniser, and
 the registers that follow the code take their first clock at the second edge
-after the release. Code 255 at the valid moment is within 0.12% of 31.875 x
+after the release. Code 255 at the valid moment is within 0.15% of 31.875 x
 I_REF at every corner (row startup_en, CI, shutdown bench), and the first
-calibrations of cells 0 and 1 are within 0.27% (row first_cal_en, 2 seeds at
-each corner, CI, cell_wake bench, extracted dm_cell).
+calibrations of cells 0 and 1 are within 0.14% (row first_cal_en, 2 seeds at
+each corner, CI, cell_wake bench, extracted dm_cell, mirror and bias).
 
 Slewed codes
 ------------
@@ -289,7 +306,7 @@ The iref pin
 The mirror's pair is driven from the iref pin through an NMOS follower, so
 the pin sits above the pair's gate. Your sink must keep its current with its
 terminal at the levels below (iref_pin_v of the cell bench, nominal devices,
-CI).
+CI, extracted mirror).
 
 .. list-table::
    :header-rows: 1
@@ -297,16 +314,18 @@ CI).
    * - Corner
      - iref pin
    * - slow
-     - 0.676 V
+     - 0.681 V
    * - tt
-     - 0.931 V
+     - 0.893 V
    * - fast
-     - 1.193 V
+     - 1.117 V
 
-At the eight corner crossings (``make crossings``) the pin stayed between
-0.67 V (ff, 1.62 V, -40 C) and 1.22 V (ss, 1.98 V, 105 C). The pin is also the
-dominant pole of the follower's loop, and the phase margin stays at 60.2 deg
-or more with 0 to 10 pF from your source (iref_loop bench, schematic).
+At the eight corner crossings (``make crossings``, extracted mirror) the pin
+stayed between 0.66 V (ff, 1.62 V, -40 C) and 1.15 V (ss, 1.98 V, 105 C), and
+its lowest value over 20 seeds after the start-up wait was never more than
+6 mV below its nominal level. The pin is also the dominant pole of the
+follower's loop, and the phase margin stays at 58.3 deg or more with 0 to
+10 pF from your source (iref_loop bench, extracted mirror, at the crossings).
 
 Transfer
 --------
@@ -327,28 +346,28 @@ in ngspice through d_cosim. INL and DNL are endpoint figures in LSB.
      - Model against transistors
      - Transistors, steps 0 to 8
    * - tt
-     - 0.019 LSB
+     - 0.018 LSB
      - 0.007 LSB
-     - 0.012 LSB
-     - 0.012 LSB
-     - 0.002 LSB
+     - 0.011 LSB
+     - 0.011 LSB
+     - 0.005 LSB
    * - slow
      - 0.005 LSB
      - 0.004 LSB
-     - 0.006 LSB
-     - 0.005 LSB
-     - 0.004 LSB
+     - 0.008 LSB
+     - 0.009 LSB
+     - 0.007 LSB
    * - fast
-     - 0.082 LSB
-     - 0.020 LSB
-     - 0.014 LSB
-     - 0.012 LSB
-     - 0.005 LSB
+     - 0.084 LSB
+     - 0.021 LSB
+     - 0.015 LSB
+     - 0.013 LSB
+     - 0.002 LSB
 
 Every entry is the worst magnitude, with nominal devices, from CI. The model
 columns are the model bench's all-code sweep (model). The transistors'
 coarse DNL is the model bench's own whole-DAC run, which gave the same worst
-values as the dac bench (extracted array). "Model against transistors" is the
+values as the dac bench (extracted array, mirror and bias). "Model against transistors" is the
 largest difference of the 31 coarse-transition DNLs, each pair taken in the
 same phases (row model_agree, at most 0.1 LSB). The last column is the dac
 bench (extracted array).
@@ -418,40 +437,42 @@ and draws 200 sets of cell and splitter errors from them.
      - Seed 1
      - Seed 2
    * - Hold error of a cell (16 cells)
-     - 0.039%
-     - 0.046%
+     - 0.034%
+     - 0.038%
    * - First-calibration error of a cell (4 cells)
-     - 0.031%
-     - 0.083%
+     - 0.042%
+     - 0.028%
    * - Mirror's copy error (8 mirrors)
-     - 0.140%
-     - 0.111%
+     - 0.093%
+     - 0.090%
    * - Splitter weight of b2 (8 splitters)
-     - 0.26% of a unit
-     - 0.29% of a unit
+     - 0.43% of a unit
+     - 0.49% of a unit
    * - Splitter weight of b1
-     - 0.35% of a unit
-     - 0.41% of a unit
+     - 0.26% of a unit
+     - 0.26% of a unit
    * - Splitter weight of b0
-     - 0.20% of a unit
-     - 0.29% of a unit
+     - 0.14% of a unit
+     - 0.19% of a unit
    * - Worst all-code DNL of 200 draws (model)
-     - 0.092 LSB
-     - 0.206 LSB
+     - 0.104 LSB
+     - 0.199 LSB
 
 The spreads come from the block runs of the model bench in CI (extracted
-dm_cell, schematic mirror and splitter). The worst draws meet the
-specification's 0.5 LSB (row model_mismatch). The seeded whole-DAC runs of
-the same CI run gave at most 0.039 LSB at the coarse transitions and 0.060
-LSB on the steps from code 0 to 8 (dac, extracted array).
+dm_cell, mirror and bias, schematic splitter). The model bench takes the
+mirror's spread from a DC set of 8 mirrors, apart from the cell bench's 20
+seeds. The worst draws meet the specification's 0.5 LSB (row model_mismatch).
+The seeded whole-DAC runs of the same CI run gave at most 0.037 LSB at the
+coarse transitions and 0.074 LSB on the steps from code 0 to 8 (dac,
+extracted array, mirror and bias).
 
 The model's draws were set beside seeded whole-DAC runs once, outside CI,
-with ``make model-compare`` on the design of the previous CI run, before
-the cascode became 4/1, and not again since. At each corner the
-model bench drew 200 sets from each of two seeds, and the dac bench ran the
-same two seeds. For every coarse transition the table gives the model's mean
-and sigma over the 400 draws and the distance of each seeded transistor run
-from that mean.
+with ``make model-compare`` on 2026-12-25, on the 4/1 cascode, the cell
+fixture's 0.8 pF load on vcasn and the reference's new tail (extracted array,
+schematic mirror and bias). At each corner the model bench drew 200 sets from
+each of two seeds, and the dac bench ran the same two seeds. For every coarse
+transition the table gives the model's mean and sigma over the 400 draws and
+the distance of each seeded transistor run from that mean.
 
 .. list-table::
    :header-rows: 1
@@ -462,22 +483,22 @@ from that mean.
      - Transistors, seeds 1 and 2
      - Largest distance
    * - tt
-     - -0.009 to -0.008 LSB
-     - 0.042 to 0.045 LSB
-     - -0.043 to +0.024 LSB
+     - -0.001 to 0.000 LSB
+     - 0.041 to 0.044 LSB
+     - -0.032 to +0.031 LSB
      - 0.8 sigma
    * - slow
-     - -0.010 to -0.009 LSB
-     - 0.048 to 0.049 LSB
-     - -0.043 to +0.026 LSB
+     - -0.001 to 0.000 LSB
+     - 0.046 to 0.048 LSB
+     - -0.021 to +0.031 LSB
      - 0.7 sigma
    * - fast
-     - -0.009 to -0.006 LSB
-     - 0.038 to 0.041 LSB
-     - -0.041 to +0.027 LSB
-     - 0.9 sigma
+     - -0.002 to +0.001 LSB
+     - 0.036 to 0.041 LSB
+     - -0.034 to +0.039 LSB
+     - 1.0 sigma
 
-No seeded transition lies more than 1 sigma from the model's mean. Within
+The farthest seeded transition lies 1.0 sigma from the model's mean (fast). Within
 one seed the transistors' coarse transitions share one splitter, so their
 spread over the 31 transitions is smaller than the model's spread over
 independent draws. Two seeds are too few to show that the model's sigma is
@@ -501,13 +522,13 @@ extracted dm_cell) unless the source says otherwise.
      - Effect
      - Source
    * - Charge-injection mismatch
-     - 0.039 to 0.046% sigma at slow, about 0.004 LSB, on a common
-       offset of -0.03% (slow) to +0.04% (fast)
+     - 0.034 to 0.038% sigma at slow, about 0.004 LSB, on a common
+       offset of -0.03% (slow) to +0.017% (fast)
      - DNL of a few thousandths of an LSB. The common part is a gain error.
      - model bench, seeds 1 and 2
    * - Droop over one 33-phase cycle
-     - -0.008% (slow), -0.061% (tt), +0.27% (fast)
-     - INL up to 0.082 LSB at fast, in the phase pattern described under
+     - -0.007% (slow), -0.059% (tt), +0.27% (fast)
+     - INL up to 0.084 LSB at fast, in the phase pattern described under
        Transfer
      - model bench, nominal
    * - Droop, worst change in the droop bench
@@ -520,16 +541,16 @@ extracted dm_cell) unless the source says otherwise.
      - under 0.01 LSB over the output swing at code 255
      - model bench, nominal
    * - Fine-splitter mismatch
-     - 0.20 to 0.41% of a unit sigma per branch at slow (0.02 to 0.03 LSB)
+     - 0.14 to 0.49% of a unit sigma per branch at slow (0.01 to 0.04 LSB)
      - sets the fine steps and most of the coarse-transition spread under
        mismatch
      - model bench, seeds 1 and 2
    * - Mirror's copy error
-     - 0.081% (fast) to 0.103% (slow) sigma
+     - 0.086% (fast) to 0.110% (slow) sigma
      - common to every unit, so a gain error only
-     - CI, cell, 20 seeds
+     - CI, cell, 20 seeds, extracted mirror
    * - Sampled noise
-     - 0.171 to 0.183% rms, about 0.014 LSB
+     - 0.169 to 0.175% rms, about 0.014 LSB
      - random from one calibration to the next
      - CI, noise, estimate
 
@@ -549,12 +570,13 @@ spare swap, which shares the clock edge with the code change.
 Power
 -----
 
-At code 255 and the typical corner the analog blocks draw 169.3 uW from
-vdd, the load current included (row power, CI, dac bench, extracted array).
+At code 255 and the typical corner the analog blocks draw 150.2 uW from
+vdd, the load current included (row power, CI, dac bench, extracted array,
+mirror and bias).
 The sequencer runs in d_cosim without a supply there, so its power comes from
 the flow bench: 27.1 uW at the typical Liberty (1.8 V, 25 C) and 1 MHz, a
 vectorless estimate with every code bit toggling at an activity of 0.5 and
-0.15 pF on every output (CI, flow, routed). The total is 196 uW, against the
+0.15 pF on every output (CI, flow, routed). The total is 177 uW, against the
 specification's 300 uW.
 
 .. list-table::
@@ -563,11 +585,11 @@ specification's 300 uW.
    * - Corner
      - Analog at code 255, load included
    * - slow
-     - 129.4 uW
+     - 135.3 uW
    * - tt
-     - 169.3 uW
+     - 150.2 uW
    * - fast
-     - 238.6 uW
+     - 183.5 uW
 
 The logic's cell area is 9059 um2 after the stock flow on sky130hd (127
 flip-flops and the clock gate's latch), with a setup slack of 13.4 ns at the slow Liberty and a hold
@@ -592,19 +614,19 @@ converts it to the unit current through the memory device's gm.
      - M1 gm
      - Unit current, rms
    * - tt
-     - 174 uV
+     - 171 uV
      - 19.8 uS
-     - 0.171% (0.014 LSB)
+     - 0.169% (0.013 LSB)
    * - slow
-     - 161 uV
+     - 154 uV
      - 22.8 uS
-     - 0.183% (0.015 LSB)
-   * - fast
-     - 197 uV
-     - 17.9 uS
      - 0.175% (0.014 LSB)
+   * - fast
+     - 195 uV
+     - 17.9 uS
+     - 0.174% (0.014 LSB)
 
-The figures are from CI (noise bench, extracted dm_cell, schematic mirror).
+The figures are from CI (noise bench, extracted dm_cell, mirror and bias).
 They exceed the 0.14% that the DNL budget holds for sampled noise, which the
 stretch row sampled_noise prints, but a coarse transition that combines four
 unit errors still moves by only about 0.03 LSB rms.
@@ -628,5 +650,24 @@ The spare (32) and unit 31 sit at the centre, and consecutive thermometer
 units lie on alternate sides, so that a linear gradient of the residual
 injection and leakage cancels along the code. DRC is clean in the kit's
 KLayout deck and in Magic's full rules, and LVS matches (CI,
-signoff/unit_array.toml). Antenna and density rules were not run. The
-reference mirror, steering cells, splitter and bias are not drawn yet.
+signoff/unit_array.toml). Antenna and density rules were not run.
+
+.. image:: ref_mirror.png
+   :alt: Reference mirror layout
+
+The reference mirror (406.1 x 118.4 um) sets its pair in two rows of six
+single-finger 40/20 devices with a dummy at each end. Each stack position
+pairs an input and an output device side by side, mirrored about the centre,
+so both sides share one centroid. The copy error over 20 seeds is within
+0.29% at tt, slow and fast (row mirror_copy, CI, extracted). The six MIM
+squares on iref sit under the pair, with the MOS capacitor under them.
+
+.. image:: cas_bias.png
+   :alt: Cascode bias layout
+
+The bias (83.8 x 17.35 um) keeps each replica in the orientation of the
+device that it copies. It leaves the unit's memory device about 200 mV of Vds
+above its Vdsat at tt, slow and fast (row bias_headroom, CI, extracted).
+Both blocks are DRC clean in both decks and match in LVS (CI,
+signoff/ref_mirror.toml and signoff/cas_bias.toml). The steering cells and
+the splitter are not drawn yet.

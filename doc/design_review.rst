@@ -7,7 +7,10 @@ worked through a concrete failing case. A second reading of the plan added
 cases C1 to C3. The first landed design was then read as at a design review,
 with its netlists, benches and a clean-clone sign-off report, which added
 findings L1 to L10. The part of the plan for shutdown, slewed codes and the
-drawn core was read once more, which added S1 to S4. The last column names the
+drawn core was read once more, which added S1 to S4, and the landed shutdown
+and slew design was read as at a design review, which added T1 to T7. T4, T6
+and T7 concern the steering row, the output ripple and the calibration order,
+are not covered yet and stand in signoff/pending. The last column names the
 test or run that now covers each finding, or says that nothing covers it yet.
 
 .. list-table::
@@ -37,7 +40,7 @@ test or run that now covers each finding, or says that nothing covers it yet.
      - Per-seed budget of 0.2% common offset and 0.25% random sigma.
      - Row ``cal_error`` at three corners with 20 seeds; the cell bench
        prints ``mirror_error_pct`` and ``hold_error_pct`` apart. The mirror's
-       copy sigma is 0.10% or less at every corner since the fix of L1.
+       copy sigma is 0.11% or less at every corner since the fix of L1.
    * - R3
      - In a one-cell bench refline rises to vdd once the cell leaves it,
        so the PMOS half of S1 leaks; ngspice's default gmin adds false
@@ -127,7 +130,7 @@ test or run that now covers each finding, or says that nothing covers it yet.
        side is four 40/20 devices in series (3200 um2). The old 10/1
        cascodes added their own offset and are now low-Vt 40/2 devices.
      - Row ``cal_error`` (20 seeds, tt, slow, fast); the cell bench prints
-       ``mirror_error_pct``, whose sigma is 0.10% or less at every corner;
+       ``mirror_error_pct``, whose sigma is 0.11% or less at every corner;
        crossings table in the README.
    * - L2
      - The cell bench's first calibration after power-up read 5.3% high at
@@ -256,3 +259,52 @@ test or run that now covers each finding, or says that nothing covers it yet.
      - ``make ramp`` at tt, slow and fast (figures in the README); rows
        ``model_dnl`` and ``model_agree`` in CI, and the CI time printed by
        every run.
+   * - T1
+     - With en high and no I_REF, the analog supply exceeded its value in
+       operation at slow (20.3 against 16.0 uA) and at ss, 1.62 V, 105 C
+       (28.2 against 21.6 uA), because the tail detector waited for the
+       pair's gate to rise, which is slow where the gate moves little.
+     - serious
+     - The follower's tail is a 1:10 copy of a sense of the pair's current,
+       so it falls with the pair current once the pin rises. A pfet on the
+       pin feeds it while the pin is low, which starts the reference. An
+       80/20 pfet capacitor on iref restores the loop's phase margin.
+     - Row ``noiref_supply`` at three corners; the shutdown bench at all
+       eight crossings in ``make crossings`` (table in the README); row
+       ``iref_loop_stability``.
+   * - T2
+     - When en fell from operation, the supply fell as 1/t, 1.0 uA 2 us
+       later and 0.17 uA 10 us later, because cas_bias's pfet mirror gate
+       rose in weak inversion on its own diode and sixteen copies followed
+       it.
+     - minor
+     - A 0.42/1 pfet pulls that gate to vdd while en is low.
+     - Shutdown bench figure ``stop_time_us`` (en falls one period after the
+       valid moment), at three corners in CI and at the eight crossings.
+   * - T3
+     - The tail detector had not been run with mismatch. A trip with I_REF
+       present would stop the reference and lose the units calibrated
+       meanwhile.
+     - serious
+     - The detector latch is gone with T1. The tail follows the pair
+       current continuously, so no state can open it while I_REF flows.
+     - Row ``reference_running`` (lowest iref pin voltage after the start-up
+       wait, at least 0.5 V, 20 seeds at three corners, sharing the cell
+       bench's runs); the same figure over 20 seeds at the eight crossings
+       in ``make crossings``.
+   * - T5
+     - CI took 155 CPU minutes against 150, with the test scripts run one
+       after another for 13 minutes of wall time, and a cell run was
+       reported at 32 s against 20 s before the shutdown devices.
+     - serious
+     - The test scripts, and the sequencer bench tests within them, run side
+       by side. A cell run was timed at 17 to 21 CPU seconds of ngspice with
+       the old detector and with the new tail alike, nominal and seeded, alone
+       and beside eight other runs, so the 32 s was not reproduced. The drawn
+       mirror's big devices have one or two fingers, because each extracted
+       finger is an instance that every bench pays for, and sign-off runs at
+       most four simulations at once, because whole-DAC runs side by side
+       slow each other through memory.
+     - ``.ci/run`` timed with ``/usr/bin/time -v`` on a clean clone: 153 CPU
+       minutes and 42.6 minutes wall, still over the budget and listed in
+       signoff/pending; the CPU table in the README.

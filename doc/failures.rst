@@ -197,6 +197,48 @@ latches det low. The supply then falls to 1 uA or less within about 10 us of
 en at tt and at fast. At slow the gate rises slowly in the cold, and the
 tail stays closed for about 50 to 100 us (block runs).
 
+That left the shutdown bench's window, 8 to 10 us after en, at 20.3 uA at
+slow against 16.0 uA in operation. The latch is gone. The tail is now a 1:10
+nfet copy of the diode MTD, into which a 4/20 pfet on the pair's gate senses
+0.85 to 0.89 uA, so the tail carries 9.2 to 9.7 uA in operation and falls
+with the pair current once the pin rises. MDET, now 0.42/8 with its gate on
+iref_sense, feeds MTD while the pin is low. The tail's feedback raised the
+loop's crossover from about 120 kHz to 155 kHz and cut the phase margin at
+fast to 48 degrees, so an 80/20 pfet capacitor on iref brings it back to
+63 degrees at every corner (iref_loop bench, schematic). With the same
+window the supply without I_REF reads 9.7 uA at slow against 19.1 uA in
+operation (shutdown bench, schematic mirror).
+
+Supply fell slowly after shutdown from operation
+------------------------------------------------
+
+With en falling from operation, the analog supply fell as 1/t, 1.2 uA 2 us
+later and 0.17 uA 10 us later at slow (block runs of mirror, bias and one
+cell). A pull-up on cas_bias's bias node alone changed nothing. A pull-up on
+pmir alone brought the supply to 0.38 uA 2 us later and 0.011 uA 10 us
+later, so the node was pmir, the gate of MPMIR and its sixteen copies. With
+MNMIR off, only MPMIR's own weak-inversion current charged that gate, and the
+copies followed. MOFFMIR, a 0.42/1 pfet on en_on, now pulls pmir to vdd in
+shutdown.
+
+Mirror layout failed the well-tap rule
+--------------------------------------
+
+The first Magic DRC run of the reference mirror failed LU.3 (p-diffusion
+within 15 um of an n-tap) 41 times along the pair's bottom row, up to 17 um
+from the only tap above the array, with the MCAP parts and MDET also too far
+from their taps. A tap now runs along the bottom of the pair's well as well,
+split at the centre where pgate comes down, each MCAP part has a second tap,
+and the sense devices' well tap is a bar along the top of that well.
+
+Bias bench stopped on its replica's top node
+--------------------------------------------
+
+The first run of the bias_levels bench stopped with "Timestep too small" at
+the replica unit's drain. An ideal 2 uA source fed the top node, which had no
+other path while vcasn was still low, because pmir takes 8 to 12 us to come
+up on 0.25 uA at slow. The source now gives way as the top node nears vdd.
+
 Steering drivers leaked in shutdown
 -----------------------------------
 
@@ -246,3 +288,21 @@ steps. A 1 pF MIM capacitor on the rail brings the run to 6.8 CPU minutes
 with the same figures at tt (dnl_coarse_lsb 0.01163 LSB both ways), and the
 seeded coarse DNL in CI fell from 0.052 to 0.061 LSB to 0.027 to 0.039 LSB.
 CI still takes 155 CPU minutes against 150 (signoff/pending).
+
+CI over its CPU budget with the drawn mirror
+--------------------------------------------
+
+The first CI run with the drawn mirror and bias took 176 CPU minutes (40.5
+minutes wall) against 150. Magic writes every finger of a multi-finger
+device as its own instance, so the extracted mirror, drawn with four
+fingers to each 40/20 device, held 82 transistors against 31 in the
+schematic. A cell-bench run took 24.5 s of ngspice against 18.7 s with the
+fingers merged by hand in the same netlist, and every cell, shutdown and
+whole-DAC run paid for it. Whole-DAC runs also slow each other through
+memory: one took 6.9 CPU minutes with two side by side, 7.9 with four and
+8.5 with eight (dac bench at tt). The pair and the cascodes are now single
+40 um fingers and the follower has two, so the extracted mirror holds 33
+transistors, and sign-off runs at most four simulations at once unless JOBS
+is set. The next CI run took 153 CPU minutes, still 3 over the budget. Each finger of the four-finger mirror also drew its own mismatch,
+which put its extracted copy sigma at 0.059% to 0.074% against 0.09% to
+0.11% on the schematic. The single-finger mirror reads like the schematic.

@@ -21,7 +21,7 @@ the conditions of use.
 ## Block diagram
 
 ```
- iref (2 uA drawn by an external sink, 11 pF on chip)
+ iref (2 uA drawn by an external sink, 15 to 18 pF on chip)
    |  NMOS follower to the pair's gate
  [ref_mirror]  cascoded PMOS 1:1 ---------- refline ----------+---------------------+
    | bias copy on the shifted gate                            | ref switch          | sampling switch S1
@@ -35,8 +35,8 @@ the conditions of use.
 
 | Block | Source | Contents |
 |---|---|---|
-| ref_mirror | xschem/ref_mirror.sch | pfet_01v8 pair of four 40/20 devices in series a side (3200 um2), its gate driven from iref by a low-Vt NMOS follower with a 20 kOhm tail to vss, low-Vt cascodes, 11 pF of MIM on iref, a bias copy for cas_bias, and the shutdown devices (tail switch, gate pull-up, iref clamp) with the tail cut that acts without I_REF |
-| cas_bias | xschem/cas_bias.sch | vcasp from a low-Vt replica of the mirror's cascodes, vcasn from a replica of the unit stack, vsplit from a replica of the splitter, each pulled to its off level while en is low |
+| ref_mirror | xschem/ref_mirror.sch, layout/ref_mirror.tcl | pfet_01v8 pair of four 40/20 devices in series a side (3200 um2), its gate driven from iref by a low-Vt NMOS follower whose tail is a 1:10 copy of a sense of the pair current, low-Vt cascodes, 11 pF of MIM and an 80/20 pfet capacitor on iref, a bias copy for cas_bias, and the shutdown devices (gate pull-up, iref clamp, sense switch) |
+| cas_bias | xschem/cas_bias.sch, layout/cas_bias.tcl | vcasp from a low-Vt replica of the mirror's cascodes, vcasn from a replica of the unit stack, vsplit from a replica of the splitter, each pulled to its off level while en is low, and the replicas' own mirror gate pulled off |
 | dm_cell | xschem/dm_cell.sch | Memory nfet_01v8 1/2, cascode 4/1, 0.51 pF MIM hold capacitor, complementary low-Vt S1 with half-size dummies, local drivers |
 | steer_cell | xschem/steer_cell.sch | Switches to refline, iout, dump and nsplit; dump is the NOR of the other roles; every role change is make-before-break |
 | splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
@@ -50,7 +50,7 @@ the conditions of use.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground; one supply for analog and logic |
-| iref | in | Reference current, 2 uA drawn out of the pin by your sink. The pin sits at 0.68 V (slow), 0.93 V (typical) and 1.19 V (fast), and between 0.67 V and 1.22 V at the eight corner crossings (iref_pin_v of the cell bench, nominal devices, schematic mirror), so the sink must keep its current with its terminal at 0.6 V or above. Your source may add 0 to 10 pF to the pin |
+| iref | in | Reference current, 2 uA drawn out of the pin by your sink. The pin sits at 0.68 V (slow), 0.89 V (typical) and 1.12 V (fast), and between 0.66 V and 1.15 V at the eight corner crossings (iref_pin_v of the cell bench, nominal devices, extracted mirror), so the sink must keep its current with its terminal at 0.6 V or above. Your source may add 0 to 10 pF to the pin |
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
 | rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge once the supply is up. You can release it right after that edge |
@@ -69,11 +69,11 @@ high half of clk. For p <= 31 the spare takes the role of unit p. The output
 is valid 57 clock periods after that edge (24 for the wait and 33 for one
 full cycle), with I_REF present.
 
-The reference settles 16.8 us after the start of a 2 us supply ramp at slow,
-and 23.4 us with 10 pF on iref (cell bench, schematic), while cell 0 samples
-until 26.5 us when rst_n is released right after the clock edge at 2 us. The
-wait therefore holds 3 clock periods of margin with a 10 pF source and 9 with
-2 pF.
+The reference settles 21.0 us after the start of a 2 us supply ramp at slow,
+and 24.4 us with 10 pF on iref (cell bench, extracted mirror), while cell 0
+samples until 26.5 us when rst_n is released right after the clock edge at
+2 us. The wait therefore holds 2 clock periods of margin with a 10 pF source
+and 5 with 2 pF.
 
 ### Reference mirror
 
@@ -82,30 +82,37 @@ it, so it sets most of the calibrated unit error. The pair's gate is driven
 from the iref pin through a low-Vt NMOS follower, which puts the gate about
 0.52 V below the pin, and the pair runs in strong inversion. Each side is
 four 40/20 pfet_01v8 in series, because the simulated models stop pfet_01v8 at
-L = 20.2 um. The follower's tail is a 20 kOhm res_high_po to vss, not a copy
-of the mirror, so the all-off state can't hold. The level shift makes the
-iref pin the dominant pole of a loop, and 11 pF of MIM on iref keeps that
+L = 20.2 um. The follower's tail is a 1:10 nfet copy of a 4/20 pfet on the
+pair's gate, so it follows the pair's current and carries 9.2 to 9.7 uA at
+the three corners. The all-off state can't hold with I_REF present, because
+your sink then pulls the pin low, and a 0.42/8 pfet on the pin feeds the tail
+while the pin is low. The level shift makes the iref pin the dominant pole
+of a loop. The tail's feedback raises that loop's gain about 1.3 times, and
+11 pF of MIM with an 80/20 pfet capacitor under it (3.8 to 6.8 pF) keep the
 loop stable with any source capacitance from 0 to 10 pF.
 
 | Corner | Pair Vsg | Overdrive | gm/I | Pair gate | iref pin | Copy sigma, 20 seeds |
 |---|---|---|---|---|---|---|
-| slow | 1.469 V | 0.30 V | 6.3 /V | 0.151 V | 0.676 V | 0.103% |
-| tt | 1.396 V | 0.34 V | 5.5 /V | 0.404 V | 0.931 V | 0.091% |
-| fast | 1.306 V | 0.37 V | 4.9 /V | 0.674 V | 1.193 V | 0.081% |
+| slow | 1.468 V | 0.30 V | 6.3 /V | 0.152 V | 0.681 V | 0.110% |
+| tt | 1.397 V | 0.34 V | 5.5 /V | 0.403 V | 0.893 V | 0.097% |
+| fast | 1.309 V | 0.37 V | 4.9 /V | 0.671 V | 1.117 V | 0.086% |
 
-The operating points are from the cell bench (nominal, schematic), and the
-sigma is that of mirror_error_pct over the 20 seeds of the cal_error row.
+The pair's gate is from block runs (schematic), the iref pin from the cell
+bench (nominal, extracted mirror), and the sigma is that of mirror_error_pct
+over the 20 seeds of the cal_error row (CI, extracted mirror).
 The pair's Vsd stays 0.14 V (slow) to 0.25 V (fast) above its Vdsat, with
 vcasp from a low-Vt replica of the cascodes. The follower's tail draws
-7.5 uA at slow, 21 uA at tt and 39 uA at fast.
+9.7 uA at slow, 9.2 uA at tt and 9.4 uA at fast, and its sense 0.85 to
+0.89 uA (block runs, schematic), so the two take 18 uW at tt, where the
+earlier 20 kOhm tail took 38 uW.
 
 In simulation the sequencer runs as RTL in Icarus through ngspice's d_cosim.
 Its outputs reach the analog cells through XSPICE bridges with 1 ns edges,
 which stand in for the standard-cell output stages, so the dac bench's power
 figure leaves out the logic and the logic's own gate delays are not simulated
-there. The flow bench gives the logic's power (25.2 uW at tt and 1 MHz, a
-vectorless estimate) and area (7088 um2), and the gate-level check of the
-sample timing is in tests/test_seq.tcl.
+there. The flow bench gives the logic's power and area (the power row in the
+Results table), and the gate-level check of the sample timing is in
+tests/test_seq.tcl.
 
 The real-number model (rtl/laocalidac_model.sv) is driven by the sequencer's
 outputs and en. Each cell holds I_REF x (1 + copy error + its hold error) from the
@@ -129,20 +136,33 @@ clock of every other flip-flop. The gate opens at the second rising edge after
 a release of rst_n or en, so the roles keep their reset state (cell 0 on
 refline, unit 31 on split) for the first period of the wait.
 
-While en is low, local inverters in ref_mirror and cas_bias open the
-follower's tail, pull the pair's gate and vcasp to vdd, and pull vcasn and
-vsplit to vss. With vcasn at vss every unit's cascode is off, so no cell sinks
-current whatever its hold capacitor holds. An nfet clamp (1/8) holds iref at
-vss, so your sink can't pull the pin below vss. Its leakage with en high is
-6.6 pA at fast, 0.0003% of I_REF. A 20/0.5 pfet header cuts the supply of
-the steering cells' drivers, which would otherwise leak 7.5 uA at fast.
+While en is low, local inverters in ref_mirror and cas_bias cut the pair's
+current sense, which empties the follower's tail, pull the pair's gate and
+vcasp to vdd, pull the gate of cas_bias's own pfet mirror to vdd, and pull
+vcasn and vsplit to vss. With vcasn at vss every unit's cascode is off, so no
+cell sinks current whatever its hold capacitor holds. An nfet clamp (1/8)
+holds iref at vss, so your sink can't pull the pin below vss. Its leakage
+with en high is 6.6 pA at fast, 0.0003% of I_REF. A 20/0.5 pfet header cuts
+the supply of the steering cells' drivers, which would otherwise leak 7.5 uA
+at fast.
 
-With en high and no I_REF, the follower's tail would see the whole supply. The
-tail switch is therefore closed only while a copy of the pair's current, or a
-detector of a low pin at power-up, holds its gate high, and the tail opens
-once the pair current falls to a few percent. At slow this takes 50 to 100 us
-after en in the cold (block runs), which is longer than the shutdown bench
-reads (signoff/pending).
+When en falls from operation, the supply drops to its shutdown level within
+4.0 us at the three corners and 4.3 us at the crossings (stop_time_us of
+the shutdown bench, from the fall of en one period after the valid moment until the analog supply is within 0.1 uA of its
+level in shutdown). Most of that time goes into the discharge of the on-chip
+capacitance on iref through the clamp, because the MOS capacitor's current
+comes from vdd: 2 us after en the supply read 1.07 uA with it and 0.38 uA
+without it (block runs, slow). Without the pull-up on cas_bias's
+mirror gate, that gate rose in weak inversion on its own diode and its sixteen
+copies drew a current that fell only as 1/t, 1.2 uA 2 us after en and
+0.17 uA 10 us after (block runs, slow).
+
+The follower's tail is a copy of the pair's own current, so with en high and
+no I_REF the reference draws nothing once the pin has risen. The pin then
+rises to vdd through the pair's input side, the follower pulls the pair's
+gate up, and the tail falls with the pair current. A small pfet on the pin
+feeds the tail while the pin sits low, which starts the reference at
+power-up and wake-up.
 
 Wake-up is the start-up path. Cell 0 samples on refline from the rise of en,
 the wait counts WAIT_CLOCKS periods from the last rising edge at which rst_n
@@ -203,10 +223,45 @@ sample pin on metal 1 at the bottom edge.
 
 ![Unit array layout](doc/unit_array.png)
 
-The picture is drawn from the GDS by layout/unit_array_png.py
-(`make layout-png`). The reference mirror, the steering cells, the splitter
-and the bias are not drawn yet, so the runs between them and the array keep
-estimated wire loads in spice/laocalidac.spice.
+The picture is drawn from the GDS by layout/layout_png.py
+(`make layout-png`).
+
+The reference mirror (layout/ref_mirror.tcl) is 406.1 x 118.4 um. Its pair
+sits at the left in two rows of six single-finger 40/20 devices, each row
+ending in a dummy with gate, drain and source on vdd. The stack positions
+pair the two sides, mirrored about the centre, so the upper row reads dummy,
+MIN1, MOUT1, MOUT2, MIN2, dummy and the lower row dummy, MOUT3, MIN3, MIN4,
+MOUT4, dummy, and both sides share one centroid. Well taps run between the
+columns, because every point of a 40 um device must lie within 15 um of a
+tap. The six 30 x 30 um MIM squares on iref, the kit generator's largest,
+sit under the pair, with MCAP drawn as four 20/20 parts under the middle
+four. A metal 2 channel runs from the pair to the eight pins on the right
+edge, and the low-Vt cascodes (single 40/2 fingers, side by side, each in
+its own well tied to its source), the follower, the tail, the sense devices
+and the shutdown switches sit along it. The big devices have one or two
+fingers because Magic writes each finger as its own instance: with four
+fingers a side the extracted mirror held 88 instances and slowed every bench
+that holds it (doc/failures.rst).
+
+![Reference mirror layout](doc/ref_mirror.png)
+
+cas_bias (layout/cas_bias.tcl) is 83.8 x 17.35 um. MPMIR sits in the middle
+of one row of seventeen 10/4 pfets, with the MPCASN and MPSPLIT copies
+alternating outwards. MNREF sits between MNCASP and MNMIR. MCASN stands to
+the right of MRCASN as the unit's cascode stands to the right of its memory
+device, and every gate runs vertically as in the unit cell and the mirror.
+vcasp, vsplit and vcasn leave on the right edge, and the vcasn strap lines up
+with the array's when the block sits 5.05 um below the array's origin.
+
+![Cascode bias layout](doc/cas_bias.png)
+
+Both pictures are drawn by layout/layout_png.py (`make layout-png`). Every
+layout script sources layout/draw.tcl, which holds the shared procedures for
+rectangles, wires, contacts, vias, taps, kit devices and pins. Wiring inside
+the mirror and the bias is extracted now, and no estimate stood for it. The
+runs between the blocks (refline, vcasn and vsplit to the array, the
+steering row and the splitter) keep their estimates in spice/laocalidac.spice
+until the core is assembled.
 
 Extraction in signoff/unit_array.toml (capacitance only) puts 130 fF on
 refline, 162 fF on vcasn and 1.6 fF on each top node inside the array. Two
@@ -219,100 +274,106 @@ beside the device model, about 4.5% of the hold capacitance.
 
 ## Results
 
-The unit array and dm_cell are extracted from the layout (capacitance only),
-and the other blocks are simulated as schematics (leaf cells netlisted from
-xschem, levels above in SPICE) with estimated wire loads, in ngspice. A row's
-run is "extracted" where the bench simulates the extracted array or cell: the
-dac bench holds the extracted array, and the cell, droop and loop benches the
-extracted dm_cell. The reference mirror, the bias, the steering cells and the
-splitter are not drawn yet, which is why sign-off prints "on the schematic"
-for the laocalidac rows.
+The unit array, dm_cell, the reference mirror and the bias are extracted from
+the layout (capacitance only), and the steering cells and the splitter are
+simulated as schematics (leaf cells netlisted from xschem, levels above in
+SPICE), with estimated wire loads between the blocks, in ngspice. Sign-off
+prints "on the schematic" for the laocalidac rows because the steering cells
+and the splitter are not drawn yet. The Run column names what the bench
+holds extracted.
 
 Each figure is the worst over the corners and seeds that the row names, from
-the clean-clone CI run of 2026-12-24 on the commit that decoupled the steering
-rail, after the shutdown pin, the slewed codes, the 4/1 cascode and the eight
-corner crossings were merged
-(`bash .ci/run`, which runs `signoff run` on signoff/unit_array.toml and
+the clean-clone CI run of 2026-12-25 on the commit that drew the reference
+mirror and the bias (`bash .ci/run`, which runs `signoff run` on
+signoff/unit_array.toml, signoff/ref_mirror.toml, signoff/cas_bias.toml and
 signoff/laocalidac.toml). The corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap
 low).
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.012 LSB | tt | dac, extracted array |
-| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.039 LSB | fast, seed 1 | dac, extracted array |
-| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.060 LSB | slow, seed 1 | dac, extracted array |
-| fullscale: code 255 against 31.875 I_REF | within 2% | -0.136% | fast | dac, extracted array |
-| startup: code 255 at the first valid moment | within 2% | 0.144% | tt | dac, extracted array |
-| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 65.1 ns | fast | dac, extracted array |
-| power: code 255, load included | at most 300 uW | 169 uW analog, 196 uW with the logic | tt | dac, extracted array; the logic's 27.1 uW from the flow bench |
-| cal_error: calibrated unit, 20 seeds | within 1% | 0.355% | fast, seed 14 | cell, extracted dm_cell |
-| first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.336% | fast, seed 14 | cell, extracted dm_cell |
-| uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.8% | slow | cell, schematic copy |
-| droop: over one 33-phase cycle | at most 0.5% | 0.375% | fast | droop, extracted dm_cell, gmin 1e-15 |
-| loop_stability: sampling loop phase margin | at least 45 deg | 81.8 deg | slow | loop, extracted dm_cell |
-| iref_loop_stability: level-shift loop, 0 to 10 pF on iref | at least 45 deg | 62.6 deg | fast | iref_loop, schematic |
-| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.012 LSB | fast | model, extracted array beside the model |
-| model_inl: all-code INL (stretch) | at most 0.25 LSB | 0.082 LSB | fast | model |
-| model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.206 LSB | slow, seed 2 | model |
+| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.011 LSB | tt | dac, extracted array, mirror and bias |
+| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.037 LSB | fast, seed 2 | dac, extracted array, mirror and bias |
+| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.074 LSB | slow, seed 1 | dac, extracted array, mirror and bias |
+| fullscale: code 255 against 31.875 I_REF | within 2% | -0.174% | fast | dac, extracted array, mirror and bias |
+| startup: code 255 at the first valid moment | within 2% | 0.151% | tt | dac, extracted array, mirror and bias |
+| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 65.2 ns | fast | dac, extracted array, mirror and bias |
+| power: code 255, load included | at most 300 uW | 150 uW analog, 177 uW with the logic | tt | dac, extracted array, mirror and bias; the logic's 27.1 uW from the flow bench |
+| cal_error: calibrated unit, 20 seeds | within 1% | 0.287% | fast, seed 4 | cell, extracted dm_cell, mirror and bias |
+| first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.311% | fast, seed 17 | cell, extracted dm_cell, mirror and bias |
+| uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.7% | slow | cell, schematic copy |
+| droop: over one 33-phase cycle | at most 0.5% | 0.372% | fast | droop, extracted dm_cell, gmin 1e-15 |
+| loop_stability: sampling loop phase margin | at least 45 deg | 81.2 deg | slow | loop, extracted dm_cell, mirror and bias |
+| iref_loop_stability: level-shift loop, 0 to 10 pF on iref | at least 45 deg | 64.6 deg | tt | iref_loop, extracted mirror and bias |
+| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.013 LSB | fast | model, extracted array, mirror and bias beside the model |
+| model_inl: all-code INL (stretch) | at most 0.25 LSB | 0.084 LSB | fast | model |
+| model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.199 LSB | slow, seed 2 | model |
 | model_dnl: all-code DNL, nominal devices | at most 0.5 LSB | 0.007 LSB | tt | model |
 | sequencer_bench: failed checks around the model | 0 | 0 | | Verilator |
 | sequencer_reset: unknown outputs after reset and in shutdown | 0 | 0 | | Icarus |
 | flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 | 13.4 ns | slow Liberty | flow, routed |
 | flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | 0.211 ns | fast Liberty | flow, routed |
 | flow_violations: routing violations | 0 | 0 | | flow, routed |
-| sampled_noise: sampled noise of a unit, rms (stretch, estimate) | at most 0.14% | 0.183%, missed | slow | noise, extracted dm_cell |
-| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, extracted dm_cell |
-| refline_held: refline shift during hold | within 100 mV | -4.3 mV | fast | cell, extracted dm_cell |
-| shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.0048 uA | tt | shutdown, extracted array |
-| shutdown_supply_fast: the same at fast | at most 5 uA | 0.284 uA | fast | shutdown, extracted array |
-| shutdown_iout: iout with en low | at most 0.1 uA | 0.73 nA | fast | shutdown, extracted array |
-| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | +4.08 uA, missed | slow | shutdown, extracted array |
-| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | 0.113% | tt | shutdown, extracted array |
-| first_cal_en: cells 0 and 1 after the earliest en release, 2 seeds | within 1% | -0.262% | slow, seed 1 | cell_wake, extracted dm_cell |
-| array_cal_error: one cell of the array, nominal devices | within 1% | -0.124% | fast | array, extracted array |
-| array_injection: held cell against the mirror's current | within 0.2% | -0.129% | fast | array, extracted array |
+| sampled_noise: sampled noise of a unit, rms (stretch, estimate) | at most 0.14% | 0.175%, missed | slow | noise, extracted dm_cell, mirror and bias |
+| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, extracted dm_cell, mirror and bias |
+| refline_held: refline shift during hold | within 100 mV | -2.6 mV | fast | cell, extracted dm_cell, mirror and bias |
+| shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.015 uA | tt | shutdown, extracted array, mirror and bias |
+| shutdown_supply_fast: the same at fast | at most 5 uA | 0.298 uA | fast | shutdown, extracted array, mirror and bias |
+| shutdown_iout: iout with en low | at most 0.1 uA | 0.62 nA | fast | shutdown, extracted array, mirror and bias |
+| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | -8.22 uA | slow | shutdown, extracted array, mirror and bias |
+| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | 0.146% | tt | shutdown, extracted array, mirror and bias |
+| reference_running: lowest iref pin after the start-up wait, 20 seeds | at least 0.5 V | 0.676 V | slow, seed 5 | cell, extracted dm_cell, mirror and bias |
+| first_cal_en: cells 0 and 1 after the earliest en release, 2 seeds | within 1% | -0.135% | slow, seed 1 | cell_wake, extracted dm_cell, mirror and bias |
+| array_cal_error: one cell of the array, nominal devices | within 1% | -0.109% | fast | array, extracted array, schematic mirror and bias |
+| array_injection: held cell against the mirror's current | within 0.2% | -0.113% | fast | array, extracted array, schematic mirror and bias |
+| mirror_copy: refline current against the current out of iref, 20 seeds | within 0.5% | -0.283% | slow, seed 5 | mirror_copy, extracted mirror |
+| bias_headroom: memory device's Vds less its Vdsat | at least 100 mV | 197.7 mV | tt | bias_levels, extracted bias |
 
 The shutdown bench's figures at each corner, nominal devices:
 
-| Corner | Shutdown supply, I_REF present / absent | iout in shutdown | iref pin, lowest in shutdown | Supply, en high and no I_REF | Supply in operation, code 255 | Start-up from en |
-|---|---|---|---|---|---|---|
-| tt | 4.8 / 3.1 nA | 0.13 nA | -0.5 mV | 1.2 uA | 30.0 uA | 0.113% |
-| slow | 3.7 / 2.3 nA | 0.06 nA | -0.4 mV | 20.1 uA | 16.0 uA | 0.047% |
-| fast | 284 / 282 nA | 0.73 nA | -0.6 mV | 9.6 uA | 56.3 uA | -0.110% |
+| Corner | Shutdown supply, I_REF present / absent | iout in shutdown | iref pin, lowest in shutdown | Supply, en high and no I_REF | Supply in operation, code 255 | Start-up from en | Time to shutdown current |
+|---|---|---|---|---|---|---|---|
+| tt | 15.5 / 6.9 nA | 0.13 nA | -0.3 mV | 3.85 uA | 19.51 uA | 0.146% | 3.52 us |
+| slow | 11.8 / 5.2 nA | 0.06 nA | -0.3 mV | 11.29 uA | 19.51 uA | 0.114% | 3.45 us |
+| fast | 298 / 286 nA | 0.62 nA | -0.4 mV | 12.19 uA | 28.90 uA | -0.102% | 3.95 us |
 
-With en high and no I_REF, the supply is read 8 to 10 us after en. At tt and
-fast the tail has opened by then, and block runs of mirror, bias and one cell
-fall to 0.19 uA (tt) and 0.45 uA (fast) 20 us after en. At slow it opens 50 to
-100 us after en, so the bench reads the closed tail, and row noiref_supply
-is missed there (signoff/pending). The cell_wake bench's ideal sink holds the
-clamped pin at -52 to -72 mV in shutdown.
+With en high and no I_REF, the supply is read 8 to 10 us after en, while
+the pin is still rising and the tail still carries part of its current. The
+reading falls below the supply in operation at every corner and at every
+crossing. The cell_wake bench's ideal sink holds the clamped pin at -52 to
+-72 mV in shutdown.
 
-DRC of dm_cell and unit_array is clean in the kit's KLayout deck and in
-Magic's full rules, and LVS matches (signoff/unit_array.toml). Antenna and
-density rules are not run. signoff/unit_array.toml ends SIGNOFF PASS.
-signoff/laocalidac.toml ends SIGNOFF OPEN, because noiref_supply misses at
-slow and stands in signoff/pending. Every planted fault is caught: wide_s1 by
-droop (1.06%), split_b0_wide by model_dnl (1.22 LSB), spare_late by
-sequencer_bench (825 failed checks) and hold_cap_open by LVS. The stretch row sampled_noise is missed and gates
-nothing. The datasheet (doc/datasheet.rst) gives the transfer, the error
-budget and the model's comparison with seeded runs.
+DRC of dm_cell, unit_array, ref_mirror and cas_bias is clean in the kit's
+KLayout deck and in Magic's full rules, and LVS matches (signoff/unit_array.toml,
+signoff/ref_mirror.toml and signoff/cas_bias.toml). Antenna and density rules
+are not run. Every configuration ends SIGNOFF PASS. Every planted fault is
+caught: wide_s1 by droop (1.14%), split_b0_wide by model_dnl (1.22 LSB),
+spare_late by sequencer_bench (825 failed checks), hold_cap_open by LVS and
+mirror_short_stack by mirror_copy (+33.92 to +34.72%). The stretch row
+sampled_noise is missed and gates nothing. The datasheet (doc/datasheet.rst)
+gives the transfer, the error budget and the model's comparison with seeded
+runs.
 
-The mirror's copy sigma over the 20 seeds of the cal_error row is 0.091% at
-tt, 0.103% at slow and 0.081% at fast (mirror_error_pct of the same run). The
-droop figure on the extracted cell reads high, because Magic writes the hold
-diffusion that S1 shares with its dummy about 1.7 times.
+The mirror's copy sigma over the 20 seeds of the cal_error row is 0.097% at
+tt, 0.110% at slow and 0.086% at fast (mirror_error_pct of the same run,
+extracted mirror).
+The droop figure on the extracted cell reads high, because Magic writes the
+hold diffusion that S1 shares with its dummy about 1.7 times.
 
 The whole-DAC figures of the same run, nominal and with each seed:
 
 | Corner | Devices | Coarse DNL | Fine DNL | Full scale | Start-up | Settle |
 |---|---|---|---|---|---|---|
-| tt | nominal | 0.012 LSB | 0.002 LSB | 0.007% | 0.144% | 52.4 ns |
-| tt | seed 1 / 2 | 0.033 / 0.035 LSB | 0.054 / 0.048 LSB | -0.147% / -0.013% | -0.027% / 0.111% | 50.6 / 54.3 ns |
-| slow | nominal | 0.006 LSB | 0.004 LSB | -0.036% | 0.040% | 27.8 ns |
-| slow | seed 1 / 2 | 0.029 / 0.027 LSB | 0.060 / 0.053 LSB | -0.225% / -0.061% | -0.156% / 0.024% | 32.1 / 30.0 ns |
-| fast | nominal | 0.014 LSB | 0.005 LSB | -0.136% | -0.143% | 65.1 ns |
-| fast | seed 1 / 2 | 0.039 / 0.035 LSB | 0.049 / 0.043 LSB | -0.265% / -0.152% | -0.277% / -0.169% | 65.3 / 63.0 ns |
+| tt | nominal | 0.011 LSB | 0.005 LSB | -0.009% | 0.151% | 53.0 ns |
+| tt | seed 1 / 2 | 0.029 / 0.033 LSB | 0.067 / 0.045 LSB | -0.067% / 0.032% | 0.106% / 0.190% | 54.3 / 52.8 ns |
+| slow | nominal | 0.008 LSB | 0.007 LSB | -0.036% | 0.114% | 27.7 ns |
+| slow | seed 1 / 2 | 0.027 / 0.028 LSB | 0.074 / 0.052 LSB | -0.099% / 0.008% | 0.058% / 0.135% | 22.1 / 26.2 ns |
+| fast | nominal | 0.015 LSB | 0.002 LSB | -0.174% | -0.133% | 65.2 ns |
+| fast | seed 1 / 2 | 0.028 / 0.037 LSB | 0.060 / 0.039 LSB | -0.225% / -0.136% | -0.176% / -0.094% | 65.6 / 61.1 ns |
+
+The seeded figures differ from the previous CI run's (coarse DNL up to 0.039
+LSB and fine DNL up to 0.060 LSB), because the netlists changed with the drawn
+mirror and bias, and a seed then draws other mismatches.
 
 Before the steering rail had its decoupling capacitor, the seeded coarse DNL
 of the same design read 0.052 to 0.061 LSB and the seeded fine DNL 0.037 to
@@ -334,34 +395,52 @@ run above (`make plots` draws them from the last `make dac`).
 
 The benches were run once, outside CI, at the eight crossings of ss and ff,
 1.62 and 1.98 V, and -40 and 105 C, with `make crossings` (scripts/crossings.tcl,
-which writes build/crossings/crossings.md) on 2026-12-24. Every case takes res
-and cap low, because a smaller hold capacitor turns the same switch charge
-into a larger step on the hold node. The cell bench ran with the 20 seeds of
-the cal_error row, and the droop, loop and iref_loop benches with nominal
-devices. dm_cell is extracted, and the other blocks are schematics. At every
-crossing the mean hold error of the 20 seeds must stay within 0.2%, the
-common offset that the error budget holds for charge injection and droop, and
-the calibrated error within 0.5% on every seed.
+which writes build/crossings/crossings.md) on 2026-12-25, in 33 minutes on six
+cores. Every case takes res and cap low, because a smaller hold capacitor turns
+the same switch charge into a larger step on the hold node. The cell bench ran
+with the 20 seeds of the cal_error row, and the droop, loop, iref_loop, dac and
+shutdown benches with nominal devices. dm_cell, the reference mirror and the
+bias are extracted, and the other blocks are schematics. @CROSS_NOTE@ At every crossing
+the mean hold error of the 20 seeds must stay within 0.2%, the common offset
+that the error budget holds for charge injection and droop, the calibrated
+error within 0.5% on every seed, and the iref pin at or above 0.5 V on every
+seed from the end of the start-up wait on (a stopped reference would let the
+sink pull it to its floor).
 
-| Case | Hold error, mean of 20 seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | Droop | Sampling loop margin | iref loop margin |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | -0.047% | -0.141% (seed 11) | -0.276% (seed 1) | -0.277% (seed 1) | 0.103% | 0.685 V | 0.002% | 80.7 deg | 61.6 deg |
-| ss, 1.62 V, 105 C, res and cap low | +0.065% | +0.269% (seed 5) | +0.382% (seed 5) | +0.374% (seed 5) | 0.080% | 0.765 V | 0.354% | 86.7 deg | 63.8 deg |
-| ss, 1.98 V, -40 C, res and cap low | +0.005% | +0.079% (seed 15) | +0.277% (seed 18) | +0.285% (seed 18) | 0.103% | 1.143 V | 0.003% | 87.9 deg | 60.4 deg |
-| ss, 1.98 V, 105 C, res and cap low | +0.011% | +0.121% (seed 15) | +0.252% (seed 14) | +0.255% (seed 14) | 0.080% | 1.218 V | 0.354% | 88.0 deg | 62.7 deg |
-| ff, 1.62 V, -40 C, res and cap low | +0.006% | +0.208% (seed 15) | +0.333% (seed 14) | +0.344% (seed 14) | 0.104% | 0.665 V | 0.006% | 87.1 deg | 61.2 deg |
-| ff, 1.62 V, 105 C, res and cap low | +0.037% | +0.172% (seed 15) | +0.300% (seed 14) | +0.297% (seed 14) | 0.081% | 0.742 V | 0.376% | 87.8 deg | 63.5 deg |
-| ff, 1.98 V, -40 C, res and cap low | +0.083% | +0.282% (seed 15) | +0.435% (seed 14) | +0.441% (seed 14) | 0.104% | 1.118 V | 0.007% | 88.1 deg | 60.2 deg |
-| ff, 1.98 V, 105 C, res and cap low | +0.079% | +0.230% (seed 15) | +0.356% (seed 14) | +0.340% (seed 14) | 0.081% | 1.193 V | 0.375% | 88.2 deg | 62.6 deg |
+| Case | Hold error, mean of 20 seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | iref pin, lowest seed | Droop | Sampling loop margin | iref loop margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap low | -0.049% | -0.199% (seed 17) | -0.295% (seed 17) | -0.306% (seed 17) | 0.074% | 0.685 V | 0.680 V | 0.002% | 80.2 deg | 60.2 deg |
+| ss, 1.62 V, 105 C, res and cap low | +0.059% | +0.170% (seed 1) | -0.222% (seed 17) | +0.349% (seed 5) | 0.059% | 0.733 V | 0.727 V | 0.357% | 86.7 deg | 65.1 deg |
+| ss, 1.98 V, -40 C, res and cap low | -0.009% | -0.113% (seed 17) | -0.204% (seed 17) | -0.211% (seed 17) | 0.074% | 1.102 V | 1.097 V | 0.002% | 88.0 deg | 58.3 deg |
+| ss, 1.98 V, 105 C, res and cap low | -0.012% | -0.171% (seed 17) | -0.242% (seed 17) | -0.251% (seed 17) | 0.059% | 1.148 V | 1.143 V | 0.352% | 88.1 deg | 63.7 deg |
+| ff, 1.62 V, -40 C, res and cap low | -0.032% | -0.314% (seed 17) | -0.410% (seed 17) | -0.420% (seed 17) | 0.075% | 0.658 V | 0.653 V | 0.003% | 87.3 deg | 60.8 deg |
+| ff, 1.62 V, 105 C, res and cap low | +0.001% | -0.222% (seed 17) | -0.296% (seed 17) | -0.306% (seed 17) | 0.059% | 0.707 V | 0.702 V | 0.373% | 87.9 deg | 65.5 deg |
+| ff, 1.98 V, -40 C, res and cap low | +0.036% | -0.235% (seed 17) | -0.328% (seed 17) | -0.338% (seed 17) | 0.075% | 1.074 V | 1.069 V | 0.004% | 88.2 deg | 58.7 deg |
+| ff, 1.98 V, 105 C, res and cap low | +0.031% | -0.184% (seed 17) | -0.255% (seed 17) | -0.270% (seed 17) | 0.059% | 1.121 V | 1.116 V | 0.372% | 88.3 deg | 64.2 deg |
 
 The whole DAC at ff, 1.62 V and 105 C (res and cap low, nominal devices)
-gave a coarse DNL of 0.012 LSB, a full-scale error of -0.21%, a start-up
-error of -0.12% and settling in 40.8 ns (extracted array).
+gave a coarse DNL of 0.015 LSB, a full-scale error of -0.24%, a start-up
+error of -0.09% and settling in 41.2 ns (extracted array, mirror and bias).
 
-These crossings ran before the cell fixture's load on vcasn was raised from
-130 fF to 0.8 pF, the gate load of the 31 left-out 4/1 cascodes. The CI run
-in the results above has the new load at tt, slow and fast, and the
-crossings were not run again with it.
+The shutdown bench at every crossing, nominal devices. The time to shutdown
+current runs from the fall of en, one period after the valid moment, until
+the analog supply is within 0.1 uA of its level in shutdown.
+
+| Case | Supply, en high without I_REF | Supply in operation | Excess | Supply in shutdown | Time to shutdown current | Code 255 after en |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, res and cap low | 7.38 uA | 19.06 uA | -11.68 uA | 0.012 uA | 3.60 us | -0.057% |
+| ss, 1.62 V, 105 C, res and cap low | 7.24 uA | 18.69 uA | -11.46 uA | 0.027 uA | 4.23 us | +0.107% |
+| ss, 1.98 V, -40 C, res and cap low | 1.60 uA | 20.61 uA | -19.01 uA | 0.014 uA | 3.17 us | +0.018% |
+| ss, 1.98 V, 105 C, res and cap low | 3.85 uA | 20.07 uA | -16.23 uA | 0.032 uA | 4.32 us | +0.015% |
+| ff, 1.62 V, -40 C, res and cap low | 4.50 uA | 18.62 uA | -14.12 uA | 0.010 uA | 3.33 us | -0.044% |
+| ff, 1.62 V, 105 C, res and cap low | 10.33 uA | 23.70 uA | -13.38 uA | 0.225 uA | 3.90 us | -0.108% |
+| ff, 1.98 V, -40 C, res and cap low | 1.52 uA | 20.03 uA | -18.51 uA | 0.011 uA | 2.97 us | +0.029% |
+| ff, 1.98 V, 105 C, res and cap low | 12.06 uA | 28.55 uA | -16.49 uA | 0.298 uA | 3.97 us | -0.095% |
+
+The supply with en high and no I_REF is below the supply in operation at
+every crossing, at ss, 1.62 V and 105 C too (7.24 against 18.69 uA).
+`tclsh scripts/crossings.tcl reduce` writes the tables again from the last
+run's logs without simulating.
 
 With the first cascode (1/0.5) the hold error at ff, 1.98 V and -40 C was
 +0.267% with nominal devices, and the seeded calibrated error reached 0.669%.
@@ -391,13 +470,9 @@ the INL follows the 33-code triangle that droop gives the model.
 
 ![All-code ramp on transistors](doc/ramp_dnl.png)
 
-The shutdown and cell_wake benches were run once at the two supply and
-temperature crossings with nominal devices (`signoff sim signoff/laocalidac.toml
-shutdown --corner slow --at vdd=1.98`, and `--corner fast --at vdd=1.62`).
-At ss, 1.98 V and -40 C the shutdown supply was 0.004 uA, the supply with en
-high and no I_REF 0.92 uA against 33.8 uA in operation, startup_en 0.24% and
-first_cal_en 0.104%. At ff, 1.62 V and 105 C they were 0.21 uA, 6.1 uA against
-31.5 uA, -0.15% and 0.057%.
+The cell_wake bench was run once at ss, 1.98 V, -40 C and at ff, 1.62 V,
+105 C with the earlier tail detector (first_cal_en 0.104% and 0.057%), and was
+not run at the crossings again after the tail changed.
 
 ## Use
 
@@ -411,7 +486,7 @@ any other missing tool. `signoff` is the
 project's sign-off tool. It draws nothing and runs no flow of its own: it
 runs the project's benches at every corner, checks the drawn array with the
 kit's DRC decks and LVS, and judges each figure against the limits in
-signoff/laocalidac.limits.toml and signoff/unit_array.toml. Only its last line
+signoff/laocalidac.limits.toml and the rows of the other configurations. Only its last line
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure stands in
 signoff/pending.
 
@@ -419,12 +494,13 @@ Run the whole DAC at the typical corner and print its figures:
 
     make dac
 
-Run every test, then sign-off of both configurations over all corners (this
+Run every test, then sign-off of every configuration over all corners (this
 is what CI runs):
 
     make test
 
-`make test` builds the netlists and the layout and runs the script tests:
+`make test` builds the netlists and the layouts and runs the script tests
+side by side, each with its log in build/tests, then prints every log:
 the dac bench's measurement (tests/test_dac_post.tcl), INL and DNL and the
 model bench's parameter derivation (tests/test_linearity.tcl), the sequencer
 (tests/test_seq.tcl: the RTL and its synthesised netlist in Icarus, and the
@@ -435,7 +511,11 @@ known answers
 the sequencer testbench against known bad sequencers
 (tests/test_sequencer.tcl) and the reduction of the corner crossings
 (tests/test_crossings.tcl). Then it runs `signoff run` on
-signoff/unit_array.toml and signoff/laocalidac.toml.
+signoff/unit_array.toml, signoff/ref_mirror.toml, signoff/cas_bias.toml and
+signoff/laocalidac.toml. Sign-off runs at most four simulations at once unless you
+set JOBS (`make test JOBS=8`), because whole-DAC runs side by side slow each
+other through memory: one takes 6.9 CPU minutes with two at once, 7.9 with
+four and 8.5 with eight (dac bench at tt, extracted array, mirror and bias).
 
 Run the stock flow on the sequencer alone with `make flow`, and set the
 model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
@@ -444,35 +524,38 @@ model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
 Two longer runs are make targets outside CI. `make ramp` ramps the whole DAC
 through every code at tt, slow and fast (about 20 minutes on three cores) and
 redraws doc/ramp_dnl.png, which needs gnuplot. `make crossings` runs the cell,
-droop, loop, iref_loop and dac benches at the eight corner crossings (about
-30 minutes on three cores) and exits non-zero on any case that misses its
-target.
+droop, loop, iref_loop, dac and shutdown benches at the eight corner crossings
+(about 33 minutes on six cores with CROSSINGS_CORES=6, and twice that on the
+default three) and exits non-zero on any case that misses its target.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/unit_array.toml | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS of dm_cell and unit_array, the array bench on the extracted array at tt, slow and fast, and the fault hold_cap_open |
-| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array and dm_cell with the other blocks as schematics, the model, the sequencer's benches and the flow, and the faults wide_s1, split_b0_wide and spare_late |
+| signoff/ref_mirror.toml | analog | DRC and LVS of ref_mirror, the mirror_copy bench on the extracted mirror (20 seeds at tt, slow and fast), and the fault mirror_short_stack |
+| signoff/cas_bias.toml | analog | DRC and LVS of cas_bias, and the bias_levels bench on the extracted bias at tt, slow and fast |
+| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array, dm_cell, mirror and bias with the steering cells and the splitter as schematics, the model, the sequencer's benches and the flow, and the faults wide_s1, split_b0_wide and spare_late |
 
 ## Benches
 
 | Bench | Configuration | Deck | What it does |
 |---|---|---|---|
-| cell | laocalidac | benches/cell.spice | ref_mirror, cas_bias, a test cell and a second cell holding refline, with the sequencer's start-up timing and rst_n released right after the first clock edge. The test cell plays cell 0, which samples from reset through the wait and phase 0, and a third cell plays cell 1, which first samples from an empty hold capacitor in phase 1; the worse of the two is first_cal_error_pct. The test cell then calibrates again from its held level and is read on a 1.2 V load. Prints the calibrated error, the mirror copy error and the hold error apart, the dump switch current while sampling, refline during hold, the iref pin's level, the reference's start-up time, and a static M1 copy for the uncalibrated spread |
+| cell | laocalidac | benches/cell.spice | ref_mirror, cas_bias, a test cell and a second cell holding refline, with the sequencer's start-up timing and rst_n released right after the first clock edge. The test cell plays cell 0, which samples from reset through the wait and phase 0, and a third cell plays cell 1, which first samples from an empty hold capacitor in phase 1; the worse of the two is first_cal_error_pct. The test cell then calibrates again from its held level and is read on a 1.2 V load. Prints the calibrated error, the mirror copy error and the hold error apart, the dump switch current while sampling, refline during hold, the iref pin's level and its lowest value from the end of the wait on (iref_pin_min_v), the reference's start-up time, and a static M1 copy for the uncalibrated spread |
 | droop | laocalidac | benches/droop.spice | The same fixture, the test cell held on the output for 33 us while the second cell samples every phase. Prints the largest absolute change of the unit current (droop_pct) with its sign, at gmin 1e-15, and the same at gmin 1e-12 |
 | loop | laocalidac | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Middlebrook's combination of the two), every element in place |
 | iref_loop | laocalidac | benches/iref_loop.spice | .ac of the mirror's level-shift loop, broken between the iref pin and the follower's gate, with 0, 2 and 10 pF of source capacitance; prints each margin and the worst |
 | cell_wake | laocalidac | benches/cell_wake.spice | The cell fixture with a steady supply and I_REF, en low from the start and every hold capacitor empty, and en released 0.2 us after the clock edge at 3 us. Cells 0 and 1 are read after their first calibrations exactly as in the cell bench, relative to the wait; the worse of the two is first_cal_en_error_pct. Prints the iref pin's level in shutdown with the fixture's ideal 2 uA source |
-| shutdown | laocalidac | benches/shutdown.spice | The whole DAC as in the dac bench, with I_REF drawn by a kit nfet_01v8 mirror fed 2 uA, which can't pull the pin below vss, and the clock running throughout. A 2 us supply ramp with en low, then the analog supply and iout in shutdown with I_REF present and absent, 10 us with en high and I_REF absent, en low again with the sink on, and the earliest en release at 23.2 us with code 255. Reads iout at the first valid moment against 31.875 x the current out of iref, and the analog supply in the same period. The analog supply is the current from vdd into the DAC, dump included and load excluded |
+| shutdown | laocalidac | benches/shutdown.spice | The whole DAC as in the dac bench, with I_REF drawn by a kit nfet_01v8 mirror fed 2 uA, which can't pull the pin below vss, and the clock running throughout. A 2 us supply ramp with en low, then the analog supply and iout in shutdown with I_REF present and absent, 10 us with en high and I_REF absent, en low again with the sink on, and the earliest en release at 23.2 us with code 255. Reads iout at the first valid moment against 31.875 x the current out of iref, and the analog supply in the same period. en falls again one period later, and stop_time_us is the time until the analog supply is within 0.1 uA of its level in shutdown. The analog supply is the current from vdd into the DAC, dump included and load excluded |
 | dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
 | model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), 4 cells calibrated in turn from hold capacitors at 0 V and read right after (the first-calibration error), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
 | noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
 | sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits of the output code, after reset, after a second reset in mid-cycle and after every wake-up, and 612 codes of the model's output against code x LSB within the INL of its parameters. en falls in both halves of the clock: every output and the model's current must be zero at once and throughout, and the gated clock and every flip-flop but the synchroniser must hold still. Each slewed mode runs after reset and after wake-up, with soft start (no unit on iout, bits 0 and no current before the valid moment), steps of exactly one LSB toward code on the divider's edges, reversals and extensions mid-ramp, both ends of the range and all twelve changes between the four modes, with the model read against the output code after each valid moment. Then the reset test in Icarus, with en low from time 0 and falling mid-cycle. Prints failures and reset_unknowns |
 | flow | laocalidac | benches/flow.tcl | The kit's stock OpenROAD flow (ORFS, sky130hd, flow/config.mk and flow/constraint.sdc) on laocalidac_seq, lpflow cells excluded, then OpenSTA on the routed design at the slow and at the fast Liberty with a 5% derate. Prints the worst setup and hold slack, the routing violations, the cell area and the power |
 | ramp | benches/ramp.toml, outside CI | benches/ramp.spice | The whole DAC as in the dac bench, with en high, slew 1 and code 255 from power-up. The output code is held at 0 until the valid moment, then steps once a clock period, and each of the 256 codes is read 0.7 to 0.95 us after its edge, with its splitter bits read back. benches/linearity.tcl prints dnl_lsb and inl_lsb |
+| mirror_copy | ref_mirror | benches/mirror_copy.spice | The reference mirror alone, with a 2 us supply ramp, en high, 2 uA drawn out of iref by a kit nfet mirror, refline held at 0.8 V and vcasp from a copy of cas_bias's vcasp branch in the deck. Prints copy_error_pct, the refline current against the current out of iref, averaged over the last 4 us of 40 us |
+| bias_levels | cas_bias | benches/bias_levels.spice | cas_bias alone, fed 0.25 uA into bias, with vcasn loaded by 0.8 pF, and a replica of one unit (memory device 1/2 at 2 uA under a 4/1 cascode on vcasn). Prints headroom_mv, the memory device's Vds less its Vdsat |
 | array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
-LVS drops the S1 dummies as shorted devices, so the array bench is the check
-that sees them. Removing cell 29's NMOS dummy from the extracted netlist moved
+The array bench also reads the S1 dummies. Removing cell 29's NMOS dummy from the extracted netlist moved
 hold_error_pct by 0.6 to 1.1% and its PMOS dummy by 0.14 to 0.73% over the
 three corners, so the row array_injection (within 0.2%, the common-offset
 budget of charge injection and droop) fails on a missing NMOS dummy at every
@@ -492,10 +575,11 @@ project, and must fail the item that it names.
 
 | Fault | Configuration | Patch | Must fail |
 |---|---|---|---|
-| wide_s1 | laocalidac | tests/faults/wide_s1.patch widens the NMOS half of S1 to 4 um in the schematic and in the layout, where it moves under the hold capacitor | row droop (1.06% at fast in the CI run, extracted cell) |
+| wide_s1 | laocalidac | tests/faults/wide_s1.patch widens the NMOS half of S1 to 4 um in the schematic and in the layout, where it moves under the hold capacitor | row droop (1.14% at fast in the CI run, extracted cell) |
 | split_b0_wide | laocalidac | tests/faults/split_b0_wide.patch draws the splitter's b0 unit 2 um wide instead of 1 um | row model_dnl, on the model's all-code DNL with the splitter's measured weights |
 | spare_late | laocalidac | tests/faults/spare_late.patch makes the spare copy the role of the present phase instead of the coming one | row sequencer_bench |
 | hold_cap_open | unit_array | tests/faults/hold_cap_open.patch leaves out the via from the hold node to the hold capacitor's top plate | LVS of dm_cell |
+| mirror_short_stack | ref_mirror | tests/faults/mirror_short_stack.patch adds a via that shorts drain to source of MOUT2, so the output stack has three devices against four | row mirror_copy (+33.9 to +34.7% over the 60 runs); LVS fails as well |
 
 ## Run time and records
 
@@ -503,18 +587,19 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 
 | What | Result |
 |---|---|
-| One whole-DAC run at typical, nominal devices, extracted array (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.8 CPU minutes for the whole command, extraction and model loading included, against a budget of 8; 8.3 before the steering rail's decoupling capacitor, 7.7 with the 1/0.5 cascode and no decoupling, 6.6 without the header |
-| The shutdown bench at one corner (`signoff sim signoff/laocalidac.toml shutdown --corner tt --samples 0`, and the same at slow and fast) | 2.5 CPU minutes at tt, 3.2 at slow and 3.3 at fast, extraction included, against a budget of 5 |
+| One whole-DAC run at typical, nominal devices (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 6.9 CPU minutes for the whole command with the first drawing of the mirror and bias extracted, 6.5 with them as schematics, two such commands side by side; 8 runs side by side took 8.5 CPU minutes each and 4 took 7.9 (2026-12-25). Earlier: 6.8 on the schematic mirror, 8.3 before the steering rail's decoupling capacitor |
+| One cell-bench run at typical (`signoff sim signoff/laocalidac.toml cell --corner tt --samples 0`) | 21.8 CPU seconds for the command with the single-finger mirror, 31.4 with the four-finger mirror and 20.6 with the schematic mirror; ngspice alone took 24.5 s on the four-finger netlist and 18.7 s with its fingers merged by hand |
+| The shutdown bench at one corner (`signoff sim signoff/laocalidac.toml shutdown --corner tt --samples 0`) | 4.0 CPU minutes with the first drawing of the mirror and bias extracted, 3.7 with them as schematics, before the bench's end moved from 12 us to 7 us after the stop |
 | The cell_wake bench (`signoff sim signoff/laocalidac.toml cell_wake -j 3`, 2 seeds at tt, slow and fast) | 2.4 CPU minutes for the six runs, 0.4 a run; 20 seeds would take about 24 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
-| The whole CI run (`bash .ci/run`) on a clean clone with an empty HOME, both configurations and all four planted faults | 38.3 minutes wall and 155 CPU minutes on the commit with the decoupled steering rail, against the 150 CPU minutes allowed (signoff/pending); sign-off of laocalidac.toml took 18.3 minutes for its rows and 7.6 for its faults. The run before the decoupling took 45.4 minutes and 190 CPU minutes. Before the shutdown pin and slewed codes, 23.1 minutes and 107 CPU minutes |
+| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, four configurations and all five planted faults | 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
-| The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 93 CPU minutes; the summary is in the datasheet |
+| The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 55 minutes wall on two cores beside other runs, on 2026-12-25; the summary is in the datasheet |
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 | All-code ramp (`make ramp`, 316 us of whole-DAC transient a corner) | about 14 CPU minutes at tt run alone; the three corners took 20 minutes wall on three cores |
-| Corner crossings (`make crossings`, eight cases, 3 cores, 168 seeded cell runs) | 30.9 minutes wall and 80 CPU minutes on the commit with the 4/1 cascode; the table is under Results |
+| Corner crossings (`make crossings`, eight cases, 168 seeded cell runs, eight shutdown runs) | @CROSS_TIME@; the table is under Results |
 
 ## Known limits
 
@@ -530,17 +615,15 @@ the fast corner's 1.98 V and 105 C, with one set of parasitics extracted at
 typical. The models of the low-Vt devices carry no GIDL, so
 droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
 the sequencer in tests/test_seq.tcl and in the flow excludes the kit's lpflow
-cells, which Yosys would otherwise pick. CI takes 155 CPU minutes, above the
-150 allowed (signoff/pending), mostly in its 16 whole-DAC runs and 69
-cell-level runs. The sampled noise of a unit is an
-estimate from .noise, because ngspice has no periodic noise analysis, and it
-reads above the 0.14% that the DNL budget holds for it (stretch row
-sampled_noise). The splitter's weights in the model come from operating
-points, so the dip of vsplit after a bit change is not in the model. With en
-high and no I_REF, the reference at slow keeps its tail closed for 50 to
-100 us before it finds its low-current state, and in that time it draws more
-than in operation (row noiref_supply, in signoff/pending). The tail detector
-in the reference (a copy of the pair current against a low-Vt device on the
-pair's gate) has about 1.9 times margin at fast in operation, from an
-operating point, and has not been run with mismatch or at the passive
-crossings. The all-code ramp on transistors runs with nominal devices only.
+cells, which Yosys would otherwise pick. CI takes 153 CPU minutes, above the 150 allowed (signoff/pending),
+mostly in its 16 whole-DAC runs and 63 cell-bench runs. The sampled noise of a
+unit is an estimate from .noise, because ngspice has no periodic noise
+analysis, and it reads above the 0.14% that the DNL budget holds for it
+(stretch row sampled_noise). The splitter's weights in the model come from
+operating points, so the dip of vsplit after a bit change is not in the
+model. The steering cells and the splitter are not drawn yet, and the runs
+between the blocks keep estimated wire loads (signoff/pending). At ff,
+1.98 V and -40 C the bias leaves the unit's memory device 79 mV above its
+Vdsat (bias_levels bench, schematic), below the 100 mV that the row
+bias_headroom holds at the three corners, though the device stays saturated.
+The all-code ramp on transistors runs with nominal devices only.
