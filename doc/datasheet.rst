@@ -238,7 +238,7 @@ noiref_supply). The time to shutdown current runs from en falling one clock
 period after the valid moment until the supply is within 0.1 uA of its level
 in shutdown. Most of it goes into discharging the on-chip capacitance on iref
 through the clamp. At the eight corner crossings of process, supply and
-temperature the supply without I_REF stays 11.5 uA or more below its value
+temperature the supply without I_REF stays 11.6 uA or more below its value
 in operation, and the time to shutdown current is at most 4.3 us
 (``make crossings``, nominal devices).
 
@@ -321,10 +321,10 @@ CI, extracted mirror).
      - 1.117 V
 
 At the eight corner crossings (``make crossings``, extracted mirror) the pin
-stayed between 0.66 V (ff, 1.62 V, -40 C) and 1.15 V (ss, 1.98 V, 105 C), and
+stayed between 0.65 V (ff, 1.62 V, -40 C) and 1.15 V (ss, 1.98 V, 105 C), and
 its lowest value over 20 seeds after the start-up wait was never more than
-6 mV below its nominal level. The pin is also the dominant pole of the
-follower's loop, and the phase margin stays at 58.3 deg or more with 0 to
+5 mV below its nominal level. The pin is also the dominant pole of the
+follower's loop, and the phase margin stays at 58.8 deg or more with 0 to
 10 pF from your source (iref_loop bench, extracted mirror, at the crossings).
 
 Transfer

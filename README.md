@@ -50,7 +50,7 @@ the conditions of use.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground; one supply for analog and logic |
-| iref | in | Reference current, 2 uA drawn out of the pin by your sink. The pin sits at 0.68 V (slow), 0.89 V (typical) and 1.12 V (fast), and between 0.66 V and 1.15 V at the eight corner crossings (iref_pin_v of the cell bench, nominal devices, extracted mirror), so the sink must keep its current with its terminal at 0.6 V or above. Your source may add 0 to 10 pF to the pin |
+| iref | in | Reference current, 2 uA drawn out of the pin by your sink. The pin sits at 0.68 V (slow), 0.89 V (typical) and 1.12 V (fast), and between 0.65 V and 1.15 V at the eight corner crossings (iref_pin_v of the cell bench, nominal devices, extracted mirror), so the sink must keep its current with its terminal at 0.6 V or above. Your source may add 0 to 10 pF to the pin |
 | iout | out | Current sink, code x I_REF/8. Load it with at most 11 kOhm to vdd, so that it stays above 0.9 V at code 255 |
 | clk | in | 1 MHz, 50% duty |
 | rst_n | in | Asynchronous reset, active low. Hold it low over at least one rising clk edge once the supply is up. You can release it right after that edge |
@@ -147,7 +147,7 @@ the supply of the steering cells' drivers, which would otherwise leak 7.5 uA
 at fast.
 
 When en falls from operation, the supply drops to its shutdown level within
-4.0 us at the three corners and 4.3 us at the crossings (stop_time_us of
+3.9 us at the three corners and 4.3 us at the crossings (stop_time_us of
 the shutdown bench, from the fall of en one period after the valid moment until the analog supply is within 0.1 uA of its
 level in shutdown). Most of that time goes into the discharge of the on-chip
 capacitance on iref through the clamp, because the MOS capacitor's current
@@ -395,12 +395,12 @@ run above (`make plots` draws them from the last `make dac`).
 
 The benches were run once, outside CI, at the eight crossings of ss and ff,
 1.62 and 1.98 V, and -40 and 105 C, with `make crossings` (scripts/crossings.tcl,
-which writes build/crossings/crossings.md) on 2026-12-25, in 33 minutes on six
-cores. Every case takes res and cap low, because a smaller hold capacitor turns
+which writes build/crossings/crossings.md) on 2026-12-25, in 24.8 minutes on
+seven cores. Every case takes res and cap low, because a smaller hold capacitor turns
 the same switch charge into a larger step on the hold node. The cell bench ran
 with the 20 seeds of the cal_error row, and the droop, loop, iref_loop, dac and
 shutdown benches with nominal devices. dm_cell, the reference mirror and the
-bias are extracted, and the other blocks are schematics. @CROSS_NOTE@ At every crossing
+bias are extracted, and the other blocks are schematics. At every crossing
 the mean hold error of the 20 seeds must stay within 0.2%, the common offset
 that the error budget holds for charge injection and droop, the calibrated
 error within 0.5% on every seed, and the iref pin at or above 0.5 V on every
@@ -409,18 +409,18 @@ sink pull it to its floor).
 
 | Case | Hold error, mean of 20 seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | iref pin, lowest seed | Droop | Sampling loop margin | iref loop margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | -0.049% | -0.199% (seed 17) | -0.295% (seed 17) | -0.306% (seed 17) | 0.074% | 0.685 V | 0.680 V | 0.002% | 80.2 deg | 60.2 deg |
-| ss, 1.62 V, 105 C, res and cap low | +0.059% | +0.170% (seed 1) | -0.222% (seed 17) | +0.349% (seed 5) | 0.059% | 0.733 V | 0.727 V | 0.357% | 86.7 deg | 65.1 deg |
-| ss, 1.98 V, -40 C, res and cap low | -0.009% | -0.113% (seed 17) | -0.204% (seed 17) | -0.211% (seed 17) | 0.074% | 1.102 V | 1.097 V | 0.002% | 88.0 deg | 58.3 deg |
-| ss, 1.98 V, 105 C, res and cap low | -0.012% | -0.171% (seed 17) | -0.242% (seed 17) | -0.251% (seed 17) | 0.059% | 1.148 V | 1.143 V | 0.352% | 88.1 deg | 63.7 deg |
-| ff, 1.62 V, -40 C, res and cap low | -0.032% | -0.314% (seed 17) | -0.410% (seed 17) | -0.420% (seed 17) | 0.075% | 0.658 V | 0.653 V | 0.003% | 87.3 deg | 60.8 deg |
-| ff, 1.62 V, 105 C, res and cap low | +0.001% | -0.222% (seed 17) | -0.296% (seed 17) | -0.306% (seed 17) | 0.059% | 0.707 V | 0.702 V | 0.373% | 87.9 deg | 65.5 deg |
-| ff, 1.98 V, -40 C, res and cap low | +0.036% | -0.235% (seed 17) | -0.328% (seed 17) | -0.338% (seed 17) | 0.075% | 1.074 V | 1.069 V | 0.004% | 88.2 deg | 58.7 deg |
-| ff, 1.98 V, 105 C, res and cap low | +0.031% | -0.184% (seed 17) | -0.255% (seed 17) | -0.270% (seed 17) | 0.059% | 1.121 V | 1.116 V | 0.372% | 88.3 deg | 64.2 deg |
+| ss, 1.62 V, -40 C, res and cap low | -0.042% | -0.127% (seed 3) | -0.295% (seed 3) | -0.304% (seed 3) | 0.110% | 0.681 V | 0.676 V | 0.002% | 80.1 deg | 60.7 deg |
+| ss, 1.62 V, 105 C, res and cap low | +0.044% | +0.247% (seed 8) | +0.251% (seed 4) | +0.280% (seed 17) | 0.086% | 0.729 V | 0.724 V | 0.357% | 86.6 deg | 65.5 deg |
+| ss, 1.98 V, -40 C, res and cap low | +0.001% | -0.086% (seed 3) | +0.257% (seed 4) | -0.252% (seed 3) | 0.110% | 1.098 V | 1.093 V | 0.003% | 87.9 deg | 58.8 deg |
+| ss, 1.98 V, 105 C, res and cap low | +0.002% | -0.108% (seed 3) | -0.236% (seed 3) | -0.247% (seed 3) | 0.086% | 1.145 V | 1.140 V | 0.352% | 87.9 deg | 64.1 deg |
+| ff, 1.62 V, -40 C, res and cap low | -0.010% | -0.195% (seed 3) | -0.364% (seed 3) | -0.376% (seed 3) | 0.110% | 0.654 V | 0.649 V | 0.003% | 87.1 deg | 61.3 deg |
+| ff, 1.62 V, 105 C, res and cap low | +0.015% | +0.147% (seed 12) | -0.263% (seed 3) | +0.287% (seed 17) | 0.086% | 0.702 V | 0.697 V | 0.374% | 87.7 deg | 65.9 deg |
+| ff, 1.98 V, -40 C, res and cap low | +0.068% | +0.225% (seed 12) | +0.368% (seed 4) | +0.372% (seed 17) | 0.110% | 1.070 V | 1.065 V | 0.004% | 88.1 deg | 59.2 deg |
+| ff, 1.98 V, 105 C, res and cap low | +0.053% | +0.184% (seed 12) | +0.287% (seed 4) | +0.311% (seed 17) | 0.086% | 1.117 V | 1.112 V | 0.372% | 88.2 deg | 64.6 deg |
 
 The whole DAC at ff, 1.62 V and 105 C (res and cap low, nominal devices)
-gave a coarse DNL of 0.015 LSB, a full-scale error of -0.24%, a start-up
-error of -0.09% and settling in 41.2 ns (extracted array, mirror and bias).
+gave a coarse DNL of 0.015 LSB, a full-scale error of -0.23%, a start-up
+error of -0.11% and settling in 41.5 ns (extracted array, mirror and bias).
 
 The shutdown bench at every crossing, nominal devices. The time to shutdown
 current runs from the fall of en, one period after the valid moment, until
@@ -428,17 +428,17 @@ the analog supply is within 0.1 uA of its level in shutdown.
 
 | Case | Supply, en high without I_REF | Supply in operation | Excess | Supply in shutdown | Time to shutdown current | Code 255 after en |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 7.38 uA | 19.06 uA | -11.68 uA | 0.012 uA | 3.60 us | -0.057% |
-| ss, 1.62 V, 105 C, res and cap low | 7.24 uA | 18.69 uA | -11.46 uA | 0.027 uA | 4.23 us | +0.107% |
-| ss, 1.98 V, -40 C, res and cap low | 1.60 uA | 20.61 uA | -19.01 uA | 0.014 uA | 3.17 us | +0.018% |
-| ss, 1.98 V, 105 C, res and cap low | 3.85 uA | 20.07 uA | -16.23 uA | 0.032 uA | 4.32 us | +0.015% |
-| ff, 1.62 V, -40 C, res and cap low | 4.50 uA | 18.62 uA | -14.12 uA | 0.010 uA | 3.33 us | -0.044% |
-| ff, 1.62 V, 105 C, res and cap low | 10.33 uA | 23.70 uA | -13.38 uA | 0.225 uA | 3.90 us | -0.108% |
-| ff, 1.98 V, -40 C, res and cap low | 1.52 uA | 20.03 uA | -18.51 uA | 0.011 uA | 2.97 us | +0.029% |
-| ff, 1.98 V, 105 C, res and cap low | 12.06 uA | 28.55 uA | -16.49 uA | 0.298 uA | 3.97 us | -0.095% |
+| ss, 1.62 V, -40 C, res and cap low | 7.48 uA | 19.51 uA | -12.03 uA | 0.012 uA | 3.33 us | -0.045% |
+| ss, 1.62 V, 105 C, res and cap low | 7.32 uA | 19.02 uA | -11.69 uA | 0.027 uA | 4.17 us | +0.072% |
+| ss, 1.98 V, -40 C, res and cap low | 1.66 uA | 21.11 uA | -19.45 uA | 0.014 uA | 2.99 us | +0.012% |
+| ss, 1.98 V, 105 C, res and cap low | 3.94 uA | 20.44 uA | -16.50 uA | 0.032 uA | 4.29 us | -0.018% |
+| ff, 1.62 V, -40 C, res and cap low | 4.78 uA | 19.01 uA | -14.23 uA | 0.010 uA | 3.02 us | -0.045% |
+| ff, 1.62 V, 105 C, res and cap low | 10.53 uA | 24.01 uA | -13.48 uA | 0.225 uA | 3.86 us | -0.123% |
+| ff, 1.98 V, -40 C, res and cap low | 1.60 uA | 20.47 uA | -18.87 uA | 0.011 uA | 2.75 us | +0.026% |
+| ff, 1.98 V, 105 C, res and cap low | 12.19 uA | 28.90 uA | -16.71 uA | 0.298 uA | 3.95 us | -0.102% |
 
 The supply with en high and no I_REF is below the supply in operation at
-every crossing, at ss, 1.62 V and 105 C too (7.24 against 18.69 uA).
+every crossing, at ss, 1.62 V and 105 C too (7.32 against 19.02 uA).
 `tclsh scripts/crossings.tcl reduce` writes the tables again from the last
 run's logs without simulating.
 
@@ -525,8 +525,8 @@ Two longer runs are make targets outside CI. `make ramp` ramps the whole DAC
 through every code at tt, slow and fast (about 20 minutes on three cores) and
 redraws doc/ramp_dnl.png, which needs gnuplot. `make crossings` runs the cell,
 droop, loop, iref_loop, dac and shutdown benches at the eight corner crossings
-(about 33 minutes on six cores with CROSSINGS_CORES=6, and twice that on the
-default three) and exits non-zero on any case that misses its target.
+(about 25 minutes on seven cores with CROSSINGS_CORES=7, and more than twice
+that on the default three) and exits non-zero on any case that misses its target.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -599,7 +599,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 | All-code ramp (`make ramp`, 316 us of whole-DAC transient a corner) | about 14 CPU minutes at tt run alone; the three corners took 20 minutes wall on three cores |
-| Corner crossings (`make crossings`, eight cases, 168 seeded cell runs, eight shutdown runs) | @CROSS_TIME@; the table is under Results |
+| Corner crossings (`make crossings`, eight cases, 168 seeded cell runs, eight shutdown runs) | 24.8 minutes wall on seven cores (CROSSINGS_CORES=7) on 2026-12-25, on the single-finger mirror; the table is under Results |
 
 ## Known limits
 
