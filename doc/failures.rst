@@ -231,6 +231,15 @@ from their taps. A tap now runs along the bottom of the pair's well as well,
 split at the centre where pgate comes down, each MCAP part has a second tap,
 and the sense devices' well tap is a bar along the top of that well.
 
+The same rule failed again when the pair was redrawn with single 40 um
+fingers, because taps above and below a 40 um device leave its middle more
+than 15 um away. Tap strips now run between all the pair's columns and at
+both ends. The redraw also showed that the placing procedure in
+layout/draw.tcl searched for a device's diffusion only within 20 um of the
+generated cell's origin, so a 40 um device landed 0.09 um off centre. It now
+searches the whole generated cell, which leaves every smaller device where
+it was (unit_array, cas_bias and ref_mirror pass DRC and LVS again).
+
 Bias bench stopped on its replica's top node
 --------------------------------------------
 
