@@ -51,8 +51,6 @@ set bounds {
     dac.fullscale_error_pct    {abs 2}
     dac.startup_error_pct      {abs 2}
     dac.settle_ns              {max 250}
-    shutdown.noiref_excess_ua  {max 0}
-    shutdown.startup_en_error_pct {abs 2}
 }
 
 proc die {message} {
@@ -194,7 +192,7 @@ foreach {name process vdd temp passives} $crossings {
     }
     append row " [format %.3f [dict get $figures iref_pin_v]] V |"
     lassign [seeded $results $name iref_pin_min_v] values order
-    set lowest [lindex [lsort -real $values] 0]
+    set lowest [lowest $values]
     set ok [expr {$lowest >= $pin_floor}]
     append row " [format %.3f $lowest] V[expr {$ok ? "" : ", **missed**"}] |"
     if {!$ok} {
@@ -231,13 +229,11 @@ foreach {name process vdd temp passives} $crossings {
     }
     set excess [dict get $figures noiref_excess_ua]
     set start [dict get $figures startup_en_error_pct]
-    set excess_ok [expr {$excess <= 0}]
-    set start_ok [expr {abs($start) <= 2}]
-    if {!$excess_ok} {
-        lappend missed "$name: shutdown.noiref_excess_ua $excess"
-    }
-    if {!$start_ok} {
-        lappend missed "$name: shutdown.startup_en_error_pct $start"
+    set misses [shutdown_misses $figures]
+    set excess_ok [expr {[lsearch -glob $misses noiref_excess_ua*] < 0}]
+    set start_ok [expr {[lsearch -glob $misses startup_en_error_pct*] < 0}]
+    foreach miss $misses {
+        lappend missed "$name: shutdown.$miss"
     }
     lappend shutdown_lines [format "| %s, %s V, %s C, res and cap %s | %.2f uA | %.2f uA | %+.2f uA%s | %.3f uA | %.2f us | %+.3f%%%s |" \
         $process $vdd $temp $passives [dict get $figures noiref_supply_ua] [dict get $figures op_supply_ua] \

@@ -120,3 +120,36 @@ proc judge {value bound} {
     }
     return [expr {abs($value) <= $bound ? "met" : "missed"}]
 }
+
+# Lowest of a list of values
+proc lowest {values} {
+    if {[llength $values] == 0} {
+        return -code error "no values"
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            return -code error "can't compare '$value'"
+        }
+    }
+    return [lindex [lsort -real $values] 0]
+}
+
+# Judge one shutdown run: the supply without I_REF may not exceed the supply in operation, and code 255
+# after the en release must be within 2%. Returns the figures that miss, each with its value.
+proc shutdown_misses {figures} {
+    set misses {}
+    foreach {name sense bound} {noiref_excess_ua max 0 startup_en_error_pct abs 2} {
+        if {![dict exists $figures $name]} {
+            return -code error "no $name"
+        }
+        set value [dict get $figures $name]
+        if {![is_number $value]} {
+            return -code error "can't judge $name '$value'"
+        }
+        set ok [expr {$sense eq "max" ? $value <= $bound : abs($value) <= $bound}]
+        if {!$ok} {
+            lappend misses "$name $value"
+        }
+    }
+    return $misses
+}

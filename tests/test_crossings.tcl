@@ -106,5 +106,22 @@ expect_error "missing hold error" "no hold_error_pct" {log_figures [case crossin
 expect_error "garbled hold error" "hold_error_pct is 'nan'" {log_figures [case crossings_run_garbled.log] $names garbled}
 expect_error "repeated hold error" "twice" {log_figures [case crossings_run_twice.log] $names twice}
 
+# Lowest iref pin over the seeds, in both orders
+puts "running: lowest value"
+expect_value "lowest, falling" [lowest {0.7 0.5 0.9}] 0.5
+expect_value "lowest, rising" [lowest {0.5 0.9 0.7}] 0.5
+expect_value "lowest, below zero" [lowest {0.2 -0.01}] -0.01
+expect_error "lowest of nothing" "no values" {lowest {}}
+expect_error "lowest of a word" "compare" {lowest {0.6 low}}
+
+# Shutdown run at a crossing
+puts "running: shutdown judgement"
+expect_equal "shutdown met" [shutdown_misses {noiref_excess_ua -11.7 startup_en_error_pct 0.07}] {}
+expect_equal "supply without I_REF above operation" [shutdown_misses {noiref_excess_ua 0.4 startup_en_error_pct 0.07}] {{noiref_excess_ua 0.4}}
+expect_equal "code 255 low after en" [shutdown_misses {noiref_excess_ua -1 startup_en_error_pct -2.5}] {{startup_en_error_pct -2.5}}
+expect_equal "code 255 high after en" [shutdown_misses {noiref_excess_ua -1 startup_en_error_pct 2.5}] {{startup_en_error_pct 2.5}}
+expect_error "shutdown figure missing" "no startup_en_error_pct" {shutdown_misses {noiref_excess_ua -1}}
+expect_error "shutdown figure garbled" "can't judge noiref_excess_ua" {shutdown_misses {noiref_excess_ua nan startup_en_error_pct 0}}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
