@@ -592,7 +592,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The shutdown bench at one corner (`signoff sim signoff/laocalidac.toml shutdown --corner tt --samples 0`) | 4.0 CPU minutes with the first drawing of the mirror and bias extracted, 3.7 with them as schematics, before the bench's end moved from 12 us to 7 us after the stop |
 | The cell_wake bench (`signoff sim signoff/laocalidac.toml cell_wake -j 3`, 2 seeds at tt, slow and fast) | 2.4 CPU minutes for the six runs, 0.4 a run; 20 seeds would take about 24 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
-| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, four configurations and all five planted faults | 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
+| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, four configurations and all five planted faults | 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, and 50.2 minutes and 168 CPU minutes in a second clean-clone run of the final commit, which changed only documents and the crossings reduction, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 55 minutes wall on two cores beside other runs, on 2026-12-25; the summary is in the datasheet |
@@ -615,7 +615,7 @@ the fast corner's 1.98 V and 105 C, with one set of parasitics extracted at
 typical. The models of the low-Vt devices carry no GIDL, so
 droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
 the sequencer in tests/test_seq.tcl and in the flow excludes the kit's lpflow
-cells, which Yosys would otherwise pick. CI takes 153 CPU minutes, above the 150 allowed (signoff/pending),
+cells, which Yosys would otherwise pick. CI takes 153 to 168 CPU minutes, above the 150 allowed (signoff/pending),
 mostly in its 16 whole-DAC runs and 63 cell-bench runs. The sampled noise of a
 unit is an estimate from .noise, because ngspice has no periodic noise
 analysis, and it reads above the 0.14% that the DNL budget holds for it
