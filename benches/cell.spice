@@ -15,7 +15,7 @@ iref_source iref_ext 0 pwl(0 0 2u 2u)
 vref_a_meter refline_a refline 0
 ren vdd en 1k
 
-* Cell 1 of the array, which first samples from an empty hold capacitor in phase 1
+* Cell 16 of the array, which first samples from an empty hold capacitor in phase 1
 xcell_c vdd 0 refline top_c vcasn sample_c dm_cell
 xsteer_c vdd 0 top_c refline out_c dump_c dump_c sel_out_c sel_ref_c 0 steer_cell
 cwire_top_c top_c 0 10f
@@ -36,7 +36,7 @@ vsel_ref_a sel_ref_a_drive 0 pwl(0 0 2u {vdd} {t0+1u} {vdd} {t0+1u+tr} 0
 vsel_out_a sel_out_a_drive 0 pwl(0 0 {t0+1u} 0 {t0+1u+tr} {vdd} {t0+3u} {vdd} {t0+3u+tr} 0
 + {t0+4u} 0 {t0+4u+tr} {vdd})
 
-* Holder cell plays cells 2 and 4, empty until phase 2
+* Holder cell plays the cells of phases 2 and 4 (cells 8 and 4), empty until phase 2
 vsample_b sample_b_drive 0 pwl(0 0 {t0+2u} 0 {t0+2u+tr} {vdd} {t0+2.5u} {vdd} {t0+2.5u+tr} 0
 + {t0+4u} 0 {t0+4u+tr} {vdd} {t0+4.5u} {vdd} {t0+4.5u+tr} 0)
 vsel_ref_b sel_ref_b_drive 0 pwl(0 0 {t0+2u} 0 {t0+2u+tr} {vdd} {t0+3u} {vdd} {t0+3u+tr} 0
@@ -52,7 +52,7 @@ save i(vref_meter) i(vout_a_meter) i(vout_c_meter) i(vmirror_meter) i(vuncal_met
 + v(refline) v(iref)
 tran 1n $&run_end
 
-* Read cell 0 in phase 1 and cell 1 in phase 2, after their first calibrations
+* Read cell 0 in phase 1 and cell 16 in phase 2, after their first calibrations
 let t_from = phase0 + 1.6u
 let t_to = phase0 + 1.95u
 meas tran iref_cell0 avg i(vref_meter) from=$&t_from to=$&t_to

@@ -1,4 +1,4 @@
-* laocalidac cell wake-up bench: first calibrations of cells 0 and 1 after the earliest en release
+* laocalidac cell wake-up bench: first calibrations of cells 0 and 16 after the earliest en release
 
 .include cell_fixture.spice
 .option reltol=1e-4 method=gear
@@ -25,7 +25,7 @@ ren en_drive en 1k
 * Every hold capacitor starts empty
 .ic v(xcell_a.hold)=0 v(xcell_b.hold)=0 v(xcell_c.hold)=0
 
-* Cell 1 of the array, which first samples from an empty hold capacitor in phase 1
+* Cell 16 of the array, which first samples from an empty hold capacitor in phase 1
 xcell_c vdd 0 refline top_c vcasn sample_c dm_cell
 xsteer_c vdd 0 top_c refline out_c dump_c dump_c sel_out_c sel_ref_c 0 steer_cell
 cwire_top_c top_c 0 10f
@@ -43,7 +43,7 @@ vsample_a sample_a_drive 0 pwl(0 0 {t_wake} 0 {t_wake+tr} {vdd} {t0+0.5u} {vdd} 
 vsel_ref_a sel_ref_a_drive 0 pwl(0 0 {t_wake} 0 {t_wake+tr} {vdd} {t0+1u} {vdd} {t0+1u+tr} 0)
 vsel_out_a sel_out_a_drive 0 pwl(0 0 {t0+1u} 0 {t0+1u+tr} {vdd})
 
-* Holder cell plays cell 2, empty until phase 2
+* Holder cell plays cell 8, empty until phase 2
 vsample_b sample_b_drive 0 pwl(0 0 {t0+2u} 0 {t0+2u+tr} {vdd} {t0+2.5u} {vdd} {t0+2.5u+tr} 0)
 vsel_ref_b sel_ref_b_drive 0 pwl(0 0 {t0+2u} 0 {t0+2u+tr} {vdd})
 vsel_out_b sel_out_b_drive 0 0
@@ -59,7 +59,7 @@ tran 1n $&run_end
 * Shutdown state before the release
 meas tran iref_pin_off_v avg v(iref) from=2u to=3u
 
-* Read cell 0 in phase 1 and cell 1 in phase 2, after their first calibrations, as the cell bench does
+* Read cell 0 in phase 1 and cell 16 in phase 2, after their first calibrations, as the cell bench does
 let t_from = phase0 + 1.6u
 let t_to = phase0 + 1.95u
 meas tran iref_cell0 avg i(vref_meter) from=$&t_from to=$&t_to

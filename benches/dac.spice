@@ -50,7 +50,7 @@ shell cp $ROOT/build/rtl/laocalidac_seq.vvp laocalidac_seq.vvp
 set xtrtol=7
 
 * Keep only what the measures read
-save i(vload_meter) i(vsupply) i(vref_meter) v(xdac.sample1)
+save i(vload_meter) i(vsupply) i(vref_meter) v(xdac.sample16)
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 tran 1n $&run_end 0 100n
@@ -58,9 +58,9 @@ let t_stop = run_end * 1
 
 let upper_level = 0.7 * vdd_level
 
-* Phase 0 of the first full cycle starts one period before cell 1 first samples
-meas tran t_sample1 when v(xdac.sample1)=$&upper_level rise=1
-let t_phase0 = t_sample1 - 1u
+* Phase 0 of the first full cycle starts one period before cell 16, the cell of phase 1, first samples
+meas tran t_sample16 when v(xdac.sample16)=$&upper_level rise=1
+let t_phase0 = t_sample16 - 1u
 meas tran iref_avg avg i(vref_meter) from=$&first_edge to=$&t_stop
 echo "iref_a $&iref_avg" > dac_points.txt
 echo "period_s 1e-06" >> dac_points.txt

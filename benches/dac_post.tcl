@@ -233,8 +233,18 @@ proc phase_of {time} {
     return [expr {round(($time - $t_phase0_s) / $period_s) % $cells}]
 }
 
+# Name the unit that the spare stands in for, in the bit-reversed order of the phases
 proc swapped {phase} {
-    return [expr {$phase == $::spare_phase ? "none" : $phase}]
+    if {$phase == $::spare_phase} {
+        return none
+    }
+    set unit 0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {$phase & (1 << $bit)} {
+            set unit [expr {$unit | (1 << (4 - $bit))}]
+        }
+    }
+    return $unit
 }
 
 # Coarse transitions

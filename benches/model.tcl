@@ -630,7 +630,7 @@ proc run_model {params codes name} {
         if {[llength $fields] != 5 || [lindex $fields 0] ne "point"} {
             die "$name.out: unexpected line '$line'"
         }
-        lassign $fields - time code phase amps
+        lassign $fields - time code ref_cell amps
         if {![linearity::is_number $amps] || ![string is integer -strict $code] || $code != [lindex $codes $count]} {
             die "$name.out: line '$line' does not read code [lindex $codes $count]"
         }

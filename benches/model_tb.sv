@@ -70,7 +70,7 @@ module model_tb;
     int      out_file;
     int      value;
     int      line_number;
-    int      phase;
+    int      on_ref;
     realtime phase0;
     realtime first_edge;
     realtime rising;
@@ -142,8 +142,8 @@ module model_tb;
       $fatal(1, "model_tb: cannot write %s", out_path);
 
     // Place the first code one full cycle after phase 0
-    // Cell 1 first samples at the rising edge that starts phase 1.
-    @(posedge sample[1]);
+    // Cell 16 first samples at the rising edge that starts phase 1.
+    @(posedge sample[16]);
     phase0 = $realtime - PERIOD;
     first_edge = phase0 + CELLS * PERIOD;
 
@@ -167,10 +167,10 @@ module model_tb;
       foreach (codes[index]) begin
         rising = first_edge + index * PERIOD;
         #(rising + READ_AFTER - $realtime);
-        phase = ref_cell();
-        if (phase < 0 && en)
+        on_ref = ref_cell();
+        if (on_ref < 0 && en)
           $fatal(1, "model_tb: no single cell on refline at %0.1f ns", $realtime);
-        $fdisplay(out_file, "point %.9e %0d %0d %.9e", rising * 1e-9, codes[index], phase,
+        $fdisplay(out_file, "point %.9e %0d %0d %.9e", rising * 1e-9, codes[index], on_ref,
                   model.output_current());
       end
     join

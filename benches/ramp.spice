@@ -59,13 +59,13 @@ shell cp $ROOT/build/rtl/laocalidac_seq.vvp laocalidac_seq.vvp
 * Restore the usual truncation factor, as in the dac bench
 set xtrtol=7
 
-save i(vload_meter) i(vref_meter) v(xdac.sample1) v(xdac.b2) v(xdac.b1) v(xdac.b0)
+save i(vload_meter) i(vref_meter) v(xdac.sample16) v(xdac.b2) v(xdac.b1) v(xdac.b0)
 tran 1n $&run_end 0 100n
 
 * Check the valid edge against the first full cycle
 let upper_level = 0.7 * vdd_level
-meas tran t_sample1 when v(xdac.sample1)=$&upper_level rise=1
-let valid_found = t_sample1 - 1u + 33u
+meas tran t_sample16 when v(xdac.sample16)=$&upper_level rise=1
+let valid_found = t_sample16 - 1u + 33u
 if abs(valid_found - valid_edge) > 0.1u
   echo "ramp: valid edge at $&valid_found s, the deck expects $&valid_edge s"
   quit 1

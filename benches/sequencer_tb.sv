@@ -165,10 +165,22 @@ module sequencer_tb;
   endfunction
 
   // Reference decode
+  // Phases 0 to 31 calibrate the units in bit-reversed order, phase 32 the spare.
+  function automatic int cell_of(input int phase);
+    int reversed;
+    if (phase == SPARE)
+      return SPARE;
+    reversed = 0;
+    for (int bit_index = 0; bit_index < 5; bit_index++)
+      if (phase & (1 << bit_index))
+        reversed |= 1 << (4 - bit_index);
+    return reversed;
+  endfunction
+
   function automatic int ref_cell(input int edges);
     if (edges < wait_clocks)
       return 0;
-    return (edges - wait_clocks) % CELLS;
+    return cell_of((edges - wait_clocks) % CELLS);
   endfunction
 
   function automatic role_t own_role(input int unit, input logic [7:0] value);
@@ -485,9 +497,10 @@ module sequencer_tb;
   endtask
 
   // Expected current of one code in one phase
-  // Cell k was last sampled at the falling edge of its own phase, so at the
-  // read it has held for (phase - k) mod 33 periods plus 0.325 us. Its first
-  // calibration after start-up or wake-up has the first-calibration error.
+  // A cell was last sampled at the falling edge of its own phase, so at the
+  // read it has held for the phases since then, mod 33, plus 0.325 us. Its
+  // first calibration after start-up or wake-up has the first-calibration
+  // error. The map of phases to cells is its own inverse.
   function automatic real expected_current(input logic [7:0] value, input int on_ref);
     real fixed;
     real split;
@@ -502,7 +515,7 @@ module sequencer_tb;
         continue;
       if (calibrations[slot] == 0)
         continue;
-      age_s = (((on_ref - slot + CELLS) % CELLS) * PERIOD + READ_DELAY - HALF) * 1e-9;
+      age_s = (((cell_of(on_ref) - cell_of(slot) + CELLS) % CELLS) * PERIOD + READ_DELAY - HALF) * 1e-9;
       held  = I_REF_A * (1.0 + COPY_ERROR + (calibrations[slot] == 1 ? FIRST_ERROR : hold_error[slot]))
               * (1.0 - droop_per_s[slot] * age_s);
       if (role == ROLE_OUT)

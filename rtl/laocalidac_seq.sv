@@ -115,10 +115,19 @@ module laocalidac_seq #(
     end
   end
 
+  // Map each phase to its cell
+  // Phases 0 to 31 take the units in bit-reversed order (0, 16, 8, 24, 4 ...)
+  // and phase 32 the spare. Calibrating in turn would refresh the on-units
+  // one after another at middle codes and leave their summed droop swinging
+  // once a cycle, a 30.3 kHz line on the output.
+  function automatic logic [5:0] cell_of(input logic [5:0] number);
+    cell_of = (number == 6'(SPARE)) ? number : {1'b0, number[0], number[1], number[2], number[3], number[4]};
+  endfunction
+
   // Decode roles for the coming phase
   // Cell 0 calibrates during the wait. The spare takes the role of the cell
   // on refline, and every unit keeps its own role in the spare's phase.
-  assign next_ref_cell = next_waiting ? '0 : next_phase;
+  assign next_ref_cell = next_waiting ? '0 : cell_of(next_phase);
 
   // Step the output code
   // With slew at 0 the code takes effect at the next edge. Otherwise the

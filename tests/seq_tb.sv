@@ -82,10 +82,22 @@ module seq_tb #(
     end
   endtask
 
+  // Phases 0 to 31 take the units in bit-reversed order, phase 32 the spare
+  function automatic int cell_of(input int phase);
+    int reversed;
+    if (phase == SPARE)
+      return SPARE;
+    reversed = 0;
+    for (int bit_index = 0; bit_index < 5; bit_index++)
+      if (phase & (1 << bit_index))
+        reversed |= 1 << (4 - bit_index);
+    return reversed;
+  endfunction
+
   function automatic int ref_cell(input int edges);
     if (edges < WAIT_CLOCKS)
       return 0;
-    return (edges - WAIT_CLOCKS) % CELLS;
+    return cell_of((edges - WAIT_CLOCKS) % CELLS);
   endfunction
 
   function automatic role_t own_role(input int unit, input logic [7:0] value);
@@ -164,7 +176,7 @@ module seq_tb #(
         if (edge_count >= WAIT_CLOCKS && edge_count < WAIT_CLOCKS + CYCLES * CELLS) begin
           rises[slot][(edge_count - WAIT_CLOCKS) / CELLS]++;
           check(9, ref_cell(edge_count) == slot,
-                $sformatf("sample[%0d] rose at edge %0d in phase %0d", slot, edge_count, ref_cell(edge_count)));
+                $sformatf("sample[%0d] rose at edge %0d, the phase of cell %0d", slot, edge_count, ref_cell(edge_count)));
         end else begin
           check(9, 1'b0, $sformatf("sample[%0d] rose at edge %0d, outside the counted cycles", slot, edge_count));
         end

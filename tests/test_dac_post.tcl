@@ -46,7 +46,7 @@ expect_near "known ramp" $known fullscale_error_pct [expr {100 * (63.826 / (31.8
 expect_near "known ramp" $known startup_error_pct [expr {100 * (62.5 / (31.875 * 1.98) - 1)}] 1e-3
 expect_near "known ramp" $known settle_ns [expr {20 + 26 * log(5e-6 / (0.5 * $lsb))}] 0.2
 expect_near "known ramp" $known lsb_a $lsb 1e-12
-expect_line "known ramp" $known {^transition 127->128: dnl \+0\.298\d LSB, phases 5/6, swapped units 5/6$}
+expect_line "known ramp" $known {^transition 127->128: dnl \+0\.298\d LSB, phases 5/6, swapped units 20/12$}
 expect_line "known ramp" $known {^transition 103->104: dnl -0\.001\d LSB, phases 32/0, swapped units none/0$}
 expect_line "known ramp" $known {^transition 231->232: dnl -0\.001\d LSB, phases 31/32, swapped units 31/none$}
 

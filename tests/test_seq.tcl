@@ -117,7 +117,8 @@ proc synthesise {name sources top} {
 
 # Run the d_cosim subcircuit in ngspice and time its outputs
 # The deck releases reset before the clock edge at 2.5 us, so phase 0 starts
-# WAIT_CLOCKS edges later, and shuts the sequencer down at 58.75 us. The
+# WAIT_CLOCKS edges later. Phase 1 takes cell 16 and phase 16 cell 1, in the
+# bit-reversed order. The deck shuts the sequencer down at 58.75 us. The
 # gated clock first reaches the registers at the second edge, 3.5 us. Each entry: measure, nominal time in s (clock
 # source edge), window in s.
 proc cosim_expected {wait} {
@@ -127,13 +128,14 @@ proc cosim_expected {wait} {
         bit0_rise     3.5e-6                        $edge \
         out32_rise    3.5e-6                        $edge \
         sample0_fall  [expr {$phase0 + 0.5e-6}]     $edge \
-        sample1_rise  [expr {$phase0 + 1.0e-6}]     $edge \
-        ref1_rise     [expr {$phase0 + 1.0e-6}]     $edge \
-        sample1_fall  [expr {$phase0 + 1.5e-6}]     $edge \
+        sample16_rise [expr {$phase0 + 1.0e-6}]     $edge \
+        ref16_rise    [expr {$phase0 + 1.0e-6}]     $edge \
+        sample16_fall [expr {$phase0 + 1.5e-6}]     $edge \
+        sample1_rise  [expr {$phase0 + 16.0e-6}]    $edge \
         split32_rise  [expr {$phase0 + 31.0e-6}]    $edge \
         ref32_rise    [expr {$phase0 + 32.0e-6}]    $edge \
         sample32_rise [expr {$phase0 + 32.0e-6}]    $edge \
-        sample1_high  1.62                          {-0.005 0.005} \
+        sample16_high 1.62                          {-0.005 0.005} \
         en_sample0_fall  58.75e-6                   $edge \
         en_ref0_fall     58.75e-6                   $edge \
         en_out1_fall     58.75e-6                   $edge \

@@ -36,18 +36,19 @@ xseq vdd 0 clk rst_n en slew slew code code code code code code code code
 + b2 b1 b0 laocalidac_seq_cosim
 
 .control
-save s0 s1 s32 r0 r1 r32 o1 o32 p31 p32 b0
+save s0 s1 s16 s32 r0 r16 r32 o1 o32 p31 p32 b0
 tran 5n 61u
 meas tran sample0_fall when v(s0)=0.81 fall=1 from=3u
+meas tran sample16_rise when v(s16)=0.81 rise=1
+meas tran sample16_fall when v(s16)=0.81 fall=1
+meas tran ref16_rise when v(r16)=0.81 rise=1
 meas tran sample1_rise when v(s1)=0.81 rise=1
-meas tran sample1_fall when v(s1)=0.81 fall=1
-meas tran ref1_rise when v(r1)=0.81 rise=1
 meas tran ref32_rise when v(r32)=0.81 rise=1
 meas tran sample32_rise when v(s32)=0.81 rise=1
 meas tran split32_rise when v(p32)=0.81 rise=1
 meas tran out32_rise when v(o32)=0.81 rise=1
 meas tran bit0_rise when v(b0)=0.81 rise=1
-meas tran sample1_high max v(s1)
+meas tran sample16_high max v(s16)
 meas tran en_sample0_fall when v(s0)=0.81 fall=1 from=58.6u
 meas tran en_ref0_fall when v(r0)=0.81 fall=1 from=58.6u
 meas tran en_out1_fall when v(o1)=0.81 fall=1 from=58.6u
