@@ -6,8 +6,9 @@ BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
-CONFIGS  := signoff/unit_array.toml signoff/ref_mirror.toml signoff/cas_bias.toml signoff/laocalidac.toml
-BLOCKS   := ref_mirror cas_bias
+CONFIGS  := signoff/unit_array.toml signoff/ref_mirror.toml signoff/cas_bias.toml signoff/splitter.toml \
+            signoff/steer_row.toml signoff/laocalidac.toml
+BLOCKS   := ref_mirror cas_bias splitter
 
 .PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings ramp model-compare signoff clean
 all: netlists rtl generated layout
@@ -26,13 +27,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Draw the unit cell, the unit array and each block in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/unit_array.gds $(BLOCKS:%=$(BUILD)/layout/%.gds)
+layout: $(BUILD)/layout/unit_array.gds $(BUILD)/layout/steer_row.gds $(BLOCKS:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/unit_array.gds: layout/unit_array.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout $(BUILD)/home
 	@rm -f $(BUILD)/layout/dm_cell.gds $@
 	HOME=$(abspath $(BUILD)/home) $(MAGIC) $< $(BUILD)/layout </dev/null
 	@test -s $(BUILD)/layout/dm_cell.gds && test -s $@ || { echo "error: Magic did not write both layouts"; rm -f $@; exit 1; }
+
+$(BUILD)/layout/steer_row.gds: layout/steer_row.tcl layout/draw.tcl
+	@mkdir -p $(BUILD)/layout $(BUILD)/home
+	@rm -f $(BUILD)/layout/steer_cell.gds $@
+	HOME=$(abspath $(BUILD)/home) $(MAGIC) $< $(BUILD)/layout </dev/null
+	@test -s $(BUILD)/layout/steer_cell.gds && test -s $@ || { echo "error: Magic did not write both layouts"; rm -f $@; exit 1; }
 
 $(BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout $(BUILD)/home
@@ -43,6 +50,7 @@ $(BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.tcl layout/dr
 # Redraw the pictures of the array and the blocks
 layout-png: layout
 	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/unit_array.gds -rd png=doc/unit_array.png -rd end=1
+	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/steer_row.gds -rd png=doc/steer_row.png -rd end=1
 	for block in $(BLOCKS); do \
 	  klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
 	done
@@ -58,9 +66,11 @@ $(BUILD)/rtl/laocalidac_seq.vvp: rtl/laocalidac_seq.sv
 generated:
 	@mkdir -p $(BUILD)/generated
 	tclsh spice/unit_array.tcl $(BUILD)/generated/unit_array.spice
+	tclsh spice/steer_row.tcl $(BUILD)/generated/steer_row.spice
 	tclsh benches/dac_stimulus.tcl $(BUILD)/generated/dac_stimulus.spice
 	tclsh spice/make_laocalidac_seq.tcl $(BUILD)/generated/laocalidac_seq.spice
 	cmp spice/unit_array.spice $(BUILD)/generated/unit_array.spice
+	cmp spice/steer_row.spice $(BUILD)/generated/steer_row.spice
 	cmp benches/dac_stimulus.spice $(BUILD)/generated/dac_stimulus.spice
 	cmp spice/laocalidac_seq.spice $(BUILD)/generated/laocalidac_seq.spice
 
