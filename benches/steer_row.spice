@@ -1,4 +1,4 @@
-* laocalidac steering row bench: a switch's drop and dump current at the unit current, and the switched rail at a select edge
+* laocalidac steering row bench: a unit's current through its out switch, the dump current, and the switched rail at a select edge
 
 .include ../spice/steer_row.spice
 .include ../build/xschem/cas_bias.spice
@@ -55,20 +55,32 @@ xrow vdd 0 en refline iout dump nsplit
 
 .control
 set num_threads=1
-save v(top30) v(xrow.vdd_steer) i(vunit_meter) i(vdump_meter)
+save v(top30) v(mid) v(xrow.vdd_steer) i(vunit_meter) i(vdump_meter) i(viout) @m.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 42u 0 20n
 
 * Top node on refline and on iout, and the current into dump
 meas tran top_ref avg v(top30) from=22u to=24u
 meas tran top_out avg v(top30) from=28u to=30u
+let cascode_vdsat = @m.xcascode.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran mid_out avg v(mid) from=28u to=30u
+meas tran vdsat_out avg cascode_vdsat from=28u to=30u
+meas tran mid_ref avg v(mid) from=22u to=24u
+meas tran vdsat_ref avg cascode_vdsat from=22u to=24u
+let cascode_out_mv = 1000 * (top_out - mid_out - vdsat_out)
+let cascode_ref_mv = 1000 * (top_ref - mid_ref - vdsat_ref)
+echo "cascode_out_mv = $&cascode_out_mv"
+echo "cascode_ref_mv = $&cascode_ref_mv"
 meas tran unit_out avg i(vunit_meter) from=28u to=30u
 meas tran dump_out avg i(vdump_meter) from=28u to=30u
+meas tran iout_out avg i(viout) from=28u to=30u
 let out_drop_mv = 1000 * (iout_level - top_out)
 let top_margin_mv = 1000 * (top_out - top_ref)
 let out_dump_na = 1e9 * dump_out
+let out_share_pct = 100 * (-iout_out / unit_out - 1)
 echo "out_drop_mv = $&out_drop_mv"
 echo "top_margin_mv = $&top_margin_mv"
 echo "out_dump_na = $&out_dump_na"
+echo "out_share_pct = $&out_share_pct"
 
 * Switched rail at the code step, against its level before it
 meas tran rail_before avg v(xrow.vdd_steer) from=37u to=38u

@@ -97,3 +97,16 @@ proc tap_bar {x0 x1 y} {
         mcon $x $y
     }
 }
+
+# Order of the 33 cells from left to right: the spare in the middle, unit 31 right of it, and the thermometer
+# units in pairs about the midpoint of those two, even units to the left and odd units to the right
+proc placement {} {
+    set slots [lrepeat 33 {}]
+    lset slots 16 32
+    lset slots 17 31
+    for {set unit 0} {$unit <= 30} {incr unit} {
+        set k [expr {$unit / 2}]
+        lset slots [expr {$unit % 2 ? 18 + $k : 15 - $k}] $unit
+    }
+    return $slots
+}
