@@ -10,7 +10,7 @@ CONFIGS  := signoff/unit_array.toml signoff/ref_mirror.toml signoff/cas_bias.tom
             signoff/steer_row.toml signoff/laocalidac.toml
 BLOCKS   := ref_mirror cas_bias splitter
 
-.PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings ramp model-compare signoff clean
+.PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings ramp ripple model-compare signoff clean
 all: netlists rtl generated layout
 
 netlists: $(NETLISTS)
@@ -92,6 +92,14 @@ crossings: all
 ramp: all
 	signoff sim benches/ramp.toml ramp --corner tt,slow,fast --samples 0 -j 3 --out $(BUILD)/ramp
 	tclsh scripts/ramp_plots.tcl $(BUILD)/ramp/spec/ramp doc
+
+# Measure the output ripple at codes 128 and 255 at three corners, nominal and
+# with two fixed seeds, once, outside CI
+# The nine runs take about 13 CPU minutes each. The table is written to build/ripple/table.md.
+ripple: all
+	signoff sim benches/ripple.toml ripple --corner tt,slow,fast -j 3 --out $(BUILD)/ripple
+	tclsh benches/ripple.tcl table $(BUILD)/ripple/spec/ripple > $(BUILD)/ripple/table.md
+	cat $(BUILD)/ripple/table.md
 
 # Set the model's mismatch draws beside the seeded whole-DAC runs, once, outside CI
 # The table is written even when a row of either bench is unmet.
