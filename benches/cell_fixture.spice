@@ -24,10 +24,16 @@ cwire_refline refline 0 160f
 
 * Cell under test
 xcell_a vdd 0 refline top_a vcasn sample_a dm_cell
-xsteer_a vdd 0 top_a refline_a out_a dump_a dump_a sel_out_a sel_ref_a 0 steer_cell
+xsteer_a vdd 0 top_a refline_a out_a dump_a nsplit_a sel_out_a sel_ref_a 0 steer_cell
 cwire_top_a top_a 0 10f
 vout_a_meter load out_a 0
 vdump_a_meter vdd dump_a 0
+
+* Splitter strap of the cell under test, at about vsplit less a split unit's Vgs
+* The drawn cell's nsplit port is the row's nsplit strap, which runs beside
+* refline. Tied to dump, its coupling to refline would read as dump current
+* while refline settles.
+vnsplit_a nsplit_a 0 0.75
 
 * Second cell, holding refline at its working level
 xcell_b vdd 0 refline top_b vcasn sample_b dm_cell

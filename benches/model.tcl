@@ -3,6 +3,7 @@
 
 set root [pwd]
 source [file join $root benches linearity.tcl]
+source [file join $root benches ripple.tcl]
 
 set period 1e-6
 set first_phase 1e-6
@@ -615,12 +616,21 @@ proc build_model {} {
 
 # Run the model on a code list and return each code's current
 proc run_model {params codes name} {
+    set points [dict create]
+    foreach code $codes amps [run_model_list $params $codes $name] {
+        dict set points $code $amps
+    }
+    return $points
+}
+
+# Run the model on a code list and return the current read in each period, in order
+proc run_model_list {params codes name} {
     write_file $name.codes "[join $codes \n]\n"
     file delete $name.out
     if {[catch {exec ./model_obj/Vmodel_tb +params=$params +codes=$name.codes +out=$name.out >& $name.log} message]} {
         die "model run $name failed ($message), see [file join [pwd] $name.log]"
     }
-    set points [dict create]
+    set currents {}
     set count 0
     foreach line [split [read_file $name.out] \n] {
         set fields [regexp -inline -all {\S+} $line]
@@ -634,13 +644,39 @@ proc run_model {params codes name} {
         if {![linearity::is_number $amps] || ![string is integer -strict $code] || $code != [lindex $codes $count]} {
             die "$name.out: line '$line' does not read code [lindex $codes $count]"
         }
-        dict set points $code $amps
+        lappend currents $amps
         incr count
     }
     if {$count != [llength $codes]} {
         die "$name.out holds $count points for [llength $codes] codes"
     }
-    return $points
+    return $currents
+}
+
+# Print the model's ripple at codes 128 and 255
+# Each code is held for two calibration cycles from the start of a cycle and
+# read once a period, late in it, so the readings carry the droop of the
+# on-units but no edge glitch. The sequence closes on the first reading of
+# the next cycle, as the Fourier sum of the ripple script expects.
+proc model_ripple {params i_ref_a} {
+    global cycle_cells period
+    set span [expr {2 * $cycle_cells}]
+    set settle [expr {$cycle_cells - 1}]
+    set codes [concat [lrepeat [expr {$span + 1}] 128] [lrepeat [expr {$settle + $span + 1}] 255]]
+    set currents [run_model_list $params $codes model_ripple]
+    set lsb [expr {$i_ref_a / 8.0}]
+    foreach code {128 255} first [list 0 [expr {$span + 1 + $settle}]] {
+        set window [lrange $currents $first [expr {$first + $span}]]
+        if {[llength $window] != $span + 1} {
+            die "model ripple window of code $code holds [llength $window] readings"
+        }
+        set levels [lmap amps $window {expr {$amps / $lsb}}]
+        puts [format "ripple_${code}_late_pp_lsb = %.5f" [ripple::peak_to_peak [lrange $levels 0 end-1]]]
+        foreach {name cycles label} {30k 1 30.3 60k 2 60.6} {
+            set frequency [expr {$cycles / ($cycle_cells * $period)}]
+            puts [format "ripple_${code}_line_${name}_lsb = %.5f" [ripple::line_amplitude $levels $period $frequency]]
+        }
+    }
 }
 
 proc write_points {path points} {
@@ -655,10 +691,16 @@ proc write_points {path points} {
 proc dac_run {} {
     global root header netlist
     # Drop the top level's schematic array, so that the netlist's extracted one stands
+    # The steering row's include stays, by its full path, while the netlist holds no steer_row of its own.
     set top [read_file [file join $root spice laocalidac.spice]]
+    set row_include ""
+    if {![regexp -line {^\.subckt steer_row\s} [read_file $netlist]]} {
+        set row_include ".include [file join $root spice steer_row.spice]"
+    }
     if {![regsub -line {^\.include unit_array\.spice\s*$} $top "" top]
+        || ![regsub -line {^\.include steer_row\.spice\s*$} $top $row_include top]
         || ![regsub -line {^\.include laocalidac_seq\.spice\s*$} $top ".include [file join $root spice laocalidac_seq.spice]" top]} {
-        die "spice/laocalidac.spice no longer includes unit_array.spice and laocalidac_seq.spice as expected"
+        die "spice/laocalidac.spice no longer includes unit_array.spice, steer_row.spice and laocalidac_seq.spice as expected"
     }
     write_file model_top.spice $top
 
@@ -779,6 +821,7 @@ if {$seed eq ""} {
 
     # Sweep every code on the model
     write_points model_all_points.txt [run_model model_params.txt $sweep model_all_codes]
+    model_ripple model_params.txt [dict get $parameters i_ref_a]
     if {[catch {linearity::main [list all model_all_points.txt]} message]} {
         die "all codes: $message"
     }

@@ -40,7 +40,7 @@ proc write_codes {name codes} {
     return $path
 }
 
-# Run the harness, return a list of {code phase current}
+# Run the harness, return a list of {code ref_cell current}
 proc run_model {params codes args} {
     set out [file join $::build out.txt]
     file delete $out
@@ -48,8 +48,8 @@ proc run_model {params codes args} {
     set fh [open $out]; set text [read $fh]; close $fh
     set points {}
     foreach line [split [string trim $text] \n] {
-        lassign $line tag time code phase current
-        lappend points [list $code $phase $current]
+        lassign $line tag time code ref_cell current
+        lappend points [list $code $ref_cell $current]
     }
     return $points
 }
@@ -72,7 +72,7 @@ set points [run_model [file join $cases model_ideal.txt] $all]
 if {[llength $points] != 256} { fail "ideal run gave [llength $points] points" }
 set worst 0.0
 foreach point $points {
-    lassign $point code phase current
+    lassign $point code ref_cell current
     set worst [expr {max($worst, abs($current - $code * 0.25e-6))}]
 }
 near "ideal transfer, worst error from code x 250 nA" $worst 0.0 1e-15
@@ -88,26 +88,28 @@ near "slope code 255 on the load line" [lindex $points 255 2] \
     [expr {$sum * (1 + 0.01 * (1.8 - 1.2)) / (1 + 10000 * $sum * 0.01)}] 1e-14
 
 # One cell's hold error, with its sign
-# Point 5 is read in phase 5 of the second cycle, after cell 3 has
-# calibrated a second time, and cell 3 carries its unit at code 248.
+# Cell 8 calibrates in phase 2, in the bit-reversed order. Point 3 is read in
+# phase 3 of the second cycle, after cell 8 has calibrated a second time, and
+# cell 8 carries its unit at code 248.
 puts "hold error of one cell"
-set params [variant hold {{hold_error 3} 0.01}]
-set codes [write_codes hold {0 0 0 0 0 248}]
+set params [variant hold {{hold_error 8} 0.01}]
+set codes [write_codes hold {0 0 0 248}]
 set points [run_model $params $codes]
-near "cell 3 at +1% adds 20 nA at code 248" [lindex $points 5 2] [expr {31 * 2e-6 + 0.01 * 2e-6}] 1e-14
-set params [variant hold_low {{hold_error 3} -0.01}]
+near "cell 8 at +1% adds 20 nA at code 248" [lindex $points 3 2] [expr {31 * 2e-6 + 0.01 * 2e-6}] 1e-14
+set params [variant hold_low {{hold_error 8} -0.01}]
 set points [run_model $params $codes]
-near "cell 3 at -1% takes 20 nA at code 248" [lindex $points 5 2] [expr {31 * 2e-6 - 0.01 * 2e-6}] 1e-14
+near "cell 8 at -1% takes 20 nA at code 248" [lindex $points 3 2] [expr {31 * 2e-6 - 0.01 * 2e-6}] 1e-14
 
 # Droop of one cell since its sample fell
-# Cell 5 samples in phase 5 and its sample falls half a period in; code 48
-# is read 0.825 us into phase 15, 10.325 us later.
+# Cell 5 samples in phase 20 and its sample falls half a period in; code 48
+# is read 0.825 us into phase 15 of the next cycle, 28.325 us later, while
+# cell 30 is on refline.
 puts "droop of one cell"
 set params [variant droop {{droop_per_s 5} 1000}]
 set points [run_model $params $all]
-lassign [lindex $points 48] code phase current
-if {$phase != 15} { fail "code 48 read in phase $phase, not 15" }
-near "cell 5 drooped 10.325 us at 1000/s" $current [expr {12e-6 - 2e-6 * 1000 * 10.325e-6}] 1e-14
+lassign [lindex $points 48] code ref_cell current
+if {$ref_cell != 30} { fail "code 48 read with cell $ref_cell on refline, not cell 30" }
+near "cell 5 drooped 28.325 us at 1000/s" $current [expr {12e-6 - 2e-6 * 1000 * 28.325e-6}] 1e-14
 
 # Splitter weights by bit
 puts "splitter weights"
@@ -153,7 +155,7 @@ foreach {name error} {high 0.01 low -0.01} {
     near "first calibration at $error, code 248 after start-up" [lindex $points 0 2] $first 1e-14
     near "first calibration at $error, code 248 after wake-up" [lindex $points $valid 2] $first 1e-14
     if {[lindex $points $valid 1] != 0} {
-        fail "point $valid read in phase [lindex $points $valid 1], not 0"
+        fail "point $valid read with cell [lindex $points $valid 1] on refline, not cell 0"
     }
     near "first calibration at $error, code 248 after the second calibration" \
         [lindex $points [expr {$valid + 31}] 2] 62e-6 1e-14
