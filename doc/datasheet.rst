@@ -12,11 +12,12 @@ unit in a binary splitter.
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout. "CI" is the clean-clone run
 of ``bash .ci/run`` recorded in the README, which runs ``signoff run`` on
-signoff/laocalidac.toml, signoff/unit_array.toml, signoff/ref_mirror.toml and
-signoff/cas_bias.toml. In that run the unit array, dm_cell, the reference
-mirror and the bias are extracted from the layout (capacitance only), and the
-steering cells and the splitter are schematics. The wiring between the blocks
-keeps estimated loads. The corners are tt (1.8 V,
+signoff/laocalidac.toml, signoff/unit_array.toml, signoff/ref_mirror.toml,
+signoff/cas_bias.toml, signoff/splitter.toml and signoff/steer_row.toml. In
+that run every analog block is extracted from its layout (capacitance only):
+the unit array with dm_cell, the steering row with steer_cell, the reference
+mirror, the bias and the splitter. The wiring between the blocks keeps
+estimated loads. The corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff,
 1.98 V, 105 C, resistors and capacitors low).
 
@@ -40,45 +41,49 @@ Key figures
      - 63.75 uA at 2 uA
      -
    * - Coarse-transition DNL
-     - 0.011 LSB
-     - tt, nominal devices
-     - CI, dac, extracted array, mirror and bias
-   * - Coarse-transition DNL
      - 0.037 LSB
+     - tt, nominal devices
+     - CI, dac, every block extracted
+   * - Coarse-transition DNL
+     - 0.054 LSB
      - worst of 2 seeds at each corner
-     - CI, dac, extracted array, mirror and bias
+     - CI, dac, every block extracted
    * - DNL of the steps from code 0 to 8
-     - 0.074 LSB
+     - 0.034 LSB
      - worst of 2 seeds at each corner
-     - CI, dac, extracted array, mirror and bias
+     - CI, dac, every block extracted
    * - All-code INL
-     - 0.084 LSB
+     - 0.020 LSB
      - worst corner (fast)
      - CI, model
    * - All-code DNL
-     - 0.021 LSB
+     - 0.027 LSB
      - worst corner (fast)
      - CI, model
    * - All-code DNL under mismatch
-     - 0.199 LSB
+     - 0.136 LSB
      - worst of 400 draws, slow
      - CI, model
    * - Full-scale error
-     - -0.174% to -0.009%
+     - -0.192% to -0.016%
      - nominal devices, three corners
-     - CI, dac, extracted array, mirror and bias
+     - CI, dac, every block extracted
    * - Full-scale error
-     - -0.23% to +0.032%
+     - -0.244% to +0.030%
      - 2 seeds at each corner
-     - CI, dac, extracted array, mirror and bias
+     - CI, dac, every block extracted
    * - Calibrated unit error
-     - within 0.29%
+     - within 0.28%
      - 20 seeds at each corner
-     - CI, cell, extracted dm_cell, mirror and bias
+     - CI, cell, extracted dm_cell, steer_cell, mirror and bias
    * - Settling, code 127 to 128, to 0.5 LSB
-     - 65.2 ns
+     - 63.1 ns
      - worst corner (fast)
-     - CI, dac, extracted array, mirror and bias
+     - CI, dac, every block extracted
+   * - Output line at 30.3 kHz, the calibration cycle
+     - 0.015 LSB (code 128), 0.040 LSB (code 255)
+     - worst corner and seed
+     - make ripple, every block extracted
    * - Power at code 255, load included
      - 177 uW
      - tt, analog 150 uW and logic 27 uW
@@ -88,13 +93,13 @@ Key figures
      - from the reset edge
      - sequencer RTL
    * - Supply current in shutdown
-     - 0.015 uA
+     - 0.016 uA
      - tt, I_REF present or absent; 0.30 uA at fast
-     - CI, shutdown, extracted array, mirror and bias
+     - CI, shutdown, every block extracted
    * - Time to shutdown current after en falls
-     - 3.9 us
+     - 4.0 us
      - worst corner (fast), within 0.1 uA of the level in shutdown
-     - CI, shutdown, extracted array, mirror and bias
+     - CI, shutdown, every block extracted
 
 Pins
 ----
@@ -257,8 +262,9 @@ empty. Both en and rst_n release the logic through the same synchroniser, and
 the registers that follow the code take their first clock at the second edge
 after the release. Code 255 at the valid moment is within 0.15% of 31.875 x
 I_REF at every corner (row startup_en, CI, shutdown bench), and the first
-calibrations of cells 0 and 1 are within 0.14% (row first_cal_en, 2 seeds at
-each corner, CI, cell_wake bench, extracted dm_cell, mirror and bias).
+calibrations of cells 0 and 16, in phases 0 and 1, are within 0.14% (row
+first_cal_en, 2 seeds at each corner, CI, cell_wake bench, extracted dm_cell,
+steer_cell, mirror and bias).
 
 Slewed codes
 ------------
@@ -346,36 +352,43 @@ in ngspice through d_cosim. INL and DNL are endpoint figures in LSB.
      - Model against transistors
      - Transistors, steps 0 to 8
    * - tt
-     - 0.018 LSB
      - 0.007 LSB
-     - 0.011 LSB
-     - 0.011 LSB
-     - 0.005 LSB
-   * - slow
-     - 0.005 LSB
+     - 0.006 LSB
+     - 0.037 LSB
+     - 0.029 LSB
      - 0.004 LSB
-     - 0.008 LSB
-     - 0.009 LSB
-     - 0.007 LSB
+   * - slow
+     - 0.003 LSB
+     - 0.004 LSB
+     - 0.035 LSB
+     - 0.036 LSB
+     - 0.005 LSB
    * - fast
-     - 0.084 LSB
-     - 0.021 LSB
+     - 0.020 LSB
+     - 0.027 LSB
+     - 0.029 LSB
      - 0.015 LSB
-     - 0.013 LSB
      - 0.002 LSB
 
 Every entry is the worst magnitude, with nominal devices, from CI. The model
 columns are the model bench's all-code sweep (model). The transistors'
 coarse DNL is the model bench's own whole-DAC run, which gave the same worst
-values as the dac bench (extracted array, mirror and bias). "Model against transistors" is the
+values as the dac bench (every block extracted). "Model against transistors" is the
 largest difference of the 31 coarse-transition DNLs, each pair taken in the
 same phases (row model_agree, at most 0.1 LSB). The last column is the dac
 bench (extracted array).
 
-At the fast corner the INL follows a triangle with a period of 33 codes. In
-the all-code sweep the code advances with the phase, so the units that a
+In the all-code sweep the code advances with the phase, so the units that a
 code adds were calibrated at different times before it is read, and droop
-(0.26% of a unit over one cycle at fast) sets the shape.
+(0.26% of a unit over one cycle at fast) moves the INL. With the cells
+calibrated in turn this gave a triangle with a period of 33 codes and
+0.084 LSB at fast. In the bit-reversed order the ages of the on-units mix
+over the cycle and the INL stays within 0.020 LSB. At four of the dac
+bench's coarse transitions (39 to 40, 55 to 56, 71 to 72 and 87 to 88) the
+spare leaves iout while a unit fresh from its calibration joins it, and the
+transistors read about -0.04 LSB there against about -0.005 LSB in the
+model, which sets the model's agreement with the transistors at tt and
+slow.
 
 .. image:: dnl_model.png
    :alt: All-code DNL and INL of the model at tt, slow and fast
@@ -418,8 +431,10 @@ so each of the 256 codes is read 0.7 to 0.95 us after its own edge.
    :alt: All-code DNL and INL of the transistors on a slew-1 ramp
 
 At the fast corner the transistors show the same 33-code INL triangle as the
-model, 0.091 LSB against the model's 0.082 LSB (drawn by
-scripts/ramp_plots.tcl).
+model then did, 0.091 LSB against the model's 0.082 LSB (drawn by
+scripts/ramp_plots.tcl). The ramp was run with the cells calibrated in turn
+and the steering row and the splitter as schematics, and was not run again
+after the bit-reversed order.
 
 Mismatch
 --------
@@ -440,31 +455,37 @@ and draws 200 sets of cell and splitter errors from them.
      - 0.034%
      - 0.038%
    * - First-calibration error of a cell (4 cells)
-     - 0.042%
-     - 0.028%
+     - 0.043%
+     - 0.029%
    * - Mirror's copy error (8 mirrors)
-     - 0.093%
-     - 0.090%
+     - 0.113%
+     - 0.059%
    * - Splitter weight of b2 (8 splitters)
-     - 0.43% of a unit
-     - 0.49% of a unit
+     - 0.41% of a unit
+     - 0.26% of a unit
    * - Splitter weight of b1
      - 0.26% of a unit
-     - 0.26% of a unit
+     - 0.25% of a unit
    * - Splitter weight of b0
-     - 0.14% of a unit
-     - 0.19% of a unit
+     - 0.11% of a unit
+     - 0.13% of a unit
    * - Worst all-code DNL of 200 draws (model)
-     - 0.104 LSB
-     - 0.199 LSB
+     - 0.118 LSB
+     - 0.136 LSB
 
-The spreads come from the block runs of the model bench in CI (extracted
-dm_cell, mirror and bias, schematic splitter). The model bench takes the
+The spreads come from the block runs of the model bench in CI (every block
+extracted). The model bench takes the
 mirror's spread from a DC set of 8 mirrors, apart from the cell bench's 20
 seeds. The worst draws meet the specification's 0.5 LSB (row model_mismatch).
-The seeded whole-DAC runs of the same CI run gave at most 0.037 LSB at the
-coarse transitions and 0.074 LSB on the steps from code 0 to 8 (dac,
-extracted array, mirror and bias).
+The splitter's own bench, with 20 seeds on the extracted splitter at slow,
+gives a b0 branch sigma of 0.34% of a unit and a b2 sigma of 0.43% (a run
+outside CI). The b2 figure is near the model bench's, but its b0 figures
+from 8 splitters read about a third of that, so the model's draws may
+underrate the spread of the smallest branch. Every one of those 60 seeded splitters keeps each
+branch within 1.1% of a unit of its share (row split_weights, CI).
+The seeded whole-DAC runs of the same CI run gave at most 0.054 LSB at the
+coarse transitions and 0.034 LSB on the steps from code 0 to 8 (dac, every
+block extracted).
 
 The model's draws were set beside seeded whole-DAC runs once, outside CI,
 with ``make model-compare`` on 2026-12-25, on the 4/1 cascode, the cell
@@ -527,9 +548,9 @@ extracted dm_cell) unless the source says otherwise.
      - DNL of a few thousandths of an LSB. The common part is a gain error.
      - model bench, seeds 1 and 2
    * - Droop over one 33-phase cycle
-     - -0.007% (slow), -0.059% (tt), +0.27% (fast)
-     - INL up to 0.084 LSB at fast, in the phase pattern described under
-       Transfer
+     - -0.007% (slow), -0.058% (tt), +0.27% (fast)
+     - INL up to 0.020 LSB at fast in the bit-reversed order, 0.084 LSB
+       with the cells calibrated in turn (Transfer)
      - model bench, nominal
    * - Droop, worst change in the droop bench
      - 0.37% at fast, 1.98 V, 105 C (limit 0.5%)
@@ -541,12 +562,12 @@ extracted dm_cell) unless the source says otherwise.
      - under 0.01 LSB over the output swing at code 255
      - model bench, nominal
    * - Fine-splitter mismatch
-     - 0.14 to 0.49% of a unit sigma per branch at slow (0.01 to 0.04 LSB)
+     - 0.11 to 0.41% of a unit sigma per branch at slow (0.01 to 0.03 LSB)
      - sets the fine steps and most of the coarse-transition spread under
        mismatch
      - model bench, seeds 1 and 2
    * - Mirror's copy error
-     - 0.086% (fast) to 0.110% (slow) sigma
+     - 0.084% (fast) to 0.107% (slow) sigma
      - common to every unit, so a gain error only
      - CI, cell, 20 seeds, extracted mirror
    * - Sampled noise
@@ -560,12 +581,78 @@ out that share of the hold node's leakage.
 Output settling
 ---------------
 
-Code 127 to 128 settles to 0.5 LSB at the output within 65.1 ns (row settle,
-dac bench with the extracted array, worst corner of CI). The step includes the
+Code 127 to 128 settles to 0.5 LSB at the output within 63.1 ns (row settle,
+dac bench with every block extracted, worst corner of CI). The step includes the
 spare swap, which shares the clock edge with the code change.
 
 .. image:: settle_tt.png
    :alt: Output current at the 127 to 128 step, typical corner
+
+Output ripple
+-------------
+
+At a constant code the output carries the spare's swap at every clock edge
+and the droop of the on-units between their refreshes. The units are
+calibrated in bit-reversed order (0, 16, 8, 24, 4 ...), the spare last, so
+that the on-units of a middle code are refreshed evenly over the cycle, and
+the line at the cycle rate, 30.3 kHz, which a buck regulator's error loop
+passes to its output, stays small. The figures below are the current into
+the specified load over two calibration cycles at each code, a full cycle
+after the code was set (``make ripple``, 2026-12-25, every block extracted,
+worst of nominal devices and two fixed seeds at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code 128
+     - Code 255
+     - Worst corner
+   * - Level read late in each clock, peak to peak
+     - 0.041 LSB
+     - 0.057 LSB
+     - fast (128), tt (255), seeded
+   * - Clock averages, peak to peak
+     - 0.49 LSB
+     - 0.52 LSB
+     - fast, seeded
+   * - Line at 30.3 kHz, peak
+     - 0.015 LSB
+     - 0.040 LSB
+     - fast, seeded
+   * - Line at 60.6 kHz, peak
+     - 0.015 LSB
+     - 0.037 LSB
+     - fast
+   * - Line at 1 MHz, peak
+     - 0.41 LSB
+     - 0.73 LSB
+     - fast, seeded
+   * - Glitch area of an edge, mean
+     - +207 LSB ns
+     - +361 LSB ns
+     - fast, seeded
+
+The glitch is a few LSB for some tens of ns where the swap moves an on-unit.
+It sets the 1 MHz line and the clock averages' spread, grows with
+temperature and nearly vanishes at slow (0.018 LSB at 1 MHz, code 128).
+With the cells calibrated in turn, the 30.3 kHz line at code 128 was
+0.249 LSB at fast and 0.105 LSB at tt, nominal devices (the same target
+before the change of order). The model prints the late-read ripple in CI
+(rows model_ripple_128 and model_ripple_255, nominal devices, one reading a
+period and no edge glitch): at code 128 the late read moves by 0.070 LSB peak to peak at fast and its
+30.3 kHz line is 0.010 LSB (0.006 LSB at tt), and at code 255 both stay
+below 0.003 LSB. The model reads the late level only once a period, from
+its per-cell droop rates, and its peak to peak at fast is higher than the
+transistors' 0.016 LSB.
+
+The drivers of the steering switches run from vdd_steer, which the shutdown
+header feeds and 1 pF of MIM holds. When 30 units step from dump to iout
+together, as at a code step from 0 to full scale, the rail moves by up to
+187 mV at slow, 259 mV at tt and 338 mV at fast (row steer_rail_step, CI,
+extracted row, capacitance only). A unit's cascode keeps at least 294 mV of
+Vds above Vdsat on iout at the bottom of the output swing (row
+steer_cascode), so it stays saturated through the dip.
 
 Power
 -----
@@ -669,5 +756,27 @@ The bias (83.8 x 17.35 um) keeps each replica in the orientation of the
 device that it copies. It leaves the unit's memory device about 200 mV of Vds
 above its Vdsat at tt, slow and fast (row bias_headroom, CI, extracted).
 Both blocks are DRC clean in both decks and match in LVS (CI,
-signoff/ref_mirror.toml and signoff/cas_bias.toml). The steering cells and
-the splitter are not drawn yet.
+signoff/ref_mirror.toml and signoff/cas_bias.toml).
+
+.. image:: steer_row.png
+   :alt: Steering row layout
+
+The steering row (672.0 x 18.6 um) sits on the array's top edge with its 35
+columns in the array's order, so each top node joins its four switches by
+abutment. iout, refline, nsplit, dump and vss run along it on metal 2, the
+selects arrive on metal 1 at its top edge, 1.6, 5.8 and 10.0 um into each
+column, and the header, the en inverter and the 1 pF MIM on the drivers'
+rail sit beyond the right dummy. Within the row no select line comes nearer
+a hold capacitor than the row's bottom edge.
+
+.. image:: splitter.png
+   :alt: Splitter layout
+
+The splitter (111.7 x 10.5 um) sets its eight 1/8 units in one row,
+D MU1 MU5 MU2 MU7 MU8 MU3 MU6 MU4 D, so that the b2 and b1 units share the
+row's centre. Both blocks are DRC clean in both decks and match in LVS (CI,
+signoff/steer_row.toml and signoff/splitter.toml). The runs between the
+drawn blocks keep estimated loads until the core is assembled, and
+extraction gives capacitance only, so the rail vdd_steer, with about
+200 Ohm of metal 2 between the header and the far end of the row, is
+simulated without it.

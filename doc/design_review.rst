@@ -8,10 +8,9 @@ cases C1 to C3. The first landed design was then read as at a design review,
 with its netlists, benches and a clean-clone sign-off report, which added
 findings L1 to L10. The part of the plan for shutdown, slewed codes and the
 drawn core was read once more, which added S1 to S4, and the landed shutdown
-and slew design was read as at a design review, which added T1 to T7. T4, T6
-and T7 concern the steering row, the output ripple and the calibration order,
-are not covered yet and stand in signoff/pending. The last column names the
-test or run that now covers each finding, or says that nothing covers it yet.
+and slew design was read as at a design review, which added T1 to T7. The
+last column names the test or run that now covers each finding, or says that
+nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +139,7 @@ test or run that now covers each finding, or says that nothing covers it yet.
      - rst_n may be released right after the first rising clock edge. The
        wait is 24 clocks, set by the slowest corner and crossing, and cell 0
        samples from reset through the wait.
-     - Row ``first_cal`` (cells 0 and 1 after the earliest release, 20
+     - Row ``first_cal`` (cells 0 and 16 after the earliest release, 20
        seeds, tt, slow, fast); row ``startup`` with the dac bench releasing
        rst_n at 2.2 us.
    * - L3
@@ -306,5 +305,56 @@ test or run that now covers each finding, or says that nothing covers it yet.
        most four simulations at once, because whole-DAC runs side by side
        slow each other through memory.
      - ``.ci/run`` timed with ``/usr/bin/time -v`` on a clean clone: 153 CPU
-       minutes and 42.6 minutes wall, still over the budget and listed in
-       signoff/pending; the CPU table in the README.
+       minutes and 42.6 minutes wall, and 207 CPU minutes and 109 minutes
+       wall with the drawn splitter and steering row and sign-off on two
+       cores, still over the budget and listed in signoff/pending; the CPU
+       table in the README.
+   * - T4
+     - The steering drivers' rail is switched by the shutdown header and
+       decoupled by 1 pF, and nothing showed how far it moves when a select
+       switches, though it sets the on-switches' gate drive and so each top
+       node's level.
+     - minor
+     - The steering row's own bench steps 30 units from dump to iout
+       together and back and prints the rail's largest excursion:
+       187 mV at slow, 259 mV at tt and 338 mV at fast on the extracted row.
+       On a phase edge fewer cells switch. Unit 30's cascode keeps at
+       least 294 mV of Vds above Vdsat on iout at the lowest output level
+       (row steer_cascode, at least 100 mV), so a dip of that size leaves
+       it saturated. Extraction gives capacitance only, so the rail's
+       200 Ohm of metal 2 to the far end is not in the figure.
+     - Stretch row ``steer_rail_step`` of signoff/steer_row.toml at three
+       corners in CI; the datasheet states it.
+   * - T6
+     - Nothing measured the output's ripple at a constant code, though the
+       droop beats with the 33-clock refresh and every clock edge carries
+       the spare swap's glitch, and a buck regulator's error loop passes a
+       30.3 kHz line to its output.
+     - minor
+     - benches/ripple.spice holds codes 128 and 255 for two calibration
+       cycles each, a full cycle after each code change, and
+       benches/ripple.tcl prints the late-read and clock-average peak to
+       peak, the lines at 30.3 kHz, 60.6 kHz and 1 MHz and the glitch area
+       of an edge (tested by tests/test_ripple.tcl). The model prints the
+       late-read peak to peak and the 30.3 and 60.6 kHz lines in CI.
+     - ``make ripple`` at tt, slow and fast, nominal and two seeds, after
+       the change of order, and nominal before it (tables in the README
+       and the datasheet); stretch rows ``model_ripple_128`` and
+       ``model_ripple_255`` in CI.
+   * - T7
+     - Calibrating the cells 0, 1, 2 ... in turn makes the on-units' summed
+       droop and the spare's swap follow the cycle at middle codes, a line
+       of about 0.17 LSB at 30.3 kHz at code 128 at fast.
+     - serious
+     - The sequencer takes the units in bit-reversed order of the phase
+       (0, 16, 8, 24, 4 ...), the spare last, and the sequencer bench, the
+       model, the whole-DAC decks, the dac bench's report and the planted
+       fault spare_late follow it.
+     - The ripple target before and after the change, nominal devices,
+       every block extracted: at code 128 the 30.3 kHz line fell from
+       0.249 to 0.014 LSB at fast and from 0.105 to 0.013 LSB at tt, and
+       the late read's peak to peak from 0.177 to 0.016 LSB at fast
+       (tables in the README); the
+       sequencer bench checks the cell on refline in every phase against
+       the bit-reversed order, and tests/test_seq.tcl times the samples of
+       cells 16 and 1 in phases 1 and 16 in the co-simulation.

@@ -315,3 +315,33 @@ transistors, and sign-off runs at most four simulations at once unless JOBS
 is set. The next CI run took 153 CPU minutes, still 3 over the budget. Each finger of the four-finger mirror also drew its own mismatch,
 which put its extracted copy sigma at 0.059% to 0.074% against 0.09% to
 0.11% on the schematic. The single-finger mirror reads like the schematic.
+
+Calibration in turn put a 30.3 kHz line on the output
+-----------------------------------------------------
+
+With the cells calibrated in the order 0, 1, 2 ... 32, the sixteen on-units
+of code 128 were all refreshed in phases 0 to 15 and then aged together for
+17 phases, and the spare's swap moved an on-unit at every edge of the first
+half of the cycle only. The clock averages at code 128 therefore stood about
+0.14 LSB higher in phases 0 to 15 than in the rest of the cycle (ripple
+bench, tt), a line at the cycle rate of 30.3 kHz that a buck regulator's
+error loop passes to its output. The sequencer now takes the units in
+bit-reversed order of the phase (0, 16, 8, 24, 4 ...), the spare last, so
+the on-units of every middle code are refreshed every other phase. The
+sequencer bench, the model, the dac and ramp decks (which find the first
+full cycle from the cell of phase 1, now cell 16), the dac bench's report of
+swapped units and the planted fault spare_late follow the new order.
+
+Extracted steering cell read as dump current in the cell bench
+---------------------------------------------------------------
+
+With the drawn steer_cell in the cell bench, the dump current of the cell
+under calibration read 1.54 nA at fast against the row's 1 nA
+(dump_off_sampling), and 0.010 nA with the schematic cell. The current was a
+tail with a 35 ns time constant after the edge that brings the cell onto
+refline, settling to 9.7 pA. The fixture tied the cell's nsplit port to its
+dump node, as for a thermometer unit, but the drawn cell's nsplit port is
+the row's nsplit strap, which runs beside refline with 1.57 fF between them,
+so refline's settling was read as dump current. The fixture now holds nsplit
+on its own at 0.75 V, about vsplit less a split unit's Vgs, and the row reads
+0.118 nA at fast.

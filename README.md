@@ -11,7 +11,9 @@ diode-connected onto the reference line through a sampling switch, settles to
 I_REF, and then holds its gate voltage on a MIM capacitor while it sinks that
 current into the output. A spare cell takes the place of each unit while the
 unit is recalibrated, so the 33 cells are refreshed one per clock period and
-every unit is recalibrated every 33 us at 1 MHz. Random mismatch of the unit
+every unit is recalibrated every 33 us at 1 MHz. The units are taken in
+bit-reversed order (0, 16, 8, 24, 4 ...), the spare last, so that the
+on-units of a middle code are refreshed evenly over the cycle. Random mismatch of the unit
 transistors is calibrated out. What remains is the copy error of the
 reference mirror, common to all units, and the charge injection and droop of
 each cell.
@@ -38,11 +40,12 @@ the conditions of use.
 | ref_mirror | xschem/ref_mirror.sch, layout/ref_mirror.tcl | pfet_01v8 pair of four 40/20 devices in series a side (3200 um2), its gate driven from iref by a low-Vt NMOS follower whose tail is a 1:10 copy of a sense of the pair current, low-Vt cascodes, 11 pF of MIM and an 80/20 pfet capacitor on iref, a bias copy for cas_bias, and the shutdown devices (gate pull-up, iref clamp, sense switch) |
 | cas_bias | xschem/cas_bias.sch, layout/cas_bias.tcl | vcasp from a low-Vt replica of the mirror's cascodes, vcasn from a replica of the unit stack, vsplit from a replica of the splitter, each pulled to its off level while en is low, and the replicas' own mirror gate pulled off |
 | dm_cell | xschem/dm_cell.sch | Memory nfet_01v8 1/2, cascode 4/1, 0.51 pF MIM hold capacitor, complementary low-Vt S1 with half-size dummies, local drivers |
-| steer_cell | xschem/steer_cell.sch | Switches to refline, iout, dump and nsplit; dump is the NOR of the other roles; every role change is make-before-break |
-| splitter | xschem/splitter.sch | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
+| steer_cell | xschem/steer_cell.sch, layout/steer_row.tcl | Switches to refline, iout, dump and nsplit; dump is the NOR of the other roles; every role change is make-before-break |
+| steer_row | spice/steer_row.spice, layout/steer_row.tcl | 33 steer_cell and two end dummies at the array's pitch, with the header that en opens on the drivers' rail vdd_steer and its 1 pF MIM, typed out by spice/steer_row.tcl |
+| splitter | xschem/splitter.sch, layout/splitter.tcl | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
 | unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
-| laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads outside the drawn array and the header that en opens on the steering cells' supply |
-| laocalidac_seq | rtl/laocalidac_seq.sv | Reset synchroniser and clock gate, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter, output code with slew and soft start, thermometer decode, spare substitution, glitch-free sample timing, outputs cleared by en |
+| laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads for the runs between the drawn blocks |
+| laocalidac_seq | rtl/laocalidac_seq.sv | Reset synchroniser and clock gate, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter with the bit-reversed order of cells, output code with slew and soft start, thermometer decode, spare substitution, glitch-free sample timing, outputs cleared by en |
 | laocalidac_model | rtl/laocalidac_model.sv | Real-number model of the analog part, driven by the sequencer's outputs: each cell's held current with its hold error, droop and output slope, the splitter's measured weights, and the load line |
 
 ## Pins
@@ -63,9 +66,14 @@ the conditions of use.
 During reset and the start-up wait, cell 0 samples on refline continuously,
 so refline never floats and the reference can settle. The wait is
 WAIT_CLOCKS = 24 clock periods from the rising clk edge over which rst_n was
-low, two of which synchronise the release. Then phase p (0 to 32) puts cell p
-on refline for one clock period, with its sampling switch closed during the
-high half of clk. For p <= 31 the spare takes the role of unit p. The output
+low, two of which synchronise the release. Then phase p (0 to 32) puts one
+cell on refline for one clock period, with its sampling switch closed during
+the high half of clk. Phases 0 to 31 take the units in bit-reversed order of
+p (cell 0, 16, 8, 24, 4, 20 ... 31), and the spare takes the role of that
+unit; phase 32 takes the spare. At a middle code the on-units are then
+refreshed every other phase instead of one after another in the first half
+of the cycle, which keeps their summed droop and the spare's swap from
+putting a line at the cycle rate, 30.3 kHz, on the output. The output
 is valid 57 clock periods after that edge (24 for the wait and 33 for one
 full cycle), with I_REF present.
 
@@ -255,13 +263,53 @@ with the array's when the block sits 5.05 um below the array's origin.
 
 ![Cascode bias layout](doc/cas_bias.png)
 
-Both pictures are drawn by layout/layout_png.py (`make layout-png`). Every
+The steering row (layout/steer_row.tcl) is 672.0 x 18.6 um and sits on the
+array's top edge. Its 35 columns of 18.2 x 18.6 um follow the array's order,
+a dummy at each end, so each top node leaves the array on metal 1 and joins
+the switches of the column above by abutment. A cell holds the four 1/0.5
+switches along its bottom, the four 0.42/8 pfets of the slow-fall buffers
+standing upright in one well above them, and the short drivers and the NOR3
+between. iout, refline, nsplit, dump and vss run as metal 2 straps along the
+bottom of the row (y = 3.2 to 6.0 um), and the switched rail vdd_steer with
+a second vss strap along the top. The thermometer cells land the split
+switch's drain on dump, unit 31 lands its out switch's drain on dump, and the
+dummies tie every terminal and their own well to vss. The selects arrive on
+metal 1 at the row's top edge, at 1.6 (out), 5.8 (ref) and 10.0 um (split)
+into each column, so no select line comes near a hold capacitor. The header
+(20/0.5 as four fingers), the en inverter and the 1 pF MIM on vdd_steer
+(30 x 16.1 um) sit in a 35 um block beyond the right dummy, which leaves the
+left end free for the mirror, the bias and the splitter. The strap ports are
+on metal 2 at the left end, vdd and en at the header. Placed on the array
+with the array's top edge at the row's y = 0, the pair passes Magic's full
+DRC and the kit's KLayout deck, and its extraction joins each of top0 to
+top32 into one net with its cascode and its four switches (scratch run, not
+part of CI).
+
+![Steering row layout](doc/steer_row.png)
+
+The splitter (layout/splitter.tcl) is 111.7 x 10.5 um. Its eight 1/8 units
+stand in one row in the order D MU1 MU5 MU2 MU7 MU8 MU3 MU6 MU4 D, so the
+b2 units and the b1 units each share the row's centre and b0 and the
+remainder take the two middle places. The dummies have every terminal on
+vss. The seven switches and three inverters stand in a row to the right,
+vss and vsplit leave on the left edge and the other ports on the right edge,
+the side that faces the array.
+
+![Splitter layout](doc/splitter.png)
+
+Every picture is drawn by layout/layout_png.py (`make layout-png`). Every
 layout script sources layout/draw.tcl, which holds the shared procedures for
-rectangles, wires, contacts, vias, taps, kit devices and pins. Wiring inside
-the mirror and the bias is extracted now, and no estimate stood for it. The
-runs between the blocks (refline, vcasn and vsplit to the array, the
-steering row and the splitter) keep their estimates in spice/laocalidac.spice
-until the core is assembled.
+rectangles, wires, contacts, vias, taps, kit devices and pins, and the
+column order that the array and the steering row share. Wiring inside the
+drawn blocks is extracted, and the top nodes' runs from the array to the
+steering cells, the straps along the row, and the estimates that stood for
+them are gone. The runs between the blocks (refline, vcasn and vsplit to the
+array, iout, nsplit and dump from the row's left end to the splitter and the
+pins) keep estimates in spice/laocalidac.spice until the core is assembled.
+Extraction gives capacitance only, so the straps' resistance is not
+simulated, with one exception: 100 Ohm stands for the dump strap, about
+200 Ohm end to end. The switched rail has about 200 Ohm of metal 2 between
+the header and the far end of the row, which no bench holds.
 
 Extraction in signoff/unit_array.toml (capacitance only) puts 130 fF on
 refline, 162 fF on vcasn and 1.6 fF on each top node inside the array. Two
@@ -274,68 +322,73 @@ beside the device model, about 4.5% of the hold capacitance.
 
 ## Results
 
-The unit array, dm_cell, the reference mirror and the bias are extracted from
-the layout (capacitance only), and the steering cells and the splitter are
-simulated as schematics (leaf cells netlisted from xschem, levels above in
-SPICE), with estimated wire loads between the blocks, in ngspice. Sign-off
-prints "on the schematic" for the laocalidac rows because the steering cells
-and the splitter are not drawn yet. The Run column names what the bench
-holds extracted.
+Every analog block is extracted from its layout (capacitance only) and
+simulated in ngspice: the unit array with dm_cell, the steering row with
+steer_cell, the reference mirror, the bias and the splitter, with estimated
+wire loads for the runs between the blocks. The Run column names what the
+bench holds extracted.
 
 Each figure is the worst over the corners and seeds that the row names, from
-the clean-clone CI run of 2026-12-25 on the commit that drew the reference
-mirror and the bias (`bash .ci/run`, which runs `signoff run` on
-signoff/unit_array.toml, signoff/ref_mirror.toml, signoff/cas_bias.toml and
+the clean-clone CI run of 2026-12-25 on the commit that drew the splitter and
+the steering row and took the bit-reversed calibration order (`bash .ci/run`,
+which runs `signoff run` on signoff/unit_array.toml, signoff/ref_mirror.toml,
+signoff/cas_bias.toml, signoff/splitter.toml, signoff/steer_row.toml and
 signoff/laocalidac.toml). The corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap
 low).
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.011 LSB | tt | dac, extracted array, mirror and bias |
-| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.037 LSB | fast, seed 2 | dac, extracted array, mirror and bias |
-| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.074 LSB | slow, seed 1 | dac, extracted array, mirror and bias |
-| fullscale: code 255 against 31.875 I_REF | within 2% | -0.174% | fast | dac, extracted array, mirror and bias |
-| startup: code 255 at the first valid moment | within 2% | 0.151% | tt | dac, extracted array, mirror and bias |
-| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 65.2 ns | fast | dac, extracted array, mirror and bias |
-| power: code 255, load included | at most 300 uW | 150 uW analog, 177 uW with the logic | tt | dac, extracted array, mirror and bias; the logic's 27.1 uW from the flow bench |
-| cal_error: calibrated unit, 20 seeds | within 1% | 0.287% | fast, seed 4 | cell, extracted dm_cell, mirror and bias |
-| first_cal: cells 0 and 1 after the earliest reset release, 20 seeds | within 1% | 0.311% | fast, seed 17 | cell, extracted dm_cell, mirror and bias |
+| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.037 LSB | tt | dac, every block extracted |
+| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.054 LSB | tt, seed 2 | dac, every block extracted |
+| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.034 LSB | slow, seed 2 | dac, every block extracted |
+| fullscale: code 255 against 31.875 I_REF | within 2% | -0.192% | fast | dac, every block extracted |
+| startup: code 255 at the first valid moment | within 2% | -0.144% | fast | dac, every block extracted |
+| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 63.1 ns | fast | dac, every block extracted |
+| power: code 255, load included | at most 300 uW | 150 uW analog, 177 uW with the logic | tt | dac, every block extracted; the logic's 27.1 uW from the flow bench |
+| cal_error: calibrated unit, 20 seeds | within 1% | 0.278% | fast, seed 4 | cell, extracted dm_cell, steer_cell, mirror and bias |
+| first_cal: cells 0 and 16 after the earliest reset release, 20 seeds | within 1% | 0.300% | fast, seed 17 | cell, extracted dm_cell, steer_cell, mirror and bias |
 | uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.7% | slow | cell, schematic copy |
-| droop: over one 33-phase cycle | at most 0.5% | 0.372% | fast | droop, extracted dm_cell, gmin 1e-15 |
-| loop_stability: sampling loop phase margin | at least 45 deg | 81.2 deg | slow | loop, extracted dm_cell, mirror and bias |
+| droop: over one 33-phase cycle | at most 0.5% | 0.373% | fast | droop, extracted dm_cell and steer_cell, gmin 1e-15 |
+| loop_stability: sampling loop phase margin | at least 45 deg | 81.0 deg | slow | loop, extracted dm_cell, steer_cell, mirror and bias |
 | iref_loop_stability: level-shift loop, 0 to 10 pF on iref | at least 45 deg | 64.6 deg | tt | iref_loop, extracted mirror and bias |
-| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.013 LSB | fast | model, extracted array, mirror and bias beside the model |
-| model_inl: all-code INL (stretch) | at most 0.25 LSB | 0.084 LSB | fast | model |
-| model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.199 LSB | slow, seed 2 | model |
-| model_dnl: all-code DNL, nominal devices | at most 0.5 LSB | 0.007 LSB | tt | model |
+| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.036 LSB | slow | model, every block extracted beside the model |
+| model_inl: all-code INL (stretch) | at most 0.25 LSB | 0.020 LSB | fast | model |
+| model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.136 LSB | slow, seed 2 | model |
+| model_dnl: all-code DNL, nominal devices | at most 0.5 LSB | 0.006 LSB | tt | model |
+| model_ripple_128, model_ripple_255: 30.3 kHz line at codes 128 and 255, nominal devices (stretch) | printed | 0.0098 and 0.0009 LSB | fast | model |
 | sequencer_bench: failed checks around the model | 0 | 0 | | Verilator |
 | sequencer_reset: unknown outputs after reset and in shutdown | 0 | 0 | | Icarus |
 | flow_setup: worst setup slack, slow and fast, 5% derate | at least 0 | 13.4 ns | slow Liberty | flow, routed |
-| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | 0.211 ns | fast Liberty | flow, routed |
+| flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | 0.206 ns | fast Liberty | flow, routed |
 | flow_violations: routing violations | 0 | 0 | | flow, routed |
 | sampled_noise: sampled noise of a unit, rms (stretch, estimate) | at most 0.14% | 0.175%, missed | slow | noise, extracted dm_cell, mirror and bias |
-| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.010 nA | fast | cell, extracted dm_cell, mirror and bias |
-| refline_held: refline shift during hold | within 100 mV | -2.6 mV | fast | cell, extracted dm_cell, mirror and bias |
-| shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.015 uA | tt | shutdown, extracted array, mirror and bias |
-| shutdown_supply_fast: the same at fast | at most 5 uA | 0.298 uA | fast | shutdown, extracted array, mirror and bias |
-| shutdown_iout: iout with en low | at most 0.1 uA | 0.62 nA | fast | shutdown, extracted array, mirror and bias |
-| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | -8.22 uA | slow | shutdown, extracted array, mirror and bias |
-| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | 0.146% | tt | shutdown, extracted array, mirror and bias |
-| reference_running: lowest iref pin after the start-up wait, 20 seeds | at least 0.5 V | 0.676 V | slow, seed 5 | cell, extracted dm_cell, mirror and bias |
-| first_cal_en: cells 0 and 1 after the earliest en release, 2 seeds | within 1% | -0.135% | slow, seed 1 | cell_wake, extracted dm_cell, mirror and bias |
+| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.118 nA | fast | cell, extracted dm_cell, steer_cell, mirror and bias |
+| refline_held: refline shift during hold | within 100 mV | -2.2 mV | fast | cell, extracted dm_cell, steer_cell, mirror and bias |
+| shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.016 uA | tt | shutdown, every block extracted |
+| shutdown_supply_fast: the same at fast | at most 5 uA | 0.298 uA | fast | shutdown, every block extracted |
+| shutdown_iout: iout with en low | at most 0.1 uA | 0.91 nA | fast | shutdown, every block extracted |
+| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | -8.23 uA | slow | shutdown, every block extracted |
+| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | -0.113% | fast | shutdown, every block extracted |
+| reference_running: lowest iref pin after the start-up wait, 20 seeds | at least 0.5 V | 0.676 V | slow, seed 5 | cell, extracted dm_cell, steer_cell, mirror and bias |
+| first_cal_en: cells 0 and 16 after the earliest en release, 2 seeds | within 1% | -0.133% | slow, seed 1 | cell_wake, extracted dm_cell, steer_cell, mirror and bias |
 | array_cal_error: one cell of the array, nominal devices | within 1% | -0.109% | fast | array, extracted array, schematic mirror and bias |
 | array_injection: held cell against the mirror's current | within 0.2% | -0.113% | fast | array, extracted array, schematic mirror and bias |
 | mirror_copy: refline current against the current out of iref, 20 seeds | within 0.5% | -0.283% | slow, seed 5 | mirror_copy, extracted mirror |
 | bias_headroom: memory device's Vds less its Vdsat | at least 100 mV | 197.7 mV | tt | bias_levels, extracted bias |
+| split_weights: worst branch share against 4-2-1-1, 20 seeds | within 2% of a unit | -1.086% | slow | split_weights, extracted splitter |
+| steer_out_share: unit 30's current reaching iout | within 0.1% | 0.0076% | fast | steer, extracted row |
+| steer_cascode: unit 30's cascode Vds less Vdsat on iout | at least 100 mV | 294.0 mV | slow | steer, extracted row |
+| steer_dump_off: current out of dump while unit 30 is on iout | at most 5 nA | 0.90 nA | fast | steer, extracted row |
+| steer_rail_step: excursion of vdd_steer at a 30-unit step (stretch) | printed | 338 mV | fast | steer, extracted row |
 
 The shutdown bench's figures at each corner, nominal devices:
 
 | Corner | Shutdown supply, I_REF present / absent | iout in shutdown | iref pin, lowest in shutdown | Supply, en high and no I_REF | Supply in operation, code 255 | Start-up from en | Time to shutdown current |
 |---|---|---|---|---|---|---|---|
-| tt | 15.5 / 6.9 nA | 0.13 nA | -0.3 mV | 3.85 uA | 19.51 uA | 0.146% | 3.52 us |
-| slow | 11.8 / 5.2 nA | 0.06 nA | -0.3 mV | 11.29 uA | 19.51 uA | 0.114% | 3.45 us |
-| fast | 298 / 286 nA | 0.62 nA | -0.4 mV | 12.19 uA | 28.90 uA | -0.102% | 3.95 us |
+| tt | 15.8 / 7.0 nA | 0.25 nA | -0.3 mV | 3.85 uA | 19.53 uA | 0.108% | 3.51 us |
+| slow | 12.1 / 5.3 nA | 0.10 nA | -0.3 mV | 11.29 uA | 19.52 uA | 0.077% | 3.44 us |
+| fast | 298 / 286 nA | 0.91 nA | -0.4 mV | 12.20 uA | 28.95 uA | -0.113% | 3.96 us |
 
 With en high and no I_REF, the supply is read 8 to 10 us after en, while
 the pin is still rising and the tail still carries part of its current. The
@@ -343,19 +396,23 @@ reading falls below the supply in operation at every corner and at every
 crossing. The cell_wake bench's ideal sink holds the clamped pin at -52 to
 -72 mV in shutdown.
 
-DRC of dm_cell, unit_array, ref_mirror and cas_bias is clean in the kit's
-KLayout deck and in Magic's full rules, and LVS matches (signoff/unit_array.toml,
-signoff/ref_mirror.toml and signoff/cas_bias.toml). Antenna and density rules
-are not run. Every configuration ends SIGNOFF PASS. Every planted fault is
-caught: wide_s1 by droop (1.14%), split_b0_wide by model_dnl (1.22 LSB),
-spare_late by sequencer_bench (825 failed checks), hold_cap_open by LVS and
-mirror_short_stack by mirror_copy (+33.92 to +34.72%). The stretch row
+DRC of dm_cell, unit_array, ref_mirror, cas_bias, splitter, steer_cell and
+steer_row is clean in the kit's KLayout deck and in Magic's full rules, and
+LVS matches (914 devices and 107 ports in steer_row). Antenna and density
+rules are not run. Every configuration ends SIGNOFF PASS. The lock check
+reads N/A in this run, because the clean clone sat where no shared lock
+folder lies beside it; `signoff lock` in the project passes. Every planted
+fault is caught: wide_s1 by droop (1.20%), split_b0_wide by model_dnl
+(1.22 LSB) and by split_weights (+10.1 to +14.0%), spare_late by
+sequencer_bench (3676 failed checks), hold_cap_open by LVS,
+mirror_short_stack by mirror_copy (+33.92 to +34.72%) and
+steer_out_on_refline by steer_out_share (-100%). The stretch row
 sampled_noise is missed and gates nothing. The datasheet (doc/datasheet.rst)
 gives the transfer, the error budget and the model's comparison with seeded
 runs.
 
-The mirror's copy sigma over the 20 seeds of the cal_error row is 0.097% at
-tt, 0.110% at slow and 0.086% at fast (mirror_error_pct of the same run,
+The mirror's copy sigma over the 20 seeds of the cal_error row is 0.094% at
+tt, 0.107% at slow and 0.084% at fast (mirror_error_pct of the same run,
 extracted mirror).
 The droop figure on the extracted cell reads high, because Magic writes the
 hold diffusion that S1 shares with its dummy about 1.7 times.
@@ -364,16 +421,20 @@ The whole-DAC figures of the same run, nominal and with each seed:
 
 | Corner | Devices | Coarse DNL | Fine DNL | Full scale | Start-up | Settle |
 |---|---|---|---|---|---|---|
-| tt | nominal | 0.011 LSB | 0.005 LSB | -0.009% | 0.151% | 53.0 ns |
-| tt | seed 1 / 2 | 0.029 / 0.033 LSB | 0.067 / 0.045 LSB | -0.067% / 0.032% | 0.106% / 0.190% | 54.3 / 52.8 ns |
-| slow | nominal | 0.008 LSB | 0.007 LSB | -0.036% | 0.114% | 27.7 ns |
-| slow | seed 1 / 2 | 0.027 / 0.028 LSB | 0.074 / 0.052 LSB | -0.099% / 0.008% | 0.058% / 0.135% | 22.1 / 26.2 ns |
-| fast | nominal | 0.015 LSB | 0.002 LSB | -0.174% | -0.133% | 65.2 ns |
-| fast | seed 1 / 2 | 0.028 / 0.037 LSB | 0.060 / 0.039 LSB | -0.225% / -0.136% | -0.176% / -0.094% | 65.6 / 61.1 ns |
+| tt | nominal | 0.037 LSB | 0.004 LSB | -0.016% | 0.108% | 42.8 ns |
+| tt | seed 1 / 2 | 0.048 / 0.054 LSB | 0.016 / 0.030 LSB | -0.076% / 0.030% | 0.052% / 0.148% | 45.8 / 40.6 ns |
+| slow | nominal | 0.035 LSB | 0.005 LSB | -0.036% | 0.070% | 35.1 ns |
+| slow | seed 1 / 2 | 0.046 / 0.054 LSB | 0.020 / 0.034 LSB | -0.101% / 0.015% | 0.011% / 0.107% | 32.2 / 36.7 ns |
+| fast | nominal | 0.029 LSB | 0.002 LSB | -0.192% | -0.144% | 63.1 ns |
+| fast | seed 1 / 2 | 0.035 / 0.040 LSB | 0.014 / 0.026 LSB | -0.244% / -0.148% | -0.193% / -0.099% | 63.8 / 62.4 ns |
 
-The seeded figures differ from the previous CI run's (coarse DNL up to 0.039
-LSB and fine DNL up to 0.060 LSB), because the netlists changed with the drawn
-mirror and bias, and a seed then draws other mismatches.
+The coarse DNL with nominal devices rose from 0.008 to 0.015 LSB in the
+previous CI run to 0.029 to 0.037 LSB. With the bit-reversed order, four of
+the dac bench's coarse transitions (39 to 40, 55 to 56, 71 to 72 and 87 to
+88) fall in phases where the spare leaves iout while a unit fresh from its
+calibration joins it, and each reads about -0.04 LSB, against about -0.005
+LSB in the model. The seeded figures differ from the previous run's because
+the netlists changed, and a seed then draws other mismatches.
 
 Before the steering rail had its decoupling capacitor, the seeded coarse DNL
 of the same design read 0.052 to 0.061 LSB and the seeded fine DNL 0.037 to
@@ -474,6 +535,58 @@ The cell_wake bench was run once at ss, 1.98 V, -40 C and at ff, 1.62 V,
 105 C with the earlier tail detector (first_cal_en 0.104% and 0.057%), and was
 not run at the crossings again after the tail changed.
 
+### Output ripple
+
+The output's ripple at a constant code was measured once, outside CI, with
+`make ripple` (benches/ripple.spice, 2026-12-25, every block extracted).
+Codes 128 and 255 are each held for a full calibration cycle and then two
+more, over which the current into the specified load is read: the peak to
+peak of the level read 0.70 to 0.95 us after each edge, the peak to peak of
+the 66 clock averages, the peak amplitude of the lines at 30.3 kHz (the
+cycle), 60.6 kHz and 1 MHz, and the glitch area of an edge, the current less
+the clock's late level integrated over 100 ns. The run was made with the
+cells calibrated in turn (0, 1, 2 ...), nominal devices, and again with the
+bit-reversed order, nominal and with two fixed seeds.
+
+Code 128, nominal devices, in turn and bit-reversed:
+
+| Corner | Late read p-p | Clock averages p-p | 30.3 kHz | 60.6 kHz | 1 MHz | Glitch area, mean |
+|---|---|---|---|---|---|---|
+| tt | 0.038 / 0.010 LSB | 0.192 / 0.311 LSB | 0.105 / 0.013 LSB | 0.001 / 0.012 LSB | 0.162 / 0.177 LSB | +82 / +90 LSB ns |
+| slow | 0.004 / 0.003 LSB | 0.012 / 0.153 LSB | 0.005 / 0.008 LSB | 0.000 / 0.008 LSB | 0.006 / 0.018 LSB | +3 / +9 LSB ns |
+| fast | 0.177 / 0.016 LSB | 0.555 / 0.468 LSB | 0.249 / 0.014 LSB | 0.001 / 0.012 LSB | 0.383 / 0.408 LSB | +193 / +207 LSB ns |
+
+Code 255, nominal devices, the same in both orders to the digits shown,
+because every unit is on and each swap moves an on-unit:
+
+| Corner | Late read p-p | Clock averages p-p | 30.3 kHz | 60.6 kHz | 1 MHz | Glitch area, mean |
+|---|---|---|---|---|---|---|
+| tt | 0.009 LSB | 0.380 LSB | 0.031 LSB | 0.031 LSB | 0.289 LSB | +144 LSB ns |
+| slow | 0.002 LSB | 0.264 LSB | 0.023 LSB | 0.023 LSB | 0.016 LSB | -7 LSB ns |
+| fast | 0.009 LSB | 0.478 LSB | 0.037 LSB | 0.037 LSB | 0.717 LSB | +357 LSB ns |
+
+With two fixed seeds at each corner (bit-reversed order), the late read
+rises to at most 0.041 LSB peak to peak at code 128 and 0.057 LSB at code
+255, because each unit then carries its own hold error. The lines stay at
+most 0.015 LSB (code 128) and 0.040 LSB (code 255) at 30.3 kHz, and 0.41 and
+0.73 LSB at 1 MHz, at fast. The table of every run is written to
+build/ripple/table.md. The nine bit-reversed runs took 191 CPU minutes (50
+minutes wall on five cores beside other runs), and the three runs in turn 62
+CPU minutes.
+
+In turn, the sixteen on-units of code 128 are refreshed in phases 0 to 15
+and age together for the rest of the cycle, and the spare's swap moves an
+on-unit at every edge of the first half only, so the late level and the
+clock averages follow the cycle and its line reaches 0.25 LSB at fast. In the
+bit-reversed order the on-units are refreshed every other phase, the late
+read stays within 0.016 LSB and the 30.3 kHz line falls to 0.013 LSB or less
+at every corner. The glitches of the swap then come every other clock, which
+widens the clock averages' peak to peak at tt and slow. What is left at
+30.3 kHz and 60.6 kHz, in equal parts, is the break in that pattern once a
+cycle: in phase 32 the spare calibrates and no on-unit is swapped. The edge
+glitch itself, where the swap moves an on-unit, sets the 1 MHz line and
+nearly vanishes at slow.
+
 ## Use
 
 You need the tools of this machine kind on PATH: ngspice 45 with its Icarus
@@ -509,21 +622,27 @@ shutdown benches against the RTL (tests/test_bench_wait.tcl), the model on
 known answers
 (tests/test_model.tcl), the flow's report reading (tests/test_flow.tcl) and
 the sequencer testbench against known bad sequencers
-(tests/test_sequencer.tcl) and the reduction of the corner crossings
-(tests/test_crossings.tcl). Then it runs `signoff run` on
-signoff/unit_array.toml, signoff/ref_mirror.toml, signoff/cas_bias.toml and
-signoff/laocalidac.toml. Sign-off runs at most four simulations at once unless you
-set JOBS (`make test JOBS=8`), because whole-DAC runs side by side slow each
-other through memory: one takes 6.9 CPU minutes with two at once, 7.9 with
-four and 8.5 with eight (dac bench at tt, extracted array, mirror and bias).
+(tests/test_sequencer.tcl), the reduction of the corner crossings
+(tests/test_crossings.tcl) and the ripple measurement (tests/test_ripple.tcl).
+Then it runs `signoff run` on signoff/unit_array.toml,
+signoff/ref_mirror.toml, signoff/cas_bias.toml, signoff/splitter.toml,
+signoff/steer_row.toml and signoff/laocalidac.toml. Sign-off runs at most four
+simulations at once unless you set JOBS (`make test JOBS=8`), because
+whole-DAC runs side by side slow each other through memory: one takes 6.9
+CPU minutes with two at once, 7.9 with four and 8.5 with eight (dac bench at
+tt, extracted array, mirror and bias). The last clean-clone run used two
+(JOBS=2) and took 109 minutes wall, too near CI's limit of 120 minutes.
 
 Run the stock flow on the sequencer alone with `make flow`, and set the
 model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
 (outside CI, about an hour on two cores).
 
-Two longer runs are make targets outside CI. `make ramp` ramps the whole DAC
+Three longer runs are make targets outside CI. `make ramp` ramps the whole DAC
 through every code at tt, slow and fast (about 20 minutes on three cores) and
-redraws doc/ramp_dnl.png, which needs gnuplot. `make crossings` runs the cell,
+redraws doc/ramp_dnl.png, which needs gnuplot. `make ripple` holds codes 128
+and 255 for two calibration cycles each at tt, slow and fast, nominal and with
+two fixed seeds, and writes the table of build/ripple/table.md (about 14 CPU
+minutes a run, nine runs). `make crossings` runs the cell,
 droop, loop, iref_loop, dac and shutdown benches at the eight corner crossings
 (about 25 minutes on seven cores with CROSSINGS_CORES=7, and more than twice
 that on the default three) and exits non-zero on any case that misses its target.
@@ -533,26 +652,31 @@ that on the default three) and exits non-zero on any case that misses its target
 | signoff/unit_array.toml | analog | DRC in the kit's KLayout deck and Magic's full rules, LVS of dm_cell and unit_array, the array bench on the extracted array at tt, slow and fast, and the fault hold_cap_open |
 | signoff/ref_mirror.toml | analog | DRC and LVS of ref_mirror, the mirror_copy bench on the extracted mirror (20 seeds at tt, slow and fast), and the fault mirror_short_stack |
 | signoff/cas_bias.toml | analog | DRC and LVS of cas_bias, and the bias_levels bench on the extracted bias at tt, slow and fast |
-| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array, dm_cell, mirror and bias with the steering cells and the splitter as schematics, the model, the sequencer's benches and the flow, and the faults wide_s1, split_b0_wide and spare_late |
+| signoff/splitter.toml | analog | DRC and LVS of the splitter, the split_weights bench on the extracted splitter (20 seeds at tt, slow and fast), and the fault split_b0_wide |
+| signoff/steer_row.toml | analog | DRC and LVS of steer_cell and steer_row, the steer bench on the extracted row at tt, slow and fast, and the fault steer_out_on_refline |
+| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array, steering row, dm_cell, steer_cell, mirror, bias and splitter, the model, the sequencer's benches and the flow, and the faults wide_s1, split_b0_wide and spare_late |
 
 ## Benches
 
 | Bench | Configuration | Deck | What it does |
 |---|---|---|---|
-| cell | laocalidac | benches/cell.spice | ref_mirror, cas_bias, a test cell and a second cell holding refline, with the sequencer's start-up timing and rst_n released right after the first clock edge. The test cell plays cell 0, which samples from reset through the wait and phase 0, and a third cell plays cell 1, which first samples from an empty hold capacitor in phase 1; the worse of the two is first_cal_error_pct. The test cell then calibrates again from its held level and is read on a 1.2 V load. Prints the calibrated error, the mirror copy error and the hold error apart, the dump switch current while sampling, refline during hold, the iref pin's level and its lowest value from the end of the wait on (iref_pin_min_v), the reference's start-up time, and a static M1 copy for the uncalibrated spread |
+| cell | laocalidac | benches/cell.spice | ref_mirror, cas_bias, a test cell and a second cell holding refline, with the sequencer's start-up timing and rst_n released right after the first clock edge. The test cell plays cell 0, which samples from reset through the wait and phase 0, and a third cell plays cell 16, which first samples from an empty hold capacitor in phase 1; the worse of the two is first_cal_error_pct. The test cell then calibrates again from its held level and is read on a 1.2 V load. Prints the calibrated error, the mirror copy error and the hold error apart, the dump switch current while sampling, refline during hold, the iref pin's level and its lowest value from the end of the wait on (iref_pin_min_v), the reference's start-up time, and a static M1 copy for the uncalibrated spread |
 | droop | laocalidac | benches/droop.spice | The same fixture, the test cell held on the output for 33 us while the second cell samples every phase. Prints the largest absolute change of the unit current (droop_pct) with its sign, at gmin 1e-15, and the same at gmin 1e-12 |
 | loop | laocalidac | benches/loop.spice | .ac of the sampling loop by voltage and current injection at the test cell's ref switch (Middlebrook's combination of the two), every element in place |
 | iref_loop | laocalidac | benches/iref_loop.spice | .ac of the mirror's level-shift loop, broken between the iref pin and the follower's gate, with 0, 2 and 10 pF of source capacitance; prints each margin and the worst |
-| cell_wake | laocalidac | benches/cell_wake.spice | The cell fixture with a steady supply and I_REF, en low from the start and every hold capacitor empty, and en released 0.2 us after the clock edge at 3 us. Cells 0 and 1 are read after their first calibrations exactly as in the cell bench, relative to the wait; the worse of the two is first_cal_en_error_pct. Prints the iref pin's level in shutdown with the fixture's ideal 2 uA source |
+| cell_wake | laocalidac | benches/cell_wake.spice | The cell fixture with a steady supply and I_REF, en low from the start and every hold capacitor empty, and en released 0.2 us after the clock edge at 3 us. Cells 0 and 16 are read after their first calibrations exactly as in the cell bench, relative to the wait; the worse of the two is first_cal_en_error_pct. Prints the iref pin's level in shutdown with the fixture's ideal 2 uA source |
 | shutdown | laocalidac | benches/shutdown.spice | The whole DAC as in the dac bench, with I_REF drawn by a kit nfet_01v8 mirror fed 2 uA, which can't pull the pin below vss, and the clock running throughout. A 2 us supply ramp with en low, then the analog supply and iout in shutdown with I_REF present and absent, 10 us with en high and I_REF absent, en low again with the sink on, and the earliest en release at 23.2 us with code 255. Reads iout at the first valid moment against 31.875 x the current out of iref, and the analog supply in the same period. en falls again one period later, and stop_time_us is the time until the analog supply is within 0.1 uA of its level in shutdown. The analog supply is the current from vdd into the DAC, dump included and load excluded |
 | dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
-| model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), 4 cells calibrated in turn from hold capacitors at 0 V and read right after (the first-calibration error), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, and the model's all-code INL and DNL. With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
+| model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), 4 cells calibrated in turn from hold capacitors at 0 V and read right after (the first-calibration error), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, the model's all-code INL and DNL, and the model's ripple at codes 128 and 255 (each held two calibration cycles from the start of a cycle and read late in every period: the peak to peak and the lines at 30.3 and 60.6 kHz). With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
 | noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
 | sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits of the output code, after reset, after a second reset in mid-cycle and after every wake-up, and 612 codes of the model's output against code x LSB within the INL of its parameters. en falls in both halves of the clock: every output and the model's current must be zero at once and throughout, and the gated clock and every flip-flop but the synchroniser must hold still. Each slewed mode runs after reset and after wake-up, with soft start (no unit on iout, bits 0 and no current before the valid moment), steps of exactly one LSB toward code on the divider's edges, reversals and extensions mid-ramp, both ends of the range and all twelve changes between the four modes, with the model read against the output code after each valid moment. Then the reset test in Icarus, with en low from time 0 and falling mid-cycle. Prints failures and reset_unknowns |
 | flow | laocalidac | benches/flow.tcl | The kit's stock OpenROAD flow (ORFS, sky130hd, flow/config.mk and flow/constraint.sdc) on laocalidac_seq, lpflow cells excluded, then OpenSTA on the routed design at the slow and at the fast Liberty with a 5% derate. Prints the worst setup and hold slack, the routing violations, the cell area and the power |
 | ramp | benches/ramp.toml, outside CI | benches/ramp.spice | The whole DAC as in the dac bench, with en high, slew 1 and code 255 from power-up. The output code is held at 0 until the valid moment, then steps once a clock period, and each of the 256 codes is read 0.7 to 0.95 us after its edge, with its splitter bits read back. benches/linearity.tcl prints dnl_lsb and inl_lsb |
 | mirror_copy | ref_mirror | benches/mirror_copy.spice | The reference mirror alone, with a 2 us supply ramp, en high, 2 uA drawn out of iref by a kit nfet mirror, refline held at 0.8 V and vcasp from a copy of cas_bias's vcasp branch in the deck. Prints copy_error_pct, the refline current against the current out of iref, averaged over the last 4 us of 40 us |
 | bias_levels | cas_bias | benches/bias_levels.spice | cas_bias alone, fed 0.25 uA into bias, with vcasn loaded by 0.8 pF, and a replica of one unit (memory device 1/2 at 2 uA under a 4/1 cascode on vcasn). Prints headroom_mv, the memory device's Vds less its Vdsat |
+| split_weights | splitter | benches/split_weights.spice | The splitter alone, 2 uA drawn from nsplit, vsplit at cas_bias's level at each corner, iout at the bottom of its swing (vdd less 31.875 x 2 uA into 10 kOhm) and dump at vdd. Four operating points, one with each bit alone on and one with every bit on, give each branch's share of the unit. Prints weight_error_pct, the largest error of the four against 4/8, 2/8, 1/8 and 1/8 in % of a unit, with its sign |
+| steer | steer_row | benches/steer_row.spice | The steering row with cas_bias for vcasn, refline at the held gate level and iout at the bottom of its swing. A replica unit (memory 1/2 under a 4/1 cascode, its gate from a diode twin at 2 uA) hangs on unit 30, at the row's end far from the header, and goes from refline to iout to dump. Prints out_share_pct (the current reaching iout against the unit's), out_dump_na (the current out of dump meanwhile), cascode_out_mv (the cascode's Vds less Vdsat on iout), top_margin_mv and out_drop_mv, and rail_step_mv, the largest excursion of vdd_steer when the other 30 units step from dump to iout together and back |
+| ripple | benches/ripple.toml, outside CI | benches/ripple.spice | The whole DAC as in the dac bench at slew 0, code 128 from power-up and 255 after it. Each code is held for a full cycle and then two more, which are written at a 2 ns step. benches/ripple.tcl prints, in LSB, the peak to peak of the level read 0.70 to 0.95 us after each edge, the peak to peak of the 66 clock averages, the lines at 30.3 kHz, 60.6 kHz and 1 MHz from a Fourier sum over the window, and the glitch area of an edge (the current less the clock's late level over 100 ns after the edge, mean and worst, in LSB ns) |
 | array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
 The array bench also reads the S1 dummies. Removing cell 29's NMOS dummy from the extracted netlist moved
@@ -576,8 +700,9 @@ project, and must fail the item that it names.
 | Fault | Configuration | Patch | Must fail |
 |---|---|---|---|
 | wide_s1 | laocalidac | tests/faults/wide_s1.patch widens the NMOS half of S1 to 4 um in the schematic and in the layout, where it moves under the hold capacitor | row droop (1.14% at fast in the CI run, extracted cell) |
-| split_b0_wide | laocalidac | tests/faults/split_b0_wide.patch draws the splitter's b0 unit 2 um wide instead of 1 um | row model_dnl, on the model's all-code DNL with the splitter's measured weights |
-| spare_late | laocalidac | tests/faults/spare_late.patch makes the spare copy the role of the present phase instead of the coming one | row sequencer_bench |
+| split_b0_wide | laocalidac, splitter | tests/faults/split_b0_wide.patch makes the splitter's b0 unit 2 um wide instead of 1 um in the schematic and the layout, so LVS still matches | row model_dnl, on the model's all-code DNL with the splitter's measured weights, and row split_weights |
+| steer_out_on_refline | steer_row | tests/faults/steer_out_on_refline.patch lands the out switch's drain of every thermometer cell on the refline strap, next to iout | row steer_out_share; LVS fails as well |
+| spare_late | laocalidac | tests/faults/spare_late.patch makes the spare copy the role of the cell of the present phase instead of the coming one | row sequencer_bench |
 | hold_cap_open | unit_array | tests/faults/hold_cap_open.patch leaves out the via from the hold node to the hold capacitor's top plate | LVS of dm_cell |
 | mirror_short_stack | ref_mirror | tests/faults/mirror_short_stack.patch adds a via that shorts drain to source of MOUT2, so the output stack has three devices against four | row mirror_copy (+33.9 to +34.7% over the 60 runs); LVS fails as well |
 
@@ -592,7 +717,10 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The shutdown bench at one corner (`signoff sim signoff/laocalidac.toml shutdown --corner tt --samples 0`) | 4.0 CPU minutes with the first drawing of the mirror and bias extracted, 3.7 with them as schematics, before the bench's end moved from 12 us to 7 us after the stop |
 | The cell_wake bench (`signoff sim signoff/laocalidac.toml cell_wake -j 3`, 2 seeds at tt, slow and fast) | 2.4 CPU minutes for the six runs, 0.4 a run; 20 seeds would take about 24 |
 | The same deck before the save list and trtol 7, run alone with `/usr/bin/time -v ngspice -b run.sp` | 6.8 CPU minutes for ngspice alone, and 3.8 after, on the schematic array |
-| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, four configurations and all five planted faults | 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, and 50.2 minutes and 168 CPU minutes in a second clean-clone run of the final commit, which changed only documents and the crossings reduction, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
+| The dac bench at tt with the drawn steering row and splitter, three runs side by side beside three ripple runs (2026-12-25) | 6.8 CPU minutes for ngspice alone on the extracted row, 7.2 for the command on the schematic row, and 7.1 on the schematic row with 10 pF in place of its 1 pF decoupling MIM, so neither the extracted row nor a larger capacitor changes the run time |
+| signoff/steer_row.toml and signoff/splitter.toml, each alone on two cores | 3.6 CPU minutes (2.2 minutes wall) and 0.4 CPU minutes (15 s), planted faults included |
+| The ripple target (`make ripple`), nine runs | 191 CPU minutes, 50 minutes wall on five cores beside other runs; about 14 to 21 CPU minutes a run, 257 us of whole-DAC transient |
+| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, six configurations and all seven planted faults | 109.1 minutes wall and 206.9 CPU minutes on the commit that drew the splitter and the steering row, with sign-off on two cores and its first 25 minutes beside four to five ripple runs on the same machine (signoff/pending). Whole-DAC runs took 8.6 to 11.3 minutes wall each, two at a time, against 6.8 CPU minutes for the same deck beside five others before the run, and the model's three whole-DAC runs 10 to 12 minutes. Earlier: 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, and 50.2 minutes and 168 CPU minutes in a second clean-clone run of the final commit, which changed only documents and the crossings reduction, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 55 minutes wall on two cores beside other runs, on 2026-12-25; the summary is in the datasheet |
@@ -615,14 +743,26 @@ the fast corner's 1.98 V and 105 C, with one set of parasitics extracted at
 typical. The models of the low-Vt devices carry no GIDL, so
 droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
 the sequencer in tests/test_seq.tcl and in the flow excludes the kit's lpflow
-cells, which Yosys would otherwise pick. CI takes 153 to 168 CPU minutes, above the 150 allowed (signoff/pending),
-mostly in its 16 whole-DAC runs and 63 cell-bench runs. The sampled noise of a
+cells, which Yosys would otherwise pick. CI took 207 CPU minutes and 109 minutes wall in its last clean-clone run,
+above the 150 CPU minutes allowed and near CI's 120-minute limit
+(signoff/pending), mostly in its 16 whole-DAC runs and 63 cell-bench runs. The sampled noise of a
 unit is an estimate from .noise, because ngspice has no periodic noise
 analysis, and it reads above the 0.14% that the DNL budget holds for it
 (stretch row sampled_noise). The splitter's weights in the model come from
 operating points, so the dip of vsplit after a bit change is not in the
-model. The steering cells and the splitter are not drawn yet, and the runs
-between the blocks keep estimated wire loads (signoff/pending). At ff,
+model. The runs between the blocks keep estimated wire loads until the core
+is assembled (signoff/pending), and extraction gives capacitance only, so the
+switched rail's 200 Ohm of metal 2 to the far end of the steering row is not
+simulated. The block benches (cell, droop, loop, array, the model's block
+runs) keep a 5 to 10 fF stand-in on each top node for the run to the
+steering cell, which the abutted row has replaced in the whole-DAC benches.
+The model leaves out the edge glitch of the spare's swap, so its ripple
+figures read the late level only, and it misses a step of about 0.03 LSB at
+the four coarse transitions of the dac bench in which the spare leaves iout
+while a unit fresh from calibration joins it (row model_agree). The
+all-code ramp and the corner crossings were run before the bit-reversed
+calibration order and the drawn steering row and splitter, and were not
+run again. At ff,
 1.98 V and -40 C the bias leaves the unit's memory device 79 mV above its
 Vdsat (bias_levels bench, schematic), below the 100 mV that the row
 bias_headroom holds at the three corners, though the device stays saturated.
