@@ -634,15 +634,15 @@ worst of nominal devices and two fixed seeds at each corner).
      - fast, seeded
 
 The glitch is a few LSB for some tens of ns where the swap moves an on-unit.
-It sets the 1 MHz line and the clock averages' spread, grows with
-temperature and nearly vanishes at slow (0.018 LSB at 1 MHz, code 128).
+It sets the 1 MHz line and the clock averages' spread, is largest at fast
+and nearly vanishes at slow (0.018 LSB at 1 MHz, code 128).
 With the cells calibrated in turn, the 30.3 kHz line at code 128 was
 0.249 LSB at fast and 0.105 LSB at tt, nominal devices (the same target
 before the change of order). The model prints the late-read ripple in CI
 (rows model_ripple_128 and model_ripple_255, nominal devices, one reading a
-period and no edge glitch): at code 128 the late read moves by 0.070 LSB peak to peak at fast and its
-30.3 kHz line is 0.010 LSB (0.006 LSB at tt), and at code 255 both stay
-below 0.003 LSB. The model reads the late level only once a period, from
+period and no edge glitch). At code 128 the late read moves by 0.070 LSB
+peak to peak at fast and its 30.3 kHz line is 0.010 LSB (0.006 LSB at tt),
+and at code 255 both stay below 0.003 LSB. The model reads the late level only once a period, from
 its per-cell droop rates, and its peak to peak at fast is higher than the
 transistors' 0.016 LSB.
 

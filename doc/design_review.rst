@@ -305,9 +305,9 @@ nothing covers it yet.
        most four simulations at once, because whole-DAC runs side by side
        slow each other through memory.
      - ``.ci/run`` timed with ``/usr/bin/time -v`` on a clean clone: 153 CPU
-       minutes and 42.6 minutes wall, and 207 CPU minutes and 109 minutes
-       wall with the drawn splitter and steering row and sign-off on two
-       cores, still over the budget and listed in signoff/pending; the CPU
+       minutes and 42.6 minutes wall, and 202.9 CPU minutes and 57.6 minutes
+       wall with the drawn splitter and steering row (207 and 109 with
+       sign-off on two cores), still over the budget and listed in signoff/pending; the CPU
        table in the README.
    * - T4
      - The steering drivers' rail is switched by the shutdown header and

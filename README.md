@@ -630,8 +630,9 @@ signoff/steer_row.toml and signoff/laocalidac.toml. Sign-off runs at most four
 simulations at once unless you set JOBS (`make test JOBS=8`), because
 whole-DAC runs side by side slow each other through memory: one takes 6.9
 CPU minutes with two at once, 7.9 with four and 8.5 with eight (dac bench at
-tt, extracted array, mirror and bias). The last clean-clone run used two
-(JOBS=2) and took 109 minutes wall, too near CI's limit of 120 minutes.
+tt, extracted array, mirror and bias). A clean-clone run with two
+(JOBS=2) took 109 minutes wall, too near CI's limit of 120 minutes, and one
+with four 57.6 minutes.
 
 Run the stock flow on the sequencer alone with `make flow`, and set the
 model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
@@ -720,7 +721,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The dac bench at tt with the drawn steering row and splitter, three runs side by side beside three ripple runs (2026-12-25) | 6.8 CPU minutes for ngspice alone on the extracted row, 7.2 for the command on the schematic row, and 7.1 on the schematic row with 10 pF in place of its 1 pF decoupling MIM, so neither the extracted row nor a larger capacitor changes the run time |
 | signoff/steer_row.toml and signoff/splitter.toml, each alone on two cores | 3.6 CPU minutes (2.2 minutes wall) and 0.4 CPU minutes (15 s), planted faults included |
 | The ripple target (`make ripple`), nine runs | 191 CPU minutes, 50 minutes wall on five cores beside other runs; about 14 to 21 CPU minutes a run, 257 us of whole-DAC transient |
-| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, six configurations and all seven planted faults | 109.1 minutes wall and 206.9 CPU minutes on the commit that drew the splitter and the steering row, with sign-off on two cores and its first 25 minutes beside four to five ripple runs on the same machine (signoff/pending). Whole-DAC runs took 8.6 to 11.3 minutes wall each, two at a time, against 6.8 CPU minutes for the same deck beside five others before the run, and the model's three whole-DAC runs 10 to 12 minutes. Earlier: 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, and 50.2 minutes and 168 CPU minutes in a second clean-clone run of the final commit, which changed only documents and the crossings reduction, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
+| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, six configurations and all seven planted faults | 57.6 minutes wall and 202.9 CPU minutes on the final commit with sign-off on four cores, alone on the machine, and 109.1 minutes wall and 206.9 CPU minutes on the commit before it, which differed only in documents and in sign-off on two cores and its first 25 minutes beside four to five ripple runs on the same machine (signoff/pending). Whole-DAC runs took 8.6 to 11.3 minutes wall each, two at a time, against 6.8 CPU minutes for the same deck beside five others before the run, and the model's three whole-DAC runs 10 to 12 minutes. Earlier: 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, and 50.2 minutes and 168 CPU minutes in a second clean-clone run of the final commit, which changed only documents and the crossings reduction, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 55 minutes wall on two cores beside other runs, on 2026-12-25; the summary is in the datasheet |
@@ -743,8 +744,9 @@ the fast corner's 1.98 V and 105 C, with one set of parasitics extracted at
 typical. The models of the low-Vt devices carry no GIDL, so
 droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
 the sequencer in tests/test_seq.tcl and in the flow excludes the kit's lpflow
-cells, which Yosys would otherwise pick. CI took 207 CPU minutes and 109 minutes wall in its last clean-clone run,
-above the 150 CPU minutes allowed and near CI's 120-minute limit
+cells, which Yosys would otherwise pick. CI took 202.9 CPU minutes and 57.6 minutes wall in its last clean-clone run
+on four cores (207 and 109 on two),
+above the 150 CPU minutes allowed
 (signoff/pending), mostly in its 16 whole-DAC runs and 63 cell-bench runs. The sampled noise of a
 unit is an estimate from .noise, because ngspice has no periodic noise
 analysis, and it reads above the 0.14% that the DNL budget holds for it
