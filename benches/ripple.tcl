@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # laocalidac output ripple at constant codes
 
+source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+
 namespace eval ripple {
     variable usage "usage: tclsh ripple.tcl measure WINDOWS | table FOLDER"
     variable cells 33
@@ -171,21 +173,6 @@ proc ripple::line_amplitude {amps step frequency} {
     return [expr {2.0 * hypot($real, $imaginary) / $last}]
 }
 
-# Index and value of the largest magnitude in a list
-proc ripple::worst {values} {
-    set index -1
-    set value 0.0
-    set position 0
-    foreach item $values {
-        if {$index < 0 || abs($item) > abs($value)} {
-            set index $position
-            set value $item
-        }
-        incr position
-    }
-    return [list $index $value]
-}
-
 proc ripple::peak_to_peak {values} {
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
@@ -238,7 +225,7 @@ proc ripple::measure_window {window code period lsb source} {
     foreach glitch $glitches {
         set total [expr {$total + $glitch}]
     }
-    lassign [worst $glitches] worst_edge worst_glitch
+    lassign [linearity::worst $glitches] worst_edge worst_glitch
     dict set result glitch_mean_lsb_ns [expr {$total / $clocks}]
     dict set result glitch_worst_lsb_ns $worst_glitch
     dict set result worst_edge $worst_edge
@@ -351,7 +338,7 @@ proc ripple::table {folder} {
         set entries [list worst $code]
         foreach name $figures {
             set column [lmap run $runs {dict get $values $run $code $name}]
-            lassign [worst $column] index value
+            lassign [linearity::worst $column] index value
             lappend entries [format [expr {[string match glitch* $name] ? "%+.2f" : "%.4f"}] $value]
         }
         puts "| [join $entries { | }] |"
