@@ -7,10 +7,10 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/laocalidac.toml
 CONFIGS  := signoff/unit_array.toml signoff/ref_mirror.toml signoff/cas_bias.toml signoff/splitter.toml \
-            signoff/steer_row.toml signoff/laocalidac.toml
+            signoff/steer_row.toml signoff/laocalidac_core.toml signoff/laocalidac.toml
 BLOCKS   := ref_mirror cas_bias splitter
 
-.PHONY: all netlists rtl generated layout layout-png test test-scripts dac flow plots crossings ramp ripple model-compare signoff clean
+.PHONY: all netlists rtl generated layout layout-png core-caps test test-scripts dac flow plots crossings ramp ripple model-compare signoff clean
 all: netlists rtl generated layout
 
 netlists: $(NETLISTS)
@@ -27,7 +27,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Draw the unit cell, the unit array and each block in Magic
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/unit_array.gds $(BUILD)/layout/steer_row.gds $(BLOCKS:%=$(BUILD)/layout/%.gds)
+layout: $(BUILD)/layout/laocalidac_core.gds
 
 $(BUILD)/layout/unit_array.gds: layout/unit_array.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout $(BUILD)/home
@@ -47,12 +47,31 @@ $(BLOCKS:%=$(BUILD)/layout/%.gds): $(BUILD)/layout/%.gds: layout/%.tcl layout/dr
 	HOME=$(abspath $(BUILD)/home) $(MAGIC) $< $(BUILD)/layout </dev/null
 	@test -s $@ || { echo "error: Magic did not write $@"; exit 1; }
 
+# Assemble the core from the drawn blocks, with its LEF abstract
+$(BUILD)/layout/laocalidac_core.gds: layout/core.tcl layout/draw.tcl $(BUILD)/layout/unit_array.gds \
+    $(BUILD)/layout/steer_row.gds $(BLOCKS:%=$(BUILD)/layout/%.gds)
+	@rm -f $@ $(BUILD)/layout/laocalidac_core.lef
+	HOME=$(abspath $(BUILD)/home) $(MAGIC) $< $(BUILD)/layout </dev/null
+	@test -s $@ && test -s $(BUILD)/layout/laocalidac_core.lef || { echo "error: Magic did not write the core and its LEF"; rm -f $@; exit 1; }
+
 # Redraw the pictures of the array and the blocks
 layout-png: layout
 	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/unit_array.gds -rd png=doc/unit_array.png -rd end=1
 	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/steer_row.gds -rd png=doc/steer_row.png -rd end=1
+	klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/laocalidac_core.gds -rd png=doc/laocalidac_core.png -rd end=1 -rd start=-150
 	for block in $(BLOCKS); do \
 	  klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done
+
+# Extract the core and the blocks in it, and print the wiring capacitance of the nets between blocks
+CORE_NETS := refline iout vcasn nsplit vsplit
+
+core-caps: layout
+	signoff extract signoff/laocalidac_core.toml laocalidac_core unit_array steer_row ref_mirror cas_bias splitter \
+	  --to $(BUILD)/extracted
+	@for cell in laocalidac_core unit_array steer_row ref_mirror cas_bias splitter; do \
+	  nets=""; for net in $(CORE_NETS); do grep -q -w "$$net" $(BUILD)/extracted/$$cell.spice && nets="$$nets $$net"; done; \
+	  echo "== $$cell"; tclsh scripts/net_caps.tcl $(BUILD)/extracted/$$cell.spice $$nets || exit 1; \
 	done
 
 # Compile the sequencer for d_cosim

@@ -687,20 +687,31 @@ proc write_points {path points} {
     write_file $path $text
 }
 
+# Inline a netlist's includes, leaving out each file whose subcircuit the extracted netlist defines
+proc resolve_includes {path netlist} {
+    set folder [file dirname $path]
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> name]} {
+            set cell [file rootname [file tail $name]]
+            if {![regexp -line "^\\.subckt $cell\\s" $netlist]} {
+                lappend lines [resolve_includes [file join $folder $name] $netlist]
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # Run the whole DAC on transistors from the dac bench's own deck and stimulus
 proc dac_run {} {
     global root header netlist
-    # Drop the top level's schematic array, so that the netlist's extracted one stands
-    # The steering row's include stays, by its full path, while the netlist holds no steer_row of its own.
-    set top [read_file [file join $root spice laocalidac.spice]]
-    set row_include ""
-    if {![regexp -line {^\.subckt steer_row\s} [read_file $netlist]]} {
-        set row_include ".include [file join $root spice steer_row.spice]"
-    }
-    if {![regsub -line {^\.include unit_array\.spice\s*$} $top "" top]
-        || ![regsub -line {^\.include steer_row\.spice\s*$} $top $row_include top]
-        || ![regsub -line {^\.include laocalidac_seq\.spice\s*$} $top ".include [file join $root spice laocalidac_seq.spice]" top]} {
-        die "spice/laocalidac.spice no longer includes unit_array.spice, steer_row.spice and laocalidac_seq.spice as expected"
+    # Resolve the top level's includes: a cell that the netlist defines, as extracted, is dropped, and every
+    # other file is copied here with its own includes resolved the same way
+    set top [resolve_includes [file join $root spice laocalidac.spice] [read_file $netlist]]
+    if {![regexp -line {^\.subckt laocalidac_seq_cosim\s} $top]} {
+        die "spice/laocalidac.spice no longer includes the sequencer's subcircuit"
     }
     write_file model_top.spice $top
 

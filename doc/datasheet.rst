@@ -12,12 +12,13 @@ unit in a binary splitter.
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout. "CI" is the clean-clone run
 of ``bash .ci/run`` recorded in the README, which runs ``signoff run`` on
-signoff/laocalidac.toml, signoff/unit_array.toml, signoff/ref_mirror.toml,
-signoff/cas_bias.toml, signoff/splitter.toml and signoff/steer_row.toml. In
-that run every analog block is extracted from its layout (capacitance only):
-the unit array with dm_cell, the steering row with steer_cell, the reference
-mirror, the bias and the splitter. The wiring between the blocks keeps
-estimated loads. The corners are tt (1.8 V,
+signoff/laocalidac.toml, signoff/laocalidac_core.toml,
+signoff/unit_array.toml, signoff/ref_mirror.toml, signoff/cas_bias.toml,
+signoff/splitter.toml and signoff/steer_row.toml. In that run the whole-DAC
+benches (dac, model, shutdown) simulate the extracted core, which holds
+every analog block and the wiring between them (capacitance only), and the
+cell benches the extracted dm_cell, steer_cell, mirror, bias and splitter.
+The corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff,
 1.98 V, 105 C, resistors and capacitors low).
 
@@ -776,7 +777,24 @@ The splitter (111.7 x 10.5 um) sets its eight 1/8 units in one row,
 D MU1 MU5 MU2 MU7 MU8 MU3 MU6 MU4 D, so that the b2 and b1 units share the
 row's centre. Both blocks are DRC clean in both decks and match in LVS (CI,
 signoff/steer_row.toml and signoff/splitter.toml). The runs between the
-drawn blocks keep estimated loads until the core is assembled, and
-extraction gives capacitance only, so the rail vdd_steer, with about
-200 Ohm of metal 2 between the header and the far end of the row, is
-simulated without it.
+core's extraction replaces every estimated load, and it gives capacitance
+only, so the rail vdd_steer and the dump strap, each with about 200 Ohm of
+metal 2 between the ends of the row, are simulated without it.
+
+.. image:: laocalidac_core.png
+   :alt: Core layout
+
+The core (1098.1 x 118.8 um, 130,470 um2) sets the steering row on the
+array and the mirror at the array's left end, with the bias and the
+splitter above the mirror's right part and a 20 um channel of metal 3
+tracks between them and the array. Every digital input is a pin on the top
+edge: the selects at 1.6, 5.8 and 10.0 um into each column, each sample at
+16.9 um into the column left of its cell, and en and the three bits one
+column left of the array. vdd, vss, iref and iout are metal 3 pins on the
+bottom edge, at the channel. The core is DRC clean in both decks and matches
+in LVS, and its abstract (build/layout/laocalidac_core.lef, written by
+Magic) passes sign-off's LEF check against the layout (CI,
+signoff/laocalidac_core.toml). Through the drawn core, unit 30 in the column
+next to the mirror and unit 29 at the array's far end calibrate to within
+CORE_UNITS of the current out of iref (row core_units, CI, core bench,
+extracted core, nominal devices).

@@ -1,7 +1,8 @@
 # Layout pictures
 # Generated pictures: run with klayout -zz -r layout/layout_png.py -rd gds=GDS -rd png=PNG (make layout-png).
 # With -rd end=1 the picture has two panels, as for the unit array: the whole
-# block above and its left end below.
+# block above and its left end below. -rd start=X starts the lower panel at x um
+# instead of the left edge.
 
 import os
 import pya
@@ -15,6 +16,7 @@ HIDDEN = {(71, 44), (70, 44), (69, 44), (68, 44), (67, 44), (66, 44), (95, 20), 
 gds = globals().get("gds") or os.environ["GDS"]
 png = globals().get("png") or os.environ["PNG"]
 two_panels = str(globals().get("end", "0")) == "1"
+start = globals().get("start")
 print(f"drawing {png} from {gds}")
 
 # Load the layout with the kit's colours
@@ -50,7 +52,8 @@ def stacked(png):
     view.zoom_box(bbox.enlarged(2, 2))
     whole = view.get_pixels(WIDTH, WHOLE_HEIGHT)
     span = (bbox.height() + 2) * WIDTH / END_HEIGHT
-    view.zoom_box(pya.DBox(bbox.left - 1, bbox.bottom - 1, bbox.left - 1 + span, bbox.top + 1))
+    left = float(start) if start is not None else bbox.left - 1
+    view.zoom_box(pya.DBox(left, bbox.bottom - 1, left + span, bbox.top + 1))
     end = view.get_pixels(WIDTH, END_HEIGHT)
     gap = 10
     picture = pya.PixelBuffer(WIDTH, WHOLE_HEIGHT + gap + END_HEIGHT)

@@ -44,7 +44,8 @@ the conditions of use.
 | steer_row | spice/steer_row.spice, layout/steer_row.tcl | 33 steer_cell and two end dummies at the array's pitch, with the header that en opens on the drivers' rail vdd_steer and its 1 pF MIM, typed out by spice/steer_row.tcl |
 | splitter | xschem/splitter.sch, layout/splitter.tcl | Eight common-gate units grouped 4-2-1-1 with two-way switches; the remainder goes to dump |
 | unit_array | spice/unit_array.spice, layout/unit_array.tcl | 33 dm_cell, two end dummies and 70 dummy MIM capacitors in the edge strips, typed out by spice/unit_array.tcl and drawn by the Magic script |
-| laocalidac | spice/laocalidac.spice | Top level, written by hand, with estimated wire loads for the runs between the drawn blocks |
+| laocalidac_core | spice/laocalidac_core.spice, layout/core.tcl | Every analog block (ref_mirror, cas_bias, unit_array, steer_row, splitter) with the straps between them, drawn by the Magic script, which also writes its LEF |
+| laocalidac | spice/laocalidac.spice | Top level, written by hand: the core and the sequencer |
 | laocalidac_seq | rtl/laocalidac_seq.sv | Reset synchroniser and clock gate, start-up wait (parameter WAIT_CLOCKS, 24), 33-phase counter with the bit-reversed order of cells, output code with slew and soft start, thermometer decode, spare substitution, glitch-free sample timing, outputs cleared by en |
 | laocalidac_model | rtl/laocalidac_model.sv | Real-number model of the analog part, driven by the sequencer's outputs: each cell's held current with its hold error, droop and output slope, the splitter's measured weights, and the load line |
 
@@ -297,19 +298,61 @@ the side that faces the array.
 
 ![Splitter layout](doc/splitter.png)
 
+The core (layout/core.tcl) places the five blocks and draws the straps
+between them, with no router. It is 1098.1 x 118.8 um (130,470 um2). The
+steering row sits on the array's top edge. The mirror, whose height sets the
+core's, sits at the array's left end with its top level with the row's, and
+the bias and the splitter stand in the free space above the mirror's right
+part. Between them and the array a 20 um channel holds one metal 3 track a
+net (bias, vcasp, iref, vss, refline, iout, vdd, nsplit, vcasn, en and the
+three bits), and each block pin reaches its track on a metal 2 stub. vdd and
+en run under the array on metal 2 and metal 3 to the header and the en
+inverter at the row's right end. The row's dump strap and the splitter's
+dump join vdd in the channel.
+
+Every digital input is a pin on the core's top edge. The selects are the
+row's own metal 1 ends, at 1.6 (out), 5.8 (ref) and 10.0 um (split) into
+each column. Each sample line is a metal 1 feed-through at 16.9 um into the
+column to the left of its cell, down through the row and the array beside
+the hold capacitors (whose plates span 0.6 to 16.4 um of a column, so no
+digital line crosses one), and it turns into its cell's sample input on a
+short metal 2 jog under the array. b2, b1 and b0 sit one column pitch left of
+the array at the select offsets and en at the sample offset, on metal 3.
+vdd, vss, iref and iout are metal 3 pins on the bottom edge, at the channel.
+Magic writes the abstract, build/layout/laocalidac_core.lef, beside the GDS.
+
+| Core pin | Edge | Layer | x (um, from the array's left edge) |
+|---|---|---|---|
+| vdd, vss, iref, iout | bottom | metal 3 | -10.0, -15.0, -16.0, -11.4 |
+| b2, b1, b0 | top | metal 3 | -16.6, -12.4, -8.2 |
+| en | top | metal 3 | -1.3 |
+| sel_out*k*, sel_ref*k*, sel_split*k* | top | metal 1 | 18.2 c + 1.6, 5.8 and 10.0, with c the column of cell k |
+| sample*k* | top | metal 1 | 18.2 c - 1.3, with c the column of cell k |
+
+![Core layout](doc/laocalidac_core.png)
+
 Every picture is drawn by layout/layout_png.py (`make layout-png`). Every
 layout script sources layout/draw.tcl, which holds the shared procedures for
 rectangles, wires, contacts, vias, taps, kit devices and pins, and the
-column order that the array and the steering row share. Wiring inside the
-drawn blocks is extracted, and the top nodes' runs from the array to the
-steering cells, the straps along the row, and the estimates that stood for
-them are gone. The runs between the blocks (refline, vcasn and vsplit to the
-array, iout, nsplit and dump from the row's left end to the splitter and the
-pins) keep estimates in spice/laocalidac.spice until the core is assembled.
-Extraction gives capacitance only, so the straps' resistance is not
-simulated, with one exception: 100 Ohm stands for the dump strap, about
-200 Ohm end to end. The switched rail has about 200 Ohm of metal 2 between
-the header and the far end of the row, which no bench holds.
+column order that the array and the steering row share. The whole-DAC
+benches simulate the extracted core, so every run between the blocks is
+extracted and spice/laocalidac.spice holds no wire load. Extraction gives
+capacitance only, so the straps' resistance is not simulated: about 200 Ohm
+of metal 2 along the dump strap and the switched rail each, between the row's
+ends.
+
+`make core-caps` extracts the core and the blocks in it and prints the
+wiring capacitance of the nets between blocks (scripts/net_caps.tcl, every
+capacitor on the net, to ground and to its neighbours). The runs between the
+blocks came out close to the estimates that they replace:
+
+| Net | Core, extracted (fF) | Blocks alone, extracted (fF) | Runs between blocks (fF) | Estimate replaced (fF) |
+|---|---|---|---|---|
+| refline | 334.7 | 315.3 (array 129.9, row 146.2, mirror 39.2) | 19.4 | 20 |
+| iout | 140.9 | 118.4 (row 111.5, splitter 6.9) | 22.5 | 30 |
+| vcasn | 211.7 | 206.8 (array 168.3, bias 38.5) | 4.9 | 20 |
+| nsplit | 150.3 | 144.6 (row 127.6, splitter 17.1) | 5.7 | 20 |
+| vsplit | 73.4 | 66.9 (bias 42.5, splitter 24.4) | 6.5 | 20 |
 
 Extraction in signoff/unit_array.toml (capacitance only) puts 130 fF on
 refline, 162 fF on vcasn and 1.6 fF on each top node inside the array. Two
