@@ -407,8 +407,8 @@ The step plot shows every measured step of the dac bench at tt with nominal
 devices (CI, extracted array, drawn by scripts/plots.tcl).
 
 The whole DAC was also ramped through every code on transistors, once,
-outside CI (``make ramp``, 2026-12-24, nominal devices, extracted array,
-other blocks schematic). With slew 1 and code 255 from power-up, the output
+outside CI (``make ramp``, 2026-12-25, nominal devices, extracted core).
+With slew 1 and code 255 from power-up, the output
 code is held at 0 until the valid moment and then steps once a clock period,
 so each of the 256 codes is read 0.7 to 0.95 us after its own edge.
 
@@ -419,23 +419,23 @@ so each of the 256 codes is read 0.7 to 0.95 us after its own edge.
      - DNL, worst step
      - INL
    * - tt
-     - 0.016 LSB (31 to 32)
-     - 0.023 LSB (code 31)
+     - 0.032 LSB (16 to 17)
+     - 0.030 LSB (code 16)
    * - slow
-     - 0.020 LSB (31 to 32)
-     - 0.021 LSB (code 31)
+     - 0.040 LSB (16 to 17)
+     - 0.041 LSB (code 16)
    * - fast
-     - 0.022 LSB (226 to 227)
-     - 0.091 LSB (code 112)
+     - 0.027 LSB (135 to 136)
+     - 0.027 LSB (code 136)
 
 .. image:: ramp_dnl.png
    :alt: All-code DNL and INL of the transistors on a slew-1 ramp
 
-At the fast corner the transistors show the same 33-code INL triangle as the
-model then did, 0.091 LSB against the model's 0.082 LSB (drawn by
-scripts/ramp_plots.tcl). The ramp was run with the cells calibrated in turn
-and the steering row and the splitter as schematics, and was not run again
-after the bit-reversed order.
+The plot is drawn by scripts/ramp_plots.tcl. With the cells calibrated in
+turn, an earlier ramp (2026-12-24, extracted array, other blocks schematic)
+showed a 33-code INL triangle at the fast corner, 0.091 LSB against the
+model's 0.082 LSB. The bit-reversed order removes it, and the INL at fast is
+now 0.027 LSB.
 
 Mismatch
 --------

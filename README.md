@@ -555,8 +555,8 @@ cascode is now 4/1 (doc/failures.rst gives the split of that offset).
 ### All-code ramp
 
 The whole DAC was ramped through every code on transistors, once, outside
-CI, with `make ramp` (benches/ramp.spice, 2026-12-24, nominal devices,
-extracted array, other blocks schematic). With slew 1 and code 255 from
+CI, with `make ramp` (benches/ramp.spice, 2026-12-25, nominal devices,
+extracted core, commit 3c6f929). With slew 1 and code 255 from
 power-up, the output code is held at 0 until the valid moment at 59 us and
 then steps once a clock period, and each code is read 0.7 to 0.95 us after
 its edge. The deck reads back the splitter bits of every code and stops on a
@@ -564,13 +564,19 @@ step out of place. benches/linearity.tcl gives the endpoint INL and DNL.
 
 | Corner | DNL, worst step | INL |
 |---|---|---|
-| tt | 0.016 LSB (31 to 32) | 0.023 LSB (code 31) |
-| slow | 0.020 LSB (31 to 32) | 0.021 LSB (code 31) |
-| fast | 0.022 LSB (226 to 227) | 0.091 LSB (code 112) |
+| tt | 0.032 LSB (16 to 17) | 0.030 LSB (code 16) |
+| slow | 0.040 LSB (16 to 17) | 0.041 LSB (code 16) |
+| fast | 0.027 LSB (135 to 136) | 0.027 LSB (code 136) |
 
 Every step is within 0.5 LSB of one LSB at every corner (row ramp_dnl of
-benches/ramp.toml, a configuration that CI does not run). At the fast corner
-the INL follows the 33-code triangle that droop gives the model.
+benches/ramp.toml, a configuration that CI does not run). The three runs
+took about 35 minutes wall on three cores, beside other runs that held the
+machine's eight cores busy. In the previous ramp (2026-12-24, extracted array,
+other blocks schematic, calibration in turn) the fast corner's INL reached
+0.091 LSB at code 112, following the 33-code triangle that droop gave the
+model, and the worst steps were 0.016 to 0.022 LSB. With the bit-reversed
+order the triangle is gone. The largest step error is now the step from 16 to
+17 at tt and slow, 16 us after the valid moment.
 
 ![All-code ramp on transistors](doc/ramp_dnl.png)
 
@@ -669,7 +675,8 @@ the sequencer testbench against known bad sequencers
 (tests/test_crossings.tcl) and the ripple measurement (tests/test_ripple.tcl).
 Then it runs `signoff run` on signoff/unit_array.toml,
 signoff/ref_mirror.toml, signoff/cas_bias.toml, signoff/splitter.toml,
-signoff/steer_row.toml and signoff/laocalidac.toml. Sign-off runs at most four
+signoff/steer_row.toml, signoff/laocalidac_core.toml and
+signoff/laocalidac.toml. Sign-off runs at most four
 simulations at once unless you set JOBS (`make test JOBS=8`), because
 whole-DAC runs side by side slow each other through memory: one takes 6.9
 CPU minutes with two at once, 7.9 with four and 8.5 with eight (dac bench at
@@ -698,7 +705,8 @@ that on the default three) and exits non-zero on any case that misses its target
 | signoff/cas_bias.toml | analog | DRC and LVS of cas_bias, and the bias_levels bench on the extracted bias at tt, slow and fast |
 | signoff/splitter.toml | analog | DRC and LVS of the splitter, the split_weights bench on the extracted splitter (20 seeds at tt, slow and fast), and the fault split_b0_wide |
 | signoff/steer_row.toml | analog | DRC and LVS of steer_cell and steer_row, the steer bench on the extracted row at tt, slow and fast, and the fault steer_out_on_refline |
-| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, on the extracted array, steering row, dm_cell, steer_cell, mirror, bias and splitter, the model, the sequencer's benches and the flow, and the faults wide_s1, split_b0_wide and spare_late |
+| signoff/laocalidac_core.toml | analog | DRC and LVS of the core and of the blocks in it, the LEF check of the core's abstract against its layout, and the core bench on the extracted core at tt, slow and fast |
+| signoff/laocalidac.toml | models | every row of the specification and the project's own rows, the whole-DAC benches on the extracted core and the cell benches on the extracted dm_cell, steer_cell, mirror, bias and splitter, the model, the sequencer's benches and the flow, and the faults wide_s1, split_b0_wide and spare_late |
 
 ## Benches
 
@@ -710,7 +718,7 @@ that on the default three) and exits non-zero on any case that misses its target
 | iref_loop | laocalidac | benches/iref_loop.spice | .ac of the mirror's level-shift loop, broken between the iref pin and the follower's gate, with 0, 2 and 10 pF of source capacitance; prints each margin and the worst |
 | cell_wake | laocalidac | benches/cell_wake.spice | The cell fixture with a steady supply and I_REF, en low from the start and every hold capacitor empty, and en released 0.2 us after the clock edge at 3 us. Cells 0 and 16 are read after their first calibrations exactly as in the cell bench, relative to the wait; the worse of the two is first_cal_en_error_pct. Prints the iref pin's level in shutdown with the fixture's ideal 2 uA source |
 | shutdown | laocalidac | benches/shutdown.spice | The whole DAC as in the dac bench, with I_REF drawn by a kit nfet_01v8 mirror fed 2 uA, which can't pull the pin below vss, and the clock running throughout. A 2 us supply ramp with en low, then the analog supply and iout in shutdown with I_REF present and absent, 10 us with en high and I_REF absent, en low again with the sink on, and the earliest en release at 23.2 us with code 255. Reads iout at the first valid moment against 31.875 x the current out of iref, and the analog supply in the same period. en falls again one period later, and stop_time_us is the time until the analog supply is within 0.1 uA of its level in shutdown. The analog supply is the current from vdd into the DAC, dump included and load excluded |
-| dac | laocalidac | benches/dac.spice | The whole DAC with the extracted unit array and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
+| dac | laocalidac | benches/dac.spice | The whole DAC with the extracted core and the sequencer in d_cosim. The supply ramps over 2 us with I_REF from time 0 and every hold capacitor empty, and rst_n is released at 2.2 us, right after the first rising clk edge. Code 255 is read at the first valid moment, (35 + WAIT_CLOCKS) us, which benches/dac_stimulus.tcl takes from the RTL. Codes 0 to 8, both sides of every coarse step and 255 follow, one clock period each. benches/dac_post.tcl computes the figures and prints each coarse transition with its phases and swapped units |
 | model | laocalidac | benches/model.tcl | Command bench. Block runs at the run's corner give the model's parameters: 16 cells calibrated in turn from the reference mirror, held, and read right after calibration, at three output levels and again 1.6 to 16.6 us later (hold error, droop rate and output slope of each cell, the mirror's copy error, the load's resistance), 4 cells calibrated in turn from hold capacitors at 0 V and read right after (the first-calibration error), and DC sets of mirror, cell and splitter (the splitter's weights and slope, and in seeded runs the spread of the mirror and the branches). With nominal devices it also runs the whole DAC on transistors (the dac bench's deck) and prints the largest difference of the 31 coarse-transition DNLs between model and transistors, the model's all-code INL and DNL, and the model's ripple at codes 128 and 255 (each held two calibration cycles from the start of a cycle and read late in every period: the peak to peak and the lines at 30.3 and 60.6 kHz). With a seed it draws 200 sets of cell and splitter errors from the run's own spreads and prints the worst all-code DNL. benches/linearity.tcl computes INL and DNL |
 | noise | laocalidac | benches/noise.spice | .noise of the closed sampling loop. The noise on the hold node, integrated from 30.3 kHz to 10 GHz and taken through M1's gm, gives an estimate of the sampled noise of a unit |
 | sequencer | laocalidac | benches/sequencer.tcl | Self-checking testbench (benches/sequencer_tb.sv) of the sequencer driving the model, in Verilator: one role per cell, sample only on refline and clear of role changes, the spare substitution, the start-up wait read from the RTL, the thermometer decode and splitter bits of the output code, after reset, after a second reset in mid-cycle and after every wake-up, and 612 codes of the model's output against code x LSB within the INL of its parameters. en falls in both halves of the clock: every output and the model's current must be zero at once and throughout, and the gated clock and every flip-flop but the synchroniser must hold still. Each slewed mode runs after reset and after wake-up, with soft start (no unit on iout, bits 0 and no current before the valid moment), steps of exactly one LSB toward code on the divider's edges, reversals and extensions mid-ramp, both ends of the range and all twelve changes between the four modes, with the model read against the output code after each valid moment. Then the reset test in Icarus, with en low from time 0 and falling mid-cycle. Prints failures and reset_unknowns |
@@ -721,6 +729,7 @@ that on the default three) and exits non-zero on any case that misses its target
 | split_weights | splitter | benches/split_weights.spice | The splitter alone, 2 uA drawn from nsplit, vsplit at cas_bias's level at each corner, iout at the bottom of its swing (vdd less 31.875 x 2 uA into 10 kOhm) and dump at vdd. Four operating points, one with each bit alone on and one with every bit on, give each branch's share of the unit. Prints weight_error_pct, the largest error of the four against 4/8, 2/8, 1/8 and 1/8 in % of a unit, with its sign |
 | steer | steer_row | benches/steer_row.spice | The steering row with cas_bias for vcasn, refline at the held gate level and iout at the bottom of its swing. A replica unit (memory 1/2 under a 4/1 cascode, its gate from a diode twin at 2 uA) hangs on unit 30, at the row's end far from the header, and goes from refline to iout to dump. Prints out_share_pct (the current reaching iout against the unit's), out_dump_na (the current out of dump meanwhile), cascode_out_mv (the cascode's Vds less Vdsat on iout), top_margin_mv and out_drop_mv, and rail_step_mv, the largest excursion of vdd_steer when the other 30 units step from dump to iout together and back |
 | ripple | benches/ripple.toml, outside CI | benches/ripple.spice | The whole DAC as in the dac bench at slew 0, code 128 from power-up and 255 after it. Each code is held for a full cycle and then two more, which are written at a 2 ns step. benches/ripple.tcl prints, in LSB, the peak to peak of the level read 0.70 to 0.95 us after each edge, the peak to peak of the 66 clock averages, the lines at 30.3 kHz, 60.6 kHz and 1 MHz from a Fourier sum over the window, and the glitch area of an edge (the current less the clock's late level over 100 ns after the edge, mean and worst, in LSB ns) |
+| core | laocalidac_core | benches/core.spice | The extracted core alone, every digital input driven by an ideal source, 2 uA drawn out of iref and iout held at 0.92 V, with the sequencer's start-up timing. Unit 30, in the column next to the mirror, samples from the reset release through the wait as the cell of phase 0 does, and unit 29, at the array's far end, calibrates in phase 1 from an empty hold capacitor. The two then take turns, one calibrating from its held level while the other sinks from iout alone. Prints unit_error_pct, the worse of the two units after their second calibration against the current out of iref, and the errors after the first |
 | array | unit_array | benches/array.spice | The extracted unit_array with the reference mirror, bias and two steering cells. Cell 29, at the end far from the pins, is calibrated from an empty hold capacitor and then again from its held level, held, and read on a 1.2 V load, while the spare holds refline. Prints cal_error_pct and hold_error_pct |
 
 The array bench also reads the S1 dummies. Removing cell 29's NMOS dummy from the extracted netlist moved
@@ -728,6 +737,11 @@ hold_error_pct by 0.6 to 1.1% and its PMOS dummy by 0.14 to 0.73% over the
 three corners, so the row array_injection (within 0.2%, the common-offset
 budget of charge injection and droop) fails on a missing NMOS dummy at every
 corner and on a missing PMOS dummy at tt and fast.
+
+The core bench keeps a cell on refline in every phase, as the sequencer
+does. In a first version of the bench, with no cell calibrating while both
+units sank from iout, the pair read 34 nA (1.7% of a unit) above the sum of
+the two read alone (tt, nominal devices, extracted core).
 
 The dac bench saves only the vectors that its measures read, and sets
 `xtrtol=7`, because ngspice lowers trtol from 7 to 1 in any deck with XSPICE
