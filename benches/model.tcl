@@ -29,7 +29,7 @@ proc compare {sim_dir out} {
     set table "# Model draws against seeded whole-DAC runs\n\n"
     append table "Each model figure is the mean and sigma of the coarse-transition DNL over the draws\n"
     append table "of both seeded model runs at the corner (200 each). The transistor figures are the\n"
-    append table "seeded runs of the dac bench, extracted array. All values are in LSB.\n"
+    append table "seeded runs of the dac bench, extracted core. All values are in LSB.\n"
     set found 0
     foreach corner {tt slow fast} {
         set draws [dict create]

@@ -489,12 +489,12 @@ coarse transitions and 0.034 LSB on the steps from code 0 to 8 (dac, every
 block extracted).
 
 The model's draws were set beside seeded whole-DAC runs once, outside CI,
-with ``make model-compare`` on 2026-12-25, on the 4/1 cascode, the cell
-fixture's 0.8 pF load on vcasn and the reference's new tail (extracted array,
-schematic mirror and bias). At each corner the model bench drew 200 sets from
-each of two seeds, and the dac bench ran the same two seeds. For every coarse
-transition the table gives the model's mean and sigma over the 400 draws and
-the distance of each seeded transistor run from that mean.
+with ``make model-compare`` on 2026-12-25 at commit 3c6f929 (extracted core
+in the whole-DAC runs, and the model's block runs on the extracted dm_cell,
+steer_cell, mirror, bias and splitter). At each corner the model bench drew
+200 sets from each of two seeds, and the dac bench ran the same two seeds.
+For every coarse transition the table gives the model's mean and sigma over
+the 400 draws and the distance of each seeded transistor run from that mean.
 
 .. list-table::
    :header-rows: 1
@@ -505,26 +505,32 @@ the distance of each seeded transistor run from that mean.
      - Transistors, seeds 1 and 2
      - Largest distance
    * - tt
-     - -0.001 to 0.000 LSB
-     - 0.041 to 0.044 LSB
-     - -0.032 to +0.031 LSB
-     - 0.8 sigma
+     - -0.006 to +0.009 LSB
+     - 0.032 to 0.035 LSB
+     - -0.080 to +0.055 LSB
+     - 2.5 sigma
    * - slow
-     - -0.001 to 0.000 LSB
-     - 0.046 to 0.048 LSB
-     - -0.021 to +0.031 LSB
-     - 0.7 sigma
+     - 0.000 to +0.004 LSB
+     - 0.036 to 0.038 LSB
+     - -0.085 to +0.051 LSB
+     - 2.3 sigma
    * - fast
-     - -0.002 to +0.001 LSB
-     - 0.036 to 0.041 LSB
-     - -0.034 to +0.039 LSB
-     - 1.0 sigma
+     - -0.025 to +0.015 LSB
+     - 0.029 to 0.033 LSB
+     - -0.056 to +0.062 LSB
+     - 2.2 sigma
 
-The farthest seeded transition lies 1.0 sigma from the model's mean (fast). Within
-one seed the transistors' coarse transitions share one splitter, so their
-spread over the 31 transitions is smaller than the model's spread over
-independent draws. Two seeds are too few to show that the model's sigma is
-right, but they show no transition that the model misses. The whole table,
+No seeded transition lies more than 3 sigma from the model's mean. The
+farthest are the four transitions 39 to 40, 55 to 56, 71 to 72 and 87 to 88
+at tt and slow (1.9 to 2.5 sigma, both seeds below the mean), the
+transitions where the spare leaves iout while a unit fresh from calibration
+joins it, which read about -0.04 LSB with nominal devices too and which the
+model does not hold. Within one seed the transistors' coarse transitions
+share one splitter, so their spread over the 31 transitions is smaller than
+the model's spread over independent draws. Two seeds are too few to show
+that the model's sigma is right. In the previous comparison (2026-12-25,
+calibration in turn, extracted array, schematic mirror and bias) the
+farthest seeded transition lay 1.0 sigma from the mean. The whole table,
 transition by transition, is written to build/model_compare/model_compare.md.
 
 Error budget

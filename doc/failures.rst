@@ -345,3 +345,21 @@ the row's nsplit strap, which runs beside refline with 1.57 fF between them,
 so refline's settling was read as dump current. The fixture now holds nsplit
 on its own at 0.75 V, about vsplit less a split unit's Vgs, and the row reads
 0.118 nA at fast.
+
+Sample feed-throughs pull refline as each unit stops sampling
+--------------------------------------------------------------
+
+Each sample line reaches its cell on a metal 1 feed-through down the column
+beside it, so that every digital pin sits on the core's top edge, and the
+feed crosses the array's and the row's refline straps on its way. The core's
+extraction puts 0.119 fF between each sample line and refline. The line's
+falling edge, which ends its cell's sampling, pulls refline down while the
+cell's switch opens, so every unit holds a slightly low gate. Every unit
+then reads about 0.10% low. This is a gain error common to all units, and
+DNL does not see it. In the core bench at tt (nominal devices) the units
+read -0.196% against the current out of iref, and -0.096% with the 33
+couplings deleted from the extracted netlist. The whole DAC's full-scale
+error moved from -0.016% to -0.123% at tt and from -0.192% to -0.319% at
+fast. A crossing that dips into local interconnect under a metal 1 patch
+on vss, at each refline strap, would shield it. That change is not drawn,
+and the figures in the README and the datasheet hold the coupling.

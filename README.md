@@ -499,12 +499,13 @@ run above (`make plots` draws them from the last `make dac`).
 
 The benches were run once, outside CI, at the eight crossings of ss and ff,
 1.62 and 1.98 V, and -40 and 105 C, with `make crossings` (scripts/crossings.tcl,
-which writes build/crossings/crossings.md) on 2026-12-25, in 24.8 minutes on
-seven cores. Every case takes res and cap low, because a smaller hold capacitor turns
+which writes build/crossings/crossings.md) on 2026-12-25 at commit 3c6f929, in
+65.0 minutes wall on three cores beside other runs. Every case takes res and cap low, because a smaller hold capacitor turns
 the same switch charge into a larger step on the hold node. The cell bench ran
 with the 20 seeds of the cal_error row, and the droop, loop, iref_loop, dac and
-shutdown benches with nominal devices. dm_cell, the reference mirror and the
-bias are extracted, and the other blocks are schematics. At every crossing
+shutdown benches with nominal devices. The dac and shutdown benches hold the
+extracted core, and the cell, droop and loop benches the extracted dm_cell,
+steer_cell, mirror, bias and splitter. At every crossing
 the mean hold error of the 20 seeds must stay within 0.2%, the common offset
 that the error budget holds for charge injection and droop, the calibrated
 error within 0.5% on every seed, and the iref pin at or above 0.5 V on every
@@ -513,18 +514,21 @@ sink pull it to its floor).
 
 | Case | Hold error, mean of 20 seeds | Hold error, worst seed | Cal error, worst seed | First cal, worst seed | Mirror sigma | iref pin | iref pin, lowest seed | Droop | Sampling loop margin | iref loop margin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | -0.042% | -0.127% (seed 3) | -0.295% (seed 3) | -0.304% (seed 3) | 0.110% | 0.681 V | 0.676 V | 0.002% | 80.1 deg | 60.7 deg |
-| ss, 1.62 V, 105 C, res and cap low | +0.044% | +0.247% (seed 8) | +0.251% (seed 4) | +0.280% (seed 17) | 0.086% | 0.729 V | 0.724 V | 0.357% | 86.6 deg | 65.5 deg |
-| ss, 1.98 V, -40 C, res and cap low | +0.001% | -0.086% (seed 3) | +0.257% (seed 4) | -0.252% (seed 3) | 0.110% | 1.098 V | 1.093 V | 0.003% | 87.9 deg | 58.8 deg |
-| ss, 1.98 V, 105 C, res and cap low | +0.002% | -0.108% (seed 3) | -0.236% (seed 3) | -0.247% (seed 3) | 0.086% | 1.145 V | 1.140 V | 0.352% | 87.9 deg | 64.1 deg |
-| ff, 1.62 V, -40 C, res and cap low | -0.010% | -0.195% (seed 3) | -0.364% (seed 3) | -0.376% (seed 3) | 0.110% | 0.654 V | 0.649 V | 0.003% | 87.1 deg | 61.3 deg |
-| ff, 1.62 V, 105 C, res and cap low | +0.015% | +0.147% (seed 12) | -0.263% (seed 3) | +0.287% (seed 17) | 0.086% | 0.702 V | 0.697 V | 0.374% | 87.7 deg | 65.9 deg |
-| ff, 1.98 V, -40 C, res and cap low | +0.068% | +0.225% (seed 12) | +0.368% (seed 4) | +0.372% (seed 17) | 0.110% | 1.070 V | 1.065 V | 0.004% | 88.1 deg | 59.2 deg |
-| ff, 1.98 V, 105 C, res and cap low | +0.053% | +0.184% (seed 12) | +0.287% (seed 4) | +0.311% (seed 17) | 0.086% | 1.117 V | 1.112 V | 0.372% | 88.2 deg | 64.6 deg |
+| ss, 1.62 V, -40 C, res and cap low | -0.042% | -0.126% (seed 3) | -0.295% (seed 3) | -0.301% (seed 3) | 0.110% | 0.681 V | 0.676 V | 0.002% | 80.0 deg | 60.7 deg |
+| ss, 1.62 V, 105 C, res and cap low | +0.041% | +0.250% (seed 8) | +0.247% (seed 4) | +0.273% (seed 17) | 0.086% | 0.729 V | 0.724 V | 0.358% | 86.5 deg | 65.5 deg |
+| ss, 1.98 V, -40 C, res and cap low | -0.003% | -0.087% (seed 3) | +0.254% (seed 4) | -0.253% (seed 3) | 0.110% | 1.098 V | 1.093 V | 0.003% | 87.9 deg | 58.8 deg |
+| ss, 1.98 V, 105 C, res and cap low | -0.003% | -0.111% (seed 3) | -0.241% (seed 3) | -0.247% (seed 3) | 0.086% | 1.145 V | 1.140 V | 0.353% | 87.9 deg | 64.1 deg |
+| ff, 1.62 V, -40 C, res and cap low | -0.017% | -0.203% (seed 3) | -0.372% (seed 3) | -0.379% (seed 3) | 0.110% | 0.654 V | 0.649 V | 0.003% | 87.1 deg | 61.3 deg |
+| ff, 1.62 V, 105 C, res and cap low | +0.008% | +0.142% (seed 12) | -0.268% (seed 3) | -0.276% (seed 3) | 0.086% | 0.702 V | 0.697 V | 0.373% | 87.7 deg | 65.9 deg |
+| ff, 1.98 V, -40 C, res and cap low | +0.057% | +0.216% (seed 12) | +0.362% (seed 4) | +0.367% (seed 17) | 0.110% | 1.070 V | 1.065 V | 0.004% | 88.1 deg | 59.2 deg |
+| ff, 1.98 V, 105 C, res and cap low | +0.043% | +0.173% (seed 12) | +0.278% (seed 4) | +0.300% (seed 17) | 0.086% | 1.117 V | 1.112 V | 0.373% | 88.2 deg | 64.6 deg |
 
 The whole DAC at ff, 1.62 V and 105 C (res and cap low, nominal devices)
-gave a coarse DNL of 0.015 LSB, a full-scale error of -0.23%, a start-up
-error of -0.11% and settling in 41.5 ns (extracted array, mirror and bias).
+gave a coarse DNL of 0.032 LSB, a full-scale error of -0.32%, a start-up
+error of -0.22% and settling in 30.5 ns (extracted core). The full-scale and
+start-up errors read about 0.1% lower than on the blocks alone (0.015 LSB,
+-0.23%, -0.11% and 41.5 ns in the previous run), because each sample
+feed-through couples to refline (doc/failures.rst).
 
 The shutdown bench at every crossing, nominal devices. The time to shutdown
 current runs from the fall of en, one period after the valid moment, until
@@ -532,17 +536,17 @@ the analog supply is within 0.1 uA of its level in shutdown.
 
 | Case | Supply, en high without I_REF | Supply in operation | Excess | Supply in shutdown | Time to shutdown current | Code 255 after en |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C, res and cap low | 7.48 uA | 19.51 uA | -12.03 uA | 0.012 uA | 3.33 us | -0.045% |
-| ss, 1.62 V, 105 C, res and cap low | 7.32 uA | 19.02 uA | -11.69 uA | 0.027 uA | 4.17 us | +0.072% |
-| ss, 1.98 V, -40 C, res and cap low | 1.66 uA | 21.11 uA | -19.45 uA | 0.014 uA | 2.99 us | +0.012% |
-| ss, 1.98 V, 105 C, res and cap low | 3.94 uA | 20.44 uA | -16.50 uA | 0.032 uA | 4.29 us | -0.018% |
-| ff, 1.62 V, -40 C, res and cap low | 4.78 uA | 19.01 uA | -14.23 uA | 0.010 uA | 3.02 us | -0.045% |
-| ff, 1.62 V, 105 C, res and cap low | 10.53 uA | 24.01 uA | -13.48 uA | 0.225 uA | 3.86 us | -0.123% |
-| ff, 1.98 V, -40 C, res and cap low | 1.60 uA | 20.47 uA | -18.87 uA | 0.011 uA | 2.75 us | +0.026% |
-| ff, 1.98 V, 105 C, res and cap low | 12.19 uA | 28.90 uA | -16.71 uA | 0.298 uA | 3.95 us | -0.102% |
+| ss, 1.62 V, -40 C, res and cap low | 7.53 uA | 19.52 uA | -11.99 uA | 0.012 uA | 3.33 us | -0.068% |
+| ss, 1.62 V, 105 C, res and cap low | 7.34 uA | 19.03 uA | -11.69 uA | 0.028 uA | 4.18 us | +0.003% |
+| ss, 1.98 V, -40 C, res and cap low | 1.67 uA | 21.12 uA | -19.45 uA | 0.014 uA | 2.99 us | -0.183% |
+| ss, 1.98 V, 105 C, res and cap low | 3.96 uA | 20.46 uA | -16.51 uA | 0.033 uA | 4.29 us | -0.154% |
+| ff, 1.62 V, -40 C, res and cap low | 4.81 uA | 19.03 uA | -14.22 uA | 0.010 uA | 3.02 us | -0.181% |
+| ff, 1.62 V, 105 C, res and cap low | 10.55 uA | 24.04 uA | -13.48 uA | 0.227 uA | 3.87 us | -0.226% |
+| ff, 1.98 V, -40 C, res and cap low | 1.61 uA | 20.49 uA | -18.88 uA | 0.012 uA | 2.75 us | -0.195% |
+| ff, 1.98 V, 105 C, res and cap low | 12.22 uA | 28.95 uA | -16.73 uA | 0.300 uA | 3.95 us | -0.230% |
 
 The supply with en high and no I_REF is below the supply in operation at
-every crossing, at ss, 1.62 V and 105 C too (7.32 against 19.02 uA).
+every crossing, at ss, 1.62 V and 105 C too (7.34 against 19.03 uA).
 `tclsh scripts/crossings.tcl reduce` writes the tables again from the last
 run's logs without simulating.
 
@@ -781,7 +785,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, six configurations and all seven planted faults | 57.6 minutes wall and 202.9 CPU minutes on the final commit with sign-off on four cores, alone on the machine, and 109.1 minutes wall and 206.9 CPU minutes on the commit before it, which differed only in documents and in sign-off on two cores and its first 25 minutes beside four to five ripple runs on the same machine (signoff/pending). Whole-DAC runs took 8.6 to 11.3 minutes wall each, two at a time, against 6.8 CPU minutes for the same deck beside five others before the run, and the model's three whole-DAC runs 10 to 12 minutes. Earlier: 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, and 50.2 minutes and 168 CPU minutes in a second clean-clone run of the final commit, which changed only documents and the crossings reduction, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
-| The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 55 minutes wall on two cores beside other runs, on 2026-12-25; the summary is in the datasheet |
+| The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 78 minutes wall on two cores beside other runs that held the eight cores busy, on the extracted core (2026-12-25); 55 minutes before, on the blocks alone; the summary is in the datasheet |
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 | All-code ramp (`make ramp`, 316 us of whole-DAC transient a corner) | about 14 CPU minutes at tt run alone; the three corners took 20 minutes wall on three cores |
