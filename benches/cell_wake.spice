@@ -54,7 +54,10 @@ vsel_out_b sel_out_b_drive 0 0
 .control
 set num_threads=1
 save i(vref_meter) i(vout_a_meter) i(vout_c_meter) v(iref)
-tran 1n $&run_end
+
+* Cap the time step at 5 ns
+* Without a maximum step ngspice holds every step to tstep, 1 ns.
+tran 1n $&run_end 0 5n
 
 * Shutdown state before the release
 meas tran iref_pin_off_v avg v(iref) from=2u to=3u

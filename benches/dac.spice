@@ -24,9 +24,13 @@ rreset reset_drive rst_n 1k
 creset rst_n 0 20f
 
 * Clock, 1 MHz, first rising edge at 2 us
-vclock clock_drive 0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
-rclock clock_drive clk 1k
-cclock clk 0 20f
+* The sequencer's input bridge reads clk only at time points, so clk ramps
+* slowly and passes vdd/2 just before a PWL corner at each edge time, where a
+* time point always falls. The other corners sit 2.1 ns after each edge, at the
+* end of the sequencer's output ramps (bridge delays of 0.1 and 1 ns, then 1 ns),
+* because every breakpoint costs about a dozen short steps and a 1 ns pulse adds
+* four of them a period.
+vclock clk 0 pwl(0 0 497.9n {vdd/2+0.001} 500n {vdd} 997.9n {vdd/2-0.001} 1u 0) td=1.5021u r=0
 
 * DAC
 xdac vdd 0 iref iout clk rst_n en slew1 slew0 code7 code6 code5 code4 code3 code2 code1 code0 laocalidac

@@ -28,7 +28,10 @@ set num_threads=1
 * Run at two gmin values, since gmin adds false leakage on the hold node
 foreach gmin_value 1e-12 1e-15
   option gmin=$gmin_value
-  tran 1n 54.2u
+
+  * Cap the time step at 5 ns
+  * Without a maximum step ngspice holds every step to tstep, 1 ns.
+  tran 1n 54.2u 0 5n
 
   * Compare 0.1 us windows, one a phase, with the first after the switch to the output
   meas tran unit_start avg i(vout_a_meter) from=21.2u to=21.3u

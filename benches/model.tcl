@@ -780,6 +780,12 @@ if {[lindex $argv 0] eq "compare"} {
     exit 0
 }
 
+# Leave out the whole-DAC run with "model_only", for rows that read the model alone
+set model_only [expr {[lindex $argv 0] eq "model_only"}]
+if {$argc > 1 || ($argc == 1 && !$model_only)} {
+    die "usage: tclsh benches/model.tcl \[model_only\]"
+}
+
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
         die "$name is not set"
@@ -806,7 +812,7 @@ for {set code 0} {$code <= 255} {incr code} {
 }
 
 # Run the blocks and derive the parameters
-note "corner $env(SIGNOFF_CORNER), [expr {$seed eq {} ? {nominal devices} : "seed $seed"}]"
+note "corner $env(SIGNOFF_CORNER), [expr {$seed eq {} ? {nominal devices} : "seed $seed"}][expr {$model_only ? {, model only} : {}}]"
 cells_deck
 ngspice model_cells
 set parameters [cell_parameters]
@@ -823,11 +829,13 @@ build_model
 
 if {$seed eq ""} {
     # Compare the model with the whole DAC on transistors
-    lassign [dac_run] dac_codes transistor_points
-    write_points transistor_points.txt $transistor_points
-    write_points model_dac_points.txt [run_model model_params.txt $dac_codes model_dac_codes]
-    if {[catch {linearity::main [list agree model_dac_points.txt transistor_points.txt]} message]} {
-        die "agreement: $message"
+    if {!$model_only} {
+        lassign [dac_run] dac_codes transistor_points
+        write_points transistor_points.txt $transistor_points
+        write_points model_dac_points.txt [run_model model_params.txt $dac_codes model_dac_codes]
+        if {[catch {linearity::main [list agree model_dac_points.txt transistor_points.txt]} message]} {
+            die "agreement: $message"
+        }
     }
 
     # Sweep every code on the model

@@ -45,9 +45,13 @@ rreset reset_drive rst_n 1k
 creset rst_n 0 20f
 
 * Clock, 1 MHz, first rising edge at 2 us, running throughout
-vclock clock_drive 0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
-rclock clock_drive clk 1k
-cclock clk 0 20f
+* The sequencer's input bridge reads clk only at time points, so clk ramps
+* slowly and passes vdd/2 just before a PWL corner at each edge time, where a
+* time point always falls. The other corners sit 2.1 ns after each edge, at the
+* end of the sequencer's output ramps (bridge delays of 0.1 and 1 ns, then 1 ns),
+* because every breakpoint costs about a dozen short steps and a 1 ns pulse adds
+* four of them a period.
+vclock clk 0 pwl(0 0 497.9n {vdd/2+0.001} 500n {vdd} 997.9n {vdd/2-0.001} 1u 0) td=1.5021u r=0
 
 * Enable: low through the ramp and the shutdown windows, high without I_REF, low again, then the wake-up
 * and a shutdown from operation one period after the valid moment

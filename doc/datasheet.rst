@@ -389,7 +389,12 @@ bench's coarse transitions (39 to 40, 55 to 56, 71 to 72 and 87 to 88) the
 spare leaves iout while a unit fresh from its calibration joins it, and the
 transistors read about -0.04 LSB there against about -0.005 LSB in the
 model, which sets the model's agreement with the transistors at tt and
-slow.
+slow. Most of that is numerical. A dac run at tt with reltol 1e-5 (trtol 7,
+on the blocks extracted apart, before the core was assembled) gave a coarse
+DNL of 0.013 LSB against 0.037 LSB at the benches' reltol of 1e-4, a
+full-scale error of -0.009% against -0.016% and a start-up error of 0.039%
+against 0.108%. Every figure of the rows is read at reltol 1e-4, so the
+whole-DAC figures carry up to about 0.025 LSB and 0.07% of solver error.
 
 .. image:: dnl_model.png
    :alt: All-code DNL and INL of the model at tt, slow and fast

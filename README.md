@@ -751,7 +751,13 @@ The dac bench saves only the vectors that its measures read, and sets
 `xtrtol=7`, because ngspice lowers trtol from 7 to 1 in any deck with XSPICE
 devices, which nearly doubles the time points. Every bench feeds its signals
 through a source resistance with 1 ns edges and runs with reltol 1e-4 and
-Gear integration. The code stimulus of the dac bench is typed out by
+Gear integration, with two exceptions that save time points. The dac and
+shutdown benches drive clk, which only the sequencer's input bridge reads,
+with one repeating PWL that crosses vdd/2 at each edge and has its other
+corners 2.1 ns later, where the sequencer's output ramps end. The cell,
+cell_wake and droop benches cap the step at 5 ns, because without a maximum
+step ngspice holds every step to the 1 ns print step. Both moved no figure
+by more than 0.01 LSB, 0.02% or 1 ns at tt, slow and fast. The code stimulus of the dac bench is typed out by
 benches/dac_stimulus.tcl.
 
 ### Planted faults
@@ -787,6 +793,7 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 78 minutes wall on two cores beside other runs that held the eight cores busy, on the extracted core (2026-12-25); 55 minutes before, on the blocks alone; the summary is in the datasheet |
 | The dac bench at reltol 1e-5 and trtol 1 against the bench's 1e-4 and trtol 7, typical corner, schematic array | dnl_coarse_lsb 0.01283 against 0.01323 LSB, dnl_fine_lsb 0.01199 against 0.01271 LSB, settle_ns 49.99 against 48.96 |
+| The dac bench at reltol 1e-5 against 1e-4, both at trtol 7, typical corner, the blocks extracted apart (commit b3d2764, before the core) | dnl_coarse_lsb 0.0131 against 0.0366, fullscale_error_pct -0.0086 against -0.0158, startup_error_pct 0.0387 against 0.1076. The four transitions where the spare leaves iout as a fresh unit joins it, -0.04 LSB at 1e-4, are mostly solver error, and the check that 1e-5 moves the coarse DNL by less than 0.02 LSB no longer holds (0.024 LSB). 1e-5 would cost more CPU time than CI has, so the benches stay at 1e-4 |
 | The droop bench at gmin 1e-15 and 1e-12, fast corner, extracted dm_cell | droop_pct 0.370% and 0.269% in the CI run; they differ by more than 0.05%, so the row is taken at gmin 1e-15, where the kit's junction leakage dominates |
 | All-code ramp (`make ramp`, 316 us of whole-DAC transient a corner) | about 14 CPU minutes at tt run alone; the three corners took 20 minutes wall on three cores |
 | Corner crossings (`make crossings`, eight cases, 168 seeded cell runs, eight shutdown runs) | 24.8 minutes wall on seven cores (CROSSINGS_CORES=7) on 2026-12-25, on the single-finger mirror; the table is under Results |
@@ -813,19 +820,18 @@ unit is an estimate from .noise, because ngspice has no periodic noise
 analysis, and it reads above the 0.14% that the DNL budget holds for it
 (stretch row sampled_noise). The splitter's weights in the model come from
 operating points, so the dip of vsplit after a bit change is not in the
-model. The runs between the blocks keep estimated wire loads until the core
-is assembled (signoff/pending), and extraction gives capacitance only, so the
-switched rail's 200 Ohm of metal 2 to the far end of the steering row is not
-simulated. The block benches (cell, droop, loop, array, the model's block
+model. Extraction gives capacitance only, so the 200 Ohm of metal 2 along the
+switched rail and along the dump strap of the steering row is not simulated.
+Each sample feed-through couples 0.12 fF to refline and lowers every unit by
+about 0.10% (doc/failures.rst), a gain error that DNL does not see. The block benches (cell, droop, loop, array, the model's block
 runs) keep a 5 to 10 fF stand-in on each top node for the run to the
 steering cell, which the abutted row has replaced in the whole-DAC benches.
 The model leaves out the edge glitch of the spare's swap, so its ripple
-figures read the late level only, and it misses a step of about 0.03 LSB at
+figures read the late level only. The transistors read about -0.04 LSB at
 the four coarse transitions of the dac bench in which the spare leaves iout
-while a unit fresh from calibration joins it (row model_agree). The
-all-code ramp and the corner crossings were run before the bit-reversed
-calibration order and the drawn steering row and splitter, and were not
-run again. At ff,
+while a unit fresh from calibration joins it, against -0.005 LSB in the
+model (row model_agree), and a run at reltol 1e-5 shows that most of it is
+solver error at the benches' reltol of 1e-4. At ff,
 1.98 V and -40 C the bias leaves the unit's memory device 79 mV above its
 Vdsat (bias_levels bench, schematic), below the 100 mV that the row
 bias_headroom holds at the three corners, though the device stays saturated.
