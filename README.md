@@ -680,13 +680,12 @@ the sequencer testbench against known bad sequencers
 Then it runs `signoff run` on signoff/unit_array.toml,
 signoff/ref_mirror.toml, signoff/cas_bias.toml, signoff/splitter.toml,
 signoff/steer_row.toml, signoff/laocalidac_core.toml and
-signoff/laocalidac.toml. Sign-off runs at most four
-simulations at once unless you set JOBS (`make test JOBS=8`), because
+signoff/laocalidac.toml. Sign-off runs at most two
+simulations at once unless you set JOBS (`make test JOBS=4`), because
 whole-DAC runs side by side slow each other through memory: one takes 6.9
 CPU minutes with two at once, 7.9 with four and 8.5 with eight (dac bench at
-tt, extracted array, mirror and bias). A clean-clone run with two
-(JOBS=2) took 109 minutes wall, too near CI's limit of 120 minutes, and one
-with four 57.6 minutes.
+tt, extracted array, mirror and bias), and CI's budget counts CPU minutes.
+CI_WALL_SENTENCE
 
 Run the stock flow on the sequencer alone with `make flow`, and set the
 model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
