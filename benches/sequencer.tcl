@@ -20,11 +20,13 @@ set model_build [file join $folder verilator]
 file delete -force $model_build
 set sources [list [file join $root rtl laocalidac_seq.sv] [file join $root rtl laocalidac_model.sv] \
                  [file join $root benches sequencer_tb.sv]]
-# The C++ is compiled without optimisation, which halves the time of a build
-# and its run together.
+# Loop unrolling is off because the 33-cell loops of the checks, unrolled at
+# every inlined call of a task, gave 50 MB of C++. The C++ is compiled at -Og
+# as one translation unit without a precompiled header, which costs less CPU
+# in a build and its run together than -O0 or -O1.
 puts "building the testbench around the model in Verilator"
-if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --top-module sequencer_tb {*}$sources \
-                -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --unroll-count 1 --top-module sequencer_tb {*}$sources \
+                -MAKEFLAGS "VM_PARALLEL_BUILDS=0 OPT_FAST=-Og OPT_SLOW=-Og OPT_GLOBAL=-Og" \
                 -Mdir $model_build >& [file join $folder verilator.log]} message]} {
     puts stderr "sequencer: verilator failed, see [file join $folder verilator.log]: $message"
     set status 1
@@ -43,7 +45,7 @@ if {[catch {exec verilator --binary --timing -j 1 -Wno-fatal --top-module sequen
         }
     }
 
-    # Drop the C++ build, which holds about 150 MB of objects
+    # Drop the C++ build, which holds about 15 MB of sources and objects
     file delete -force $model_build
 }
 

@@ -59,19 +59,35 @@ proc wait_jobs {logs} {
     return $statuses
 }
 
-# Start the build of the testbench on the sequencer or on a faulty wrapper of it
-# The C++ is compiled without optimisation, which halves the time of a build
-# and its run together.
-proc start_build {name defines sources {rtl ""}} {
+# Verilator and make options of every bench
+# Loop unrolling is off because the 33-cell loops of the checks, unrolled at
+# every inlined call of a task, gave 50 MB of C++. The C++ is compiled at -Og
+# as one translation unit without a precompiled header, which costs less CPU
+# in a build and its run together than -O0 or -O1.
+set verilate_options {--cc --exe --main --timing -j 1 -Wno-fatal --unroll-count 1 --top-module sequencer_tb}
+set make_options {VM_PARALLEL_BUILDS=0 OPT_FAST=-Og OPT_SLOW=-Og OPT_GLOBAL=-Og}
+
+# Start Verilator on the testbench around the sequencer or a faulty wrapper of it
+proc start_verilate {name defines sources {rtl ""}} {
     if {$rtl eq ""} {
         set rtl $::rtl
     }
     set folder [file join $::build $name]
     set log [file join $::build $name.verilator.log]
-    start_job $log verilator --binary --timing -j 1 -Wno-fatal --top-module sequencer_tb {*}$defines \
-        -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
-        $rtl {*}$sources $::model $::bench -Mdir $folder
+    start_job $log verilator {*}$::verilate_options {*}$defines $rtl {*}$sources $::model $::bench -Mdir $folder
     return $log
+}
+
+# Start make on a verilated bench, with extra make variables
+proc start_make {name variables} {
+    set log [file join $::build $name.make.log]
+    start_job $log make -C [file join $::build $name] -f Vsequencer_tb.mk {*}$::make_options {*}$variables
+    return $log
+}
+
+# Return the commands that make would run for the given targets of a bench
+proc make_plan {name targets} {
+    exec make -n --no-print-directory -C [file join $::build $name] -f Vsequencer_tb.mk {*}$::make_options {*}$targets
 }
 
 proc read_text {path} {
@@ -128,7 +144,7 @@ proc judge {name output failing} {
     return $output
 }
 
-foreach tool {verilator iverilog vvp} {
+foreach tool {verilator make iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on PATH"
         puts "$passed passed, $failed failed"
@@ -170,30 +186,93 @@ set cases_run {
                                                         "clock gated in reset and shutdown" "soft start"} patch
 }
 
-# Build every bench side by side
+# Verilate every bench side by side
 set builds {}
-set build_logs {}
+set verilate_logs {}
 foreach {name what failing kind} $cases_run {
     if {$name eq "clean"} {
-        set log [start_build clean {} {}]
+        set log [start_verilate clean {} {}]
     } elseif {$kind eq "wrapper"} {
-        set log [start_build $name [list +define+DUT=seq_$name +define+DUT_CORE=dut.core] \
+        set log [start_verilate $name [list +define+DUT=seq_$name +define+DUT_CORE=dut.core] \
                      [list [file join $cases seq_$name.sv]]]
     } elseif {[catch {patched_rtl $name} patched]} {
         fail $patched
         continue
     } else {
-        set log [start_build $name {} {} $patched]
+        set log [start_verilate $name {} {} $patched]
     }
     lappend builds $name
-    lappend build_logs $log
+    lappend verilate_logs $log
 }
-puts "building [llength $builds] benches"
+puts "verilating [llength $builds] benches"
 flush stdout
-set built {}
-foreach name $builds status [wait_jobs $build_logs] {
+set verilated {}
+foreach name $builds status [wait_jobs $verilate_logs] {
     if {$status != 0} {
         fail "verilator failed for $name, see [file join $build $name.verilator.log]"
+    } else {
+        lappend verilated $name
+    }
+}
+
+# Compile the Verilator runtime once, in the first bench's folder
+# A bench links these objects only when make would compile its own runtime
+# with exactly the same commands, and otherwise compiles its own.
+set shared {}
+set plans [dict create]
+if {[llength $verilated] > 0} {
+    set host [lindex $verilated 0]
+    if {[catch {exec make -s --no-print-directory -C [file join $build $host] -f Vsequencer_tb.mk \
+                    --eval {runtime_objects: ; @echo $(VK_GLOBAL_OBJS)} runtime_objects} runtime]} {
+        fail "make did not list the Verilator runtime of $host: $runtime"
+        set runtime {}
+    } elseif {[llength $runtime] == 0} {
+        fail "make lists no Verilator runtime for $host"
+    }
+    if {[llength $runtime] > 0} {
+        foreach name $verilated {
+            if {![catch {make_plan $name $runtime} plan]} {
+                dict set plans $name $plan
+            }
+        }
+        puts "compiling the Verilator runtime ($runtime) in $host"
+        flush stdout
+        set runtime_log [file join $build runtime.make.log]
+        start_job $runtime_log make -C [file join $build $host] -f Vsequencer_tb.mk {*}$make_options {*}$runtime
+        if {[wait_jobs [list $runtime_log]] != 0} {
+            fail "the Verilator runtime did not compile, see $runtime_log"
+        } else {
+            set objects {}
+            foreach object $runtime {
+                lappend objects [file join $build $host $object]
+            }
+            # Empty the runtime lists so that make compiles nothing of the runtime,
+            # and link the shared objects ahead of the model, where make puts its own.
+            set shared [list VM_GLOBAL_FAST= VM_GLOBAL_SLOW= "USER_LDFLAGS=[join $objects]"]
+        }
+    }
+}
+
+# Build every bench side by side
+set make_logs {}
+foreach name $verilated {
+    set variables {}
+    if {[llength $shared] > 0} {
+        if {[dict exists $plans $name] && [dict exists $plans $host]
+            && [dict get $plans $name] eq [dict get $plans $host]} {
+            set variables $shared
+        } else {
+            puts "note: $name compiles its own Verilator runtime, because its commands differ"
+        }
+    }
+    lappend make_logs [start_make $name $variables]
+}
+puts "building [llength $verilated] benches"
+flush stdout
+set built {}
+foreach name $verilated status [wait_jobs $make_logs] {
+    if {$status != 0} {
+        fail "make failed for $name, see [file join $build $name.make.log]"
     } else {
         lappend built $name
     }
