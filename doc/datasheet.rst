@@ -42,17 +42,17 @@ Key figures
      - 63.75 uA at 2 uA
      -
    * - Coarse-transition DNL
-     - 0.037 LSB
+     - 0.033 LSB
      - tt, nominal devices
-     - CI, dac, every block extracted
+     - CI, dac, extracted core
    * - Coarse-transition DNL
-     - 0.054 LSB
+     - 0.084 LSB
      - worst of 2 seeds at each corner
-     - CI, dac, every block extracted
+     - CI, dac, extracted core
    * - DNL of the steps from code 0 to 8
-     - 0.034 LSB
+     - 0.091 LSB
      - worst of 2 seeds at each corner
-     - CI, dac, every block extracted
+     - CI, dac, extracted core
    * - All-code INL
      - 0.020 LSB
      - worst corner (fast)
@@ -66,25 +66,25 @@ Key figures
      - worst of 400 draws, slow
      - CI, model
    * - Full-scale error
-     - -0.192% to -0.016%
+     - -0.321% to -0.068%
      - nominal devices, three corners
-     - CI, dac, every block extracted
+     - CI, dac, extracted core
    * - Full-scale error
-     - -0.244% to +0.030%
+     - -0.347% to -0.024%
      - 2 seeds at each corner
-     - CI, dac, every block extracted
+     - CI, dac, extracted core
    * - Calibrated unit error
      - within 0.28%
      - 20 seeds at each corner
      - CI, cell, extracted dm_cell, steer_cell, mirror and bias
    * - Settling, code 127 to 128, to 0.5 LSB
-     - 63.1 ns
+     - 65.0 ns
      - worst corner (fast)
-     - CI, dac, every block extracted
+     - CI, dac, extracted core
    * - Output line at 30.3 kHz, the calibration cycle
      - 0.015 LSB (code 128), 0.040 LSB (code 255)
      - worst corner and seed
-     - make ripple, every block extracted
+     - make ripple, blocks extracted apart
    * - Power at code 255, load included
      - 177 uW
      - tt, analog 150 uW and logic 27 uW
@@ -96,11 +96,11 @@ Key figures
    * - Supply current in shutdown
      - 0.016 uA
      - tt, I_REF present or absent; 0.30 uA at fast
-     - CI, shutdown, every block extracted
+     - CI, shutdown, extracted core
    * - Time to shutdown current after en falls
      - 4.0 us
      - worst corner (fast), within 0.1 uA of the level in shutdown
-     - CI, shutdown, every block extracted
+     - CI, shutdown, extracted core
 
 Pins
 ----
@@ -190,8 +190,8 @@ The reference settles 21.0 us after the start of a 2 us supply ramp at the
 slow corner, and 24.4 us with 10 pF on iref (cell bench, extracted mirror),
 while cell 0 samples until 26.5 us when rst_n is released at 2.2 us. The row
 startup reads code 255 at the first valid moment after that ramp with every
-hold capacitor empty: +0.151% at worst (tt), within the specification's 2% at every
-corner (CI, dac, extracted array).
+hold capacitor empty: -0.267% at worst (fast), within the specification's 2% at every
+corner (CI, dac, extracted core).
 
 Shutdown
 --------
@@ -205,8 +205,7 @@ clk. You can raise it at any time after that edge.
 The reference, the bias and every unit turn off as well, and the supply of
 the steering cells' drivers is cut. iout then sinks nothing, and the DAC draws
 only leakage from vdd, with the clock running and with I_REF present or
-absent (CI, shutdown bench, nominal devices, extracted array, mirror and
-bias):
+absent (CI, shutdown bench, nominal devices, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -218,23 +217,23 @@ bias):
      - Supply in operation, code 255
      - Time to shutdown current
    * - tt
-     - 0.015 uA
-     - 0.13 nA
-     - 3.8 uA
+     - 0.016 uA
+     - 0.25 nA
+     - 3.9 uA
      - 19.5 uA
      - 3.5 us
    * - slow
      - 0.012 uA
-     - 0.06 nA
+     - 0.10 nA
      - 11.3 uA
      - 19.5 uA
      - 3.5 us
    * - fast
      - 0.30 uA
-     - 0.62 nA
+     - 0.99 nA
      - 12.2 uA
-     - 28.9 uA
-     - 3.9 us
+     - 29.0 uA
+     - 4.0 us
 
 The supply currents exclude the load. With en high and no I_REF, the pin
 rises to vdd and the reference's tail, a copy of the pair's own current,
@@ -355,29 +354,29 @@ in ngspice through d_cosim. INL and DNL are endpoint figures in LSB.
    * - tt
      - 0.007 LSB
      - 0.006 LSB
-     - 0.037 LSB
-     - 0.029 LSB
-     - 0.004 LSB
+     - 0.033 LSB
+     - 0.027 LSB
+     - 0.002 LSB
    * - slow
      - 0.003 LSB
      - 0.004 LSB
-     - 0.035 LSB
-     - 0.036 LSB
-     - 0.005 LSB
+     - 0.032 LSB
+     - 0.033 LSB
+     - 0.003 LSB
    * - fast
      - 0.020 LSB
      - 0.027 LSB
-     - 0.029 LSB
-     - 0.015 LSB
-     - 0.002 LSB
+     - 0.032 LSB
+     - 0.016 LSB
+     - 0.003 LSB
 
 Every entry is the worst magnitude, with nominal devices, from CI. The model
 columns are the model bench's all-code sweep (model). The transistors'
 coarse DNL is the model bench's own whole-DAC run, which gave the same worst
-values as the dac bench (every block extracted). "Model against transistors" is the
+values as the dac bench (extracted core). "Model against transistors" is the
 largest difference of the 31 coarse-transition DNLs, each pair taken in the
 same phases (row model_agree, at most 0.1 LSB). The last column is the dac
-bench (extracted array).
+bench (extracted core).
 
 In the all-code sweep the code advances with the phase, so the units that a
 code adds were calibrated at different times before it is read, and droop
@@ -409,7 +408,7 @@ of the all-code sweep.
    :alt: Step DNL of the transistors at the typical corner
 
 The step plot shows every measured step of the dac bench at tt with nominal
-devices (CI, extracted array, drawn by scripts/plots.tcl).
+devices (CI, extracted core, drawn by scripts/plots.tcl).
 
 The whole DAC was also ramped through every code on transistors, once,
 outside CI (``make ramp``, 2026-12-25, nominal devices, extracted core).
@@ -489,9 +488,9 @@ outside CI). The b2 figure is near the model bench's, but its b0 figures
 from 8 splitters read about a third of that, so the model's draws may
 underrate the spread of the smallest branch. Every one of those 60 seeded splitters keeps each
 branch within 1.1% of a unit of its share (row split_weights, CI).
-The seeded whole-DAC runs of the same CI run gave at most 0.054 LSB at the
-coarse transitions and 0.034 LSB on the steps from code 0 to 8 (dac, every
-block extracted).
+The seeded whole-DAC runs of the same CI run gave at most 0.084 LSB at the
+coarse transitions and 0.091 LSB on the steps from code 0 to 8 (dac,
+extracted core).
 
 The model's draws were set beside seeded whole-DAC runs once, outside CI,
 with ``make model-compare`` on 2026-12-25 at commit 3c6f929 (extracted core
@@ -593,8 +592,8 @@ out that share of the hold node's leakage.
 Output settling
 ---------------
 
-Code 127 to 128 settles to 0.5 LSB at the output within 63.1 ns (row settle,
-dac bench with every block extracted, worst corner of CI). The step includes the
+Code 127 to 128 settles to 0.5 LSB at the output within 65.0 ns (row settle,
+dac bench on the extracted core, worst corner of CI). The step includes the
 spare swap, which shares the clock edge with the code change.
 
 .. image:: settle_tt.png
@@ -610,7 +609,7 @@ that the on-units of a middle code are refreshed evenly over the cycle, and
 the line at the cycle rate, 30.3 kHz, which a buck regulator's error loop
 passes to its output, stays small. The figures below are the current into
 the specified load over two calibration cycles at each code, a full cycle
-after the code was set (``make ripple``, 2026-12-25, every block extracted,
+after the code was set (``make ripple``, 2026-12-25, every block extracted on its own before the core,
 worst of nominal devices and two fixed seeds at each corner).
 
 .. list-table::
@@ -670,8 +669,7 @@ Power
 -----
 
 At code 255 and the typical corner the analog blocks draw 150.2 uW from
-vdd, the load current included (row power, CI, dac bench, extracted array,
-mirror and bias).
+vdd, the load current included (row power, CI, dac bench, extracted core).
 The sequencer runs in d_cosim without a supply there, so its power comes from
 the flow bench: 27.1 uW at the typical Liberty (1.8 V, 25 C) and 1 MHz, a
 vectorless estimate with every code bit toggling at an activity of 0.5 and
@@ -807,5 +805,5 @@ in LVS, and its abstract (build/layout/laocalidac_core.lef, written by
 Magic) passes sign-off's LEF check against the layout (CI,
 signoff/laocalidac_core.toml). Through the drawn core, unit 30 in the column
 next to the mirror and unit 29 at the array's far end calibrate to within
-CORE_UNITS of the current out of iref (row core_units, CI, core bench,
+0.41% of the current out of iref, at worst at fast (row core_units, CI, core bench,
 extracted core, nominal devices).

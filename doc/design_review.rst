@@ -303,12 +303,18 @@ nothing covers it yet.
        mirror's big devices have one or two fingers, because each extracted
        finger is an instance that every bench pays for, and sign-off runs at
        most four simulations at once, because whole-DAC runs side by side
-       slow each other through memory.
+       slow each other through memory. Sign-off now runs at most two at
+       once, the whole-DAC and shutdown benches drive clk with a PWL that
+       sets fewer breakpoints, the cell, cell_wake and droop benches cap the
+       step at 5 ns, the fault split_b0_wide reruns model_dnl on a model-only
+       bench, and the sequencer's testbench is built without loop unrolling.
      - ``.ci/run`` timed with ``/usr/bin/time -v`` on a clean clone: 153 CPU
-       minutes and 42.6 minutes wall, and 202.9 CPU minutes and 57.6 minutes
-       wall with the drawn splitter and steering row (207 and 109 with
-       sign-off on two cores), still over the budget and listed in signoff/pending; the CPU
-       table in the README.
+       minutes and 42.6 minutes wall, 202.9 CPU minutes and 57.6 minutes
+       wall with the drawn splitter and steering row, and 142.7 CPU minutes
+       and 72.9 minutes wall with the extracted core, sign-off on two cores,
+       the PWL clock, the 5 ns step cap, the model-only bench for model_dnl
+       and the sequencer's lighter Verilator builds; the CPU table in the
+       README.
    * - T4
      - The steering drivers' rail is switched by the shutdown header and
        decoupled by 1 pF, and nothing showed how far it moves when a select

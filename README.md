@@ -156,7 +156,7 @@ the supply of the steering cells' drivers, which would otherwise leak 7.5 uA
 at fast.
 
 When en falls from operation, the supply drops to its shutdown level within
-3.9 us at the three corners and 4.3 us at the crossings (stop_time_us of
+4.0 us at the three corners and 4.3 us at the crossings (stop_time_us of
 the shutdown bench, from the fall of en one period after the valid moment until the analog supply is within 0.1 uA of its
 level in shutdown). Most of that time goes into the discharge of the on-chip
 capacitance on iref through the clamp, because the MOS capacitor's current
@@ -366,39 +366,39 @@ beside the device model, about 4.5% of the hold capacitance.
 ## Results
 
 Every analog block is extracted from its layout (capacitance only) and
-simulated in ngspice: the unit array with dm_cell, the steering row with
-steer_cell, the reference mirror, the bias and the splitter, with estimated
-wire loads for the runs between the blocks. The Run column names what the
-bench holds extracted.
+simulated in ngspice. The whole-DAC benches (dac, model and shutdown) hold
+the extracted core, with every block and the straps between them, and the
+cell benches hold the extracted dm_cell, steer_cell, mirror, bias and
+splitter. The Run column names what the bench holds extracted.
 
 Each figure is the worst over the corners and seeds that the row names, from
-the clean-clone CI run of 2026-12-25 on the commit that drew the splitter and
-the steering row and took the bit-reversed calibration order (`bash .ci/run`,
-which runs `signoff run` on signoff/unit_array.toml, signoff/ref_mirror.toml,
-signoff/cas_bias.toml, signoff/splitter.toml, signoff/steer_row.toml and
+the clean-clone CI run of 2026-12-25 on the commit that assembled the core
+(`bash .ci/run`, which runs `signoff run` on signoff/unit_array.toml,
+signoff/ref_mirror.toml, signoff/cas_bias.toml, signoff/splitter.toml,
+signoff/steer_row.toml, signoff/laocalidac_core.toml and
 signoff/laocalidac.toml). The corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap
 low).
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.037 LSB | tt | dac, every block extracted |
-| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.054 LSB | tt, seed 2 | dac, every block extracted |
-| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.034 LSB | slow, seed 2 | dac, every block extracted |
-| fullscale: code 255 against 31.875 I_REF | within 2% | -0.192% | fast | dac, every block extracted |
-| startup: code 255 at the first valid moment | within 2% | -0.144% | fast | dac, every block extracted |
-| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 63.1 ns | fast | dac, every block extracted |
-| power: code 255, load included | at most 300 uW | 150 uW analog, 177 uW with the logic | tt | dac, every block extracted; the logic's 27.1 uW from the flow bench |
-| cal_error: calibrated unit, 20 seeds | within 1% | 0.278% | fast, seed 4 | cell, extracted dm_cell, steer_cell, mirror and bias |
-| first_cal: cells 0 and 16 after the earliest reset release, 20 seeds | within 1% | 0.300% | fast, seed 17 | cell, extracted dm_cell, steer_cell, mirror and bias |
+| function_typical: coarse-transition DNL, nominal devices | at most 0.5 LSB | 0.033 LSB | tt | dac, extracted core |
+| dnl_coarse: coarse-transition DNL, 2 seeds | at most 0.5 LSB | 0.084 LSB | slow, seed 1 | dac, extracted core |
+| dnl_fine: steps from code 0 to 8, 2 seeds | at most 0.5 LSB | 0.091 LSB | slow, seed 2 | dac, extracted core |
+| fullscale: code 255 against 31.875 I_REF | within 2% | -0.321% | fast | dac, extracted core |
+| startup: code 255 at the first valid moment | within 2% | -0.267% | fast | dac, extracted core |
+| settle: code 127 to 128 to 0.5 LSB | at most 250 ns | 65.0 ns | fast | dac, extracted core |
+| power: code 255, load included | at most 300 uW | 150 uW analog, 177 uW with the logic | tt | dac, extracted core; the logic's 27.1 uW from the flow bench |
+| cal_error: calibrated unit, 20 seeds | within 1% | 0.277% | fast, seed 4 | cell, extracted dm_cell, steer_cell, mirror and bias |
+| first_cal: cells 0 and 16 after the earliest reset release, 20 seeds | within 1% | 0.298% | fast, seed 17 | cell, extracted dm_cell, steer_cell, mirror and bias |
 | uncal_spread: static M1 copy, sigma of 20 seeds | printed | 3.7% | slow | cell, schematic copy |
 | droop: over one 33-phase cycle | at most 0.5% | 0.373% | fast | droop, extracted dm_cell and steer_cell, gmin 1e-15 |
 | loop_stability: sampling loop phase margin | at least 45 deg | 81.0 deg | slow | loop, extracted dm_cell, steer_cell, mirror and bias |
 | iref_loop_stability: level-shift loop, 0 to 10 pF on iref | at least 45 deg | 64.6 deg | tt | iref_loop, extracted mirror and bias |
-| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.036 LSB | slow | model, every block extracted beside the model |
+| model_agree: model against transistors, 31 coarse transitions | at most 0.1 LSB | 0.033 LSB | slow | model, extracted core beside the model |
 | model_inl: all-code INL (stretch) | at most 0.25 LSB | 0.020 LSB | fast | model |
 | model_mismatch: worst DNL of 200 draws, 2 seeds (stretch) | at most 0.5 LSB | 0.136 LSB | slow, seed 2 | model |
-| model_dnl: all-code DNL, nominal devices | at most 0.5 LSB | 0.006 LSB | tt | model |
+| model_dnl: all-code DNL, nominal devices | at most 0.5 LSB | 0.006 LSB | tt | model_only |
 | model_ripple_128, model_ripple_255: 30.3 kHz line at codes 128 and 255, nominal devices (stretch) | printed | 0.0098 and 0.0009 LSB | fast | model |
 | sequencer_bench: failed checks around the model | 0 | 0 | | Verilator |
 | sequencer_reset: unknown outputs after reset and in shutdown | 0 | 0 | | Icarus |
@@ -406,13 +406,13 @@ low).
 | flow_hold: worst hold slack, slow and fast, 5% derate | at least 0 | 0.206 ns | fast Liberty | flow, routed |
 | flow_violations: routing violations | 0 | 0 | | flow, routed |
 | sampled_noise: sampled noise of a unit, rms (stretch, estimate) | at most 0.14% | 0.175%, missed | slow | noise, extracted dm_cell, mirror and bias |
-| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.118 nA | fast | cell, extracted dm_cell, steer_cell, mirror and bias |
-| refline_held: refline shift during hold | within 100 mV | -2.2 mV | fast | cell, extracted dm_cell, steer_cell, mirror and bias |
-| shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.016 uA | tt | shutdown, every block extracted |
-| shutdown_supply_fast: the same at fast | at most 5 uA | 0.298 uA | fast | shutdown, every block extracted |
-| shutdown_iout: iout with en low | at most 0.1 uA | 0.91 nA | fast | shutdown, every block extracted |
-| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | -8.23 uA | slow | shutdown, every block extracted |
-| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | -0.113% | fast | shutdown, every block extracted |
+| dump_off_sampling: dump switch while sampling | at most 1 nA | 0.113 nA | fast | cell, extracted dm_cell, steer_cell, mirror and bias |
+| refline_held: refline shift during hold | within 100 mV | -2.1 mV | fast | cell, extracted dm_cell, steer_cell, mirror and bias |
+| shutdown_supply: analog supply with en low, I_REF present or absent | at most 0.1 uA | 0.016 uA | tt | shutdown, extracted core |
+| shutdown_supply_fast: the same at fast | at most 5 uA | 0.300 uA | fast | shutdown, extracted core |
+| shutdown_iout: iout with en low | at most 0.1 uA | 0.99 nA | fast | shutdown, extracted core |
+| noiref_supply: supply with en high and no I_REF, less the supply in operation | at most 0 | -8.18 uA | slow | shutdown, extracted core |
+| startup_en: code 255 at the first valid moment after the earliest en release | within 2% | -0.232% | fast | shutdown, extracted core |
 | reference_running: lowest iref pin after the start-up wait, 20 seeds | at least 0.5 V | 0.676 V | slow, seed 5 | cell, extracted dm_cell, steer_cell, mirror and bias |
 | first_cal_en: cells 0 and 16 after the earliest en release, 2 seeds | within 1% | -0.133% | slow, seed 1 | cell_wake, extracted dm_cell, steer_cell, mirror and bias |
 | array_cal_error: one cell of the array, nominal devices | within 1% | -0.109% | fast | array, extracted array, schematic mirror and bias |
@@ -424,14 +424,15 @@ low).
 | steer_cascode: unit 30's cascode Vds less Vdsat on iout | at least 100 mV | 294.0 mV | slow | steer, extracted row |
 | steer_dump_off: current out of dump while unit 30 is on iout | at most 5 nA | 0.90 nA | fast | steer, extracted row |
 | steer_rail_step: excursion of vdd_steer at a 30-unit step (stretch) | printed | 338 mV | fast | steer, extracted row |
+| core_units: units 30 and 29 calibrated through the drawn core | within 1% | -0.406% | fast | core, extracted core |
 
 The shutdown bench's figures at each corner, nominal devices:
 
 | Corner | Shutdown supply, I_REF present / absent | iout in shutdown | iref pin, lowest in shutdown | Supply, en high and no I_REF | Supply in operation, code 255 | Start-up from en | Time to shutdown current |
 |---|---|---|---|---|---|---|---|
-| tt | 15.8 / 7.0 nA | 0.25 nA | -0.3 mV | 3.85 uA | 19.53 uA | 0.108% | 3.51 us |
-| slow | 12.1 / 5.3 nA | 0.10 nA | -0.3 mV | 11.29 uA | 19.52 uA | 0.077% | 3.44 us |
-| fast | 298 / 286 nA | 0.91 nA | -0.4 mV | 12.20 uA | 28.95 uA | -0.113% | 3.96 us |
+| tt | 16.2 / 7.4 nA | 0.25 nA | -0.3 mV | 3.87 uA | 19.53 uA | -0.014% | 3.52 us |
+| slow | 12.1 / 5.3 nA | 0.10 nA | -0.3 mV | 11.33 uA | 19.52 uA | 0.031% | 3.45 us |
+| fast | 300 / 287 nA | 0.99 nA | -0.4 mV | 12.22 uA | 28.95 uA | -0.232% | 3.96 us |
 
 With en high and no I_REF, the supply is read 8 to 10 us after en, while
 the pin is still rising and the tail still carries part of its current. The
@@ -439,20 +440,19 @@ reading falls below the supply in operation at every corner and at every
 crossing. The cell_wake bench's ideal sink holds the clamped pin at -52 to
 -72 mV in shutdown.
 
-DRC of dm_cell, unit_array, ref_mirror, cas_bias, splitter, steer_cell and
-steer_row is clean in the kit's KLayout deck and in Magic's full rules, and
-LVS matches (914 devices and 107 ports in steer_row). Antenna and density
-rules are not run. Every configuration ends SIGNOFF PASS. The lock check
-reads N/A in this run, because the clean clone sat where no shared lock
-folder lies beside it; `signoff lock` in the project passes. Every planted
-fault is caught: wide_s1 by droop (1.20%), split_b0_wide by model_dnl
-(1.22 LSB) and by split_weights (+10.1 to +14.0%), spare_late by
-sequencer_bench (3676 failed checks), hold_cap_open by LVS,
-mirror_short_stack by mirror_copy (+33.92 to +34.72%) and
-steer_out_on_refline by steer_out_share (-100%). The stretch row
-sampled_noise is missed and gates nothing. The datasheet (doc/datasheet.rst)
-gives the transfer, the error budget and the model's comparison with seeded
-runs.
+DRC of dm_cell, unit_array, ref_mirror, cas_bias, splitter, steer_cell,
+steer_row and laocalidac_core is clean in the kit's KLayout deck and in
+Magic's full rules, and LVS matches (1466 devices in the core, matched
+uniquely). The core's LEF passes sign-off's check against the layout.
+Antenna and density rules are not run. Every configuration ends SIGNOFF
+PASS, and the lock check passes. Every planted fault is caught: wide_s1 by
+droop (1.20%), split_b0_wide by model_dnl (1.22 LSB) and by split_weights
+(+10.1 to +14.0%), spare_late by sequencer_bench (3676 failed checks),
+hold_cap_open by LVS, mirror_short_stack by mirror_copy (+33.92 to +34.72%)
+and steer_out_on_refline by steer_out_share (-100%). The stretch row
+sampled_noise is missed and gates nothing. The datasheet
+(doc/datasheet.rst) gives the transfer, the error budget and the model's
+comparison with seeded runs.
 
 The mirror's copy sigma over the 20 seeds of the cal_error row is 0.094% at
 tt, 0.107% at slow and 0.084% at fast (mirror_error_pct of the same run,
@@ -464,29 +464,24 @@ The whole-DAC figures of the same run, nominal and with each seed:
 
 | Corner | Devices | Coarse DNL | Fine DNL | Full scale | Start-up | Settle |
 |---|---|---|---|---|---|---|
-| tt | nominal | 0.037 LSB | 0.004 LSB | -0.016% | 0.108% | 42.8 ns |
-| tt | seed 1 / 2 | 0.048 / 0.054 LSB | 0.016 / 0.030 LSB | -0.076% / 0.030% | 0.052% / 0.148% | 45.8 / 40.6 ns |
-| slow | nominal | 0.035 LSB | 0.005 LSB | -0.036% | 0.070% | 35.1 ns |
-| slow | seed 1 / 2 | 0.046 / 0.054 LSB | 0.020 / 0.034 LSB | -0.101% / 0.015% | 0.011% / 0.107% | 32.2 / 36.7 ns |
-| fast | nominal | 0.029 LSB | 0.002 LSB | -0.192% | -0.144% | 63.1 ns |
-| fast | seed 1 / 2 | 0.035 / 0.040 LSB | 0.014 / 0.026 LSB | -0.244% / -0.148% | -0.193% / -0.099% | 63.8 / 62.4 ns |
+| tt | nominal | 0.033 LSB | 0.002 LSB | -0.129% | -0.010% | 41.1 ns |
+| tt | seed 1 / 2 | 0.081 / 0.053 LSB | 0.034 / 0.079 LSB | -0.159% / -0.081% | -0.040% / 0.031% | 41.6 / 45.8 ns |
+| slow | nominal | 0.032 LSB | 0.003 LSB | -0.068% | 0.036% | 35.1 ns |
+| slow | seed 1 / 2 | 0.084 / 0.053 LSB | 0.042 / 0.091 LSB | -0.109% / -0.024% | -0.019% / 0.068% | 30.2 / 33.7 ns |
+| fast | nominal | 0.032 LSB | 0.003 LSB | -0.321% | -0.267% | 65.0 ns |
+| fast | seed 1 / 2 | 0.056 / 0.061 LSB | 0.027 / 0.071 LSB | -0.347% / -0.274% | -0.297% / -0.235% | 63.7 / 63.8 ns |
 
-The coarse DNL with nominal devices rose from 0.008 to 0.015 LSB in the
-previous CI run to 0.029 to 0.037 LSB. With the bit-reversed order, four of
-the dac bench's coarse transitions (39 to 40, 55 to 56, 71 to 72 and 87 to
-88) fall in phases where the spare leaves iout while a unit fresh from its
-calibration joins it, and each reads about -0.04 LSB, against about -0.005
-LSB in the model. The seeded figures differ from the previous run's because
-the netlists changed, and a seed then draws other mismatches.
-
-Before the steering rail had its decoupling capacitor, the seeded coarse DNL
-of the same design read 0.052 to 0.061 LSB and the seeded fine DNL 0.037 to
-0.048 LSB (CI run of the same day).
-
-The seeded runs of the previous design (schematic array, 2000 um2 mirror on
-the iref pin) reached a fine DNL of 0.123 LSB at slow, seed 2, with step 3 to
-4 the worst. The fullscale and startup rows are judged on the nominal runs;
-the seeded figures above are printed by the same runs and judged by no row.
+With nominal devices the coarse DNL is 0.032 to 0.033 LSB, against 0.029 to
+0.037 LSB on the blocks extracted apart in the previous CI run. The full-scale
+and start-up errors read about 0.1% lower at every corner, because each
+sample feed-through of the core couples to refline (doc/failures.rst). The
+seeded figures differ more, because the netlist changed and a seed then
+draws other mismatches. Four of the dac bench's coarse transitions (39 to
+40, 55 to 56, 71 to 72 and 87 to 88), where the spare leaves iout while a
+unit fresh from its calibration joins it, read about -0.04 LSB, and a run at
+reltol 1e-5 shows that most of that is solver error (Run time and records).
+The fullscale and startup rows are judged on the nominal runs; the seeded
+figures above are printed by the same runs and judged by no row.
 
 ![Step DNL at the typical corner](doc/dnl_tt.png)
 
@@ -591,7 +586,8 @@ not run at the crossings again after the tail changed.
 ### Output ripple
 
 The output's ripple at a constant code was measured once, outside CI, with
-`make ripple` (benches/ripple.spice, 2026-12-25, every block extracted).
+`make ripple` (benches/ripple.spice, 2026-12-25, every block extracted on its own, before the core was
+assembled; not run again on the core).
 Codes 128 and 255 are each held for a full calibration cycle and then two
 more, over which the current into the specified load is read: the peak to
 peak of the level read 0.70 to 0.95 us after each edge, the peak to peak of
@@ -685,7 +681,8 @@ simulations at once unless you set JOBS (`make test JOBS=4`), because
 whole-DAC runs side by side slow each other through memory: one takes 6.9
 CPU minutes with two at once, 7.9 with four and 8.5 with eight (dac bench at
 tt, extracted array, mirror and bias), and CI's budget counts CPU minutes.
-CI_WALL_SENTENCE
+A clean-clone CI run on two cores took 142.7 CPU minutes and 72.9 minutes
+wall (2026-12-25).
 
 Run the stock flow on the sequencer alone with `make flow`, and set the
 model's mismatch draws beside seeded whole-DAC runs with `make model-compare`
@@ -787,7 +784,11 @@ These were run once on this machine (8 cores) and are not repeated by CI:
 | The dac bench at tt with the drawn steering row and splitter, three runs side by side beside three ripple runs (2026-12-25) | 6.8 CPU minutes for ngspice alone on the extracted row, 7.2 for the command on the schematic row, and 7.1 on the schematic row with 10 pF in place of its 1 pF decoupling MIM, so neither the extracted row nor a larger capacitor changes the run time |
 | signoff/steer_row.toml and signoff/splitter.toml, each alone on two cores | 3.6 CPU minutes (2.2 minutes wall) and 0.4 CPU minutes (15 s), planted faults included |
 | The ripple target (`make ripple`), nine runs | 191 CPU minutes, 50 minutes wall on five cores beside other runs; about 14 to 21 CPU minutes a run, 257 us of whole-DAC transient |
-| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone with an empty HOME, six configurations and all seven planted faults | 57.6 minutes wall and 202.9 CPU minutes on the final commit with sign-off on four cores, alone on the machine, and 109.1 minutes wall and 206.9 CPU minutes on the commit before it, which differed only in documents and in sign-off on two cores and its first 25 minutes beside four to five ripple runs on the same machine (signoff/pending). Whole-DAC runs took 8.6 to 11.3 minutes wall each, two at a time, against 6.8 CPU minutes for the same deck beside five others before the run, and the model's three whole-DAC runs 10 to 12 minutes. Earlier: 42.6 minutes wall and 153 CPU minutes on the commit with the single-finger mirror and sign-off on four cores, and 50.2 minutes and 168 CPU minutes in a second clean-clone run of the final commit, which changed only documents and the crossings reduction, against the 150 CPU minutes allowed (signoff/pending); the script tests took about 1.5 minutes wall side by side, sign-off of laocalidac.toml 33.6 minutes for its rows and 7.0 for its faults. The run before, with the four-finger mirror and sign-off on eight cores, took 40.5 minutes and 176 CPU minutes; the one before the drawn blocks 38.3 minutes and 155 CPU minutes, with 13 minutes of script tests one after another |
+| The whole CI run (`/usr/bin/time -v bash .ci/run`) on a clean clone at /work/ci_clone with an empty HOME, seven configurations and all seven planted faults, sign-off on two cores | 142.7 CPU minutes (8459 s user, 105 s system) and 72.9 minutes wall on the commit that assembled the core and cut the runs' time points, alone on the machine; sign-off of laocalidac.toml took 66 minutes wall for its rows and about 1 for its faults. Before: 202.9 CPU minutes and 57.6 minutes wall on four cores with the blocks extracted apart, 206.9 and 109.1 on two cores beside other runs, and 153 to 176 in earlier runs |
+| One whole-DAC run on the extracted core (`signoff sim signoff/laocalidac.toml dac --corner tt --samples 0`) | 7.0 CPU minutes with the PWL clock beside two other runs, and 9.6 with the pulse clock beside six (2026-12-25); the shutdown bench at tt 3.4 CPU minutes, against 5.0 |
+| The core bench (`signoff sim signoff/laocalidac_core.toml core --corner tt`) | 37 CPU seconds; signoff/laocalidac_core.toml took about 4 minutes wall in CI |
+| The sequencer's Verilator builds | tests/test_sequencer.tcl 258 CPU seconds against 687 before loop unrolling was turned off and the C++ went to one translation unit at -Og; the sequencer bench 28 against 78 |
+| A cell-bench run with the step capped at 5 ns | 8.4 CPU seconds for the command against 26.3, ngspice alone 5.7 against 21.5; the droop bench 19.6 against 59.4 |
 | One nominal model run in CI (block runs, the whole DAC and the model) | 6.3 to 6.8 CPU minutes, of which the whole-DAC run takes 5.7 to 6.3; a seeded run takes 0.7 to 0.9 |
 | The flow bench in CI | about 3.6 CPU minutes, of which ORFS takes about 3.3 |
 | The model's draws beside seeded whole-DAC runs (`make model-compare`) at three corners, two seeds each | about 78 minutes wall on two cores beside other runs that held the eight cores busy, on the extracted core (2026-12-25); 55 minutes before, on the blocks alone; the summary is in the datasheet |
@@ -811,10 +812,9 @@ the fast corner's 1.98 V and 105 C, with one set of parasitics extracted at
 typical. The models of the low-Vt devices carry no GIDL, so
 droop at 105 C leaves out that share of the hold node's leakage. Synthesis of
 the sequencer in tests/test_seq.tcl and in the flow excludes the kit's lpflow
-cells, which Yosys would otherwise pick. CI took 202.9 CPU minutes and 57.6 minutes wall in its last clean-clone run
-on four cores (207 and 109 on two),
-above the 150 CPU minutes allowed
-(signoff/pending), mostly in its 16 whole-DAC runs and 63 cell-bench runs. The sampled noise of a
+cells, which Yosys would otherwise pick. CI took 142.7 CPU minutes and 72.9 minutes wall in its last clean-clone run
+with sign-off on two cores, within the 150 CPU minutes allowed, with little
+margin; most of it is the twelve whole-DAC runs and three shutdown runs. The sampled noise of a
 unit is an estimate from .noise, because ngspice has no periodic noise
 analysis, and it reads above the 0.14% that the DNL budget holds for it
 (stretch row sampled_noise). The splitter's weights in the model come from
