@@ -90,6 +90,19 @@ proc make_plan {name targets} {
     exec make -n --no-print-directory -C [file join $::build $name] -f Vsequencer_tb.mk {*}$::make_options {*}$targets
 }
 
+# Wait for one step of every bench and return the benches whose step passed
+proc finished {names logs tool} {
+    set passed_names {}
+    foreach name $names status [wait_jobs $logs] {
+        if {$status != 0} {
+            fail "$tool failed for $name, see [file join $::build $name.$tool.log]"
+        } else {
+            lappend passed_names $name
+        }
+    }
+    return $passed_names
+}
+
 proc read_text {path} {
     set fh [open $path]
     set text [read $fh]
@@ -206,14 +219,7 @@ foreach {name what failing kind} $cases_run {
 }
 puts "verilating [llength $builds] benches"
 flush stdout
-set verilated {}
-foreach name $builds status [wait_jobs $verilate_logs] {
-    if {$status != 0} {
-        fail "verilator failed for $name, see [file join $build $name.verilator.log]"
-    } else {
-        lappend verilated $name
-    }
-}
+set verilated [finished $builds $verilate_logs verilator]
 
 # Compile the Verilator runtime once, in the first bench's folder
 # A bench links these objects only when make would compile its own runtime
@@ -269,14 +275,7 @@ foreach name $verilated {
 }
 puts "building [llength $verilated] benches"
 flush stdout
-set built {}
-foreach name $verilated status [wait_jobs $make_logs] {
-    if {$status != 0} {
-        fail "make failed for $name, see [file join $build $name.make.log]"
-    } else {
-        lappend built $name
-    }
-}
+set built [finished $verilated $make_logs make]
 
 # Run every built bench side by side, and the clean one once more without its parameter path
 set run_logs {}
