@@ -22,6 +22,8 @@ set array_bottom -4.4
 set y_jog -5.2
 
 # Channel tracks on metal 3 between the left blocks (right edges at -20) and the array, x centre and width
+# Signal tracks are 0.5 um, which holds a via2's 0.41 um metal 3 landing; vdd and vss are 0.8 um for their
+# 100 um runs to the bottom pins.
 array set track {
     bias    {-18.4 0.5}
     vcasp   {-17.3 0.5}

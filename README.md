@@ -341,7 +341,8 @@ capacitance only, so the straps' resistance is not simulated: about 200 Ohm
 of metal 2 along the dump strap and the switched rail each, between the row's
 ends.
 
-`make core-caps` extracts the core and the blocks in it and prints the
+`make core-caps` (run on 2026-12-25 at commit 3c6f929, whose layout CI
+signed off) extracts the core and the blocks in it and prints the
 wiring capacitance of the nets between blocks (scripts/net_caps.tcl, every
 capacitor on the net, to ground and to its neighbours). The runs between the
 blocks came out close to the estimates that they replace:
